@@ -1,0 +1,73 @@
+"""Pole bench: trim search at 27 C and 3.0 V, then the L0 pole at the point's temperature and supply."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from lagwell import bench, measure  # noqa: E402
+
+TARGET_HZ = 100.0
+
+
+def l0_pole(env, code, temp, vdd, tag):
+    lines = [
+        f"* pole, code {code}, {temp} C, {vdd} V",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        bench.channel_text(),
+        "vsup vdd 0 {vdd}",
+        bench.bench_include(),
+        "vacp sp spc dc 0 ac 0.5",
+        "vacn spc sn dc 0 ac 0.5",
+        ".control",
+        "set num_threads=1",
+        f"option temp={temp}",
+        f"alterparam vdd={vdd}",
+        f"alterparam code={code}",
+        "reset",
+        "ac dec 20 10 1k",
+        "let h = (v(xdut.l0p) - v(xdut.l0n)) / (v(sp) - v(sn))",
+        f"write {tag}.raw h",
+        ".endc",
+        ".end",
+    ]
+    data = bench.run_deck(env["dir"], tag, lines, ["frequency", "h"])
+    pole, _ = measure.fit_pole_ac(data["frequency"], data["h"])
+    return pole
+
+
+def search(env):
+    """Binary search over the 5-bit code (higher code, lower pole), then the nearer bracketing code."""
+    poles = {}
+
+    def pole_at(code):
+        if code not in poles:
+            poles[code] = l0_pole(env, code, 27, 3.0, f"search_{code:02d}")
+        return poles[code]
+
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if pole_at(middle) > TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(pole_at(code) - TARGET_HZ)), poles
+
+
+def main():
+    env = bench.environment()
+    code, poles = search(env)
+    for tried in sorted(poles):
+        print(f"search code {tried}: {poles[tried]:.4g} Hz", file=sys.stderr)
+    if not min(poles.values()) <= TARGET_HZ <= max(poles.values()) and len(poles) > 1:
+        print("pole search: 100 Hz is outside the trim range", file=sys.stderr)
+    pole = l0_pole(env, code, env["temp"], env["vdd"], "point")
+    print(f"code = {code}")
+    print(f"l0_hz = {pole:.5g}")
+
+
+if __name__ == "__main__":
+    main()

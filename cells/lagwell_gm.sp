@@ -1,0 +1,26 @@
+* lagwell_gm: degenerated weak-inversion pMOS transconductor
+.subckt lagwell_gm vdd vss inp inn outp outn pbias
+
+* tail sources
+XMtailp srcp pbias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one PU unit, 0.8 nA (pL10_J1n)
+XMtailn srcn pbias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one PU unit, 0.8 nA (pL10_J1n)
+
+* input pair
+XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
+XMinn outp inn srcn srcn sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
+
+* degeneration
+XMdegp mid inp srcp srcp sg13_hv_pmos w=10u l=7.9u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, W/L = 1.27 for m = 0.50 (pL10_J100p)
+XMdegn mid inn srcn srcn sg13_hv_pmos w=10u l=7.9u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, W/L = 1.27 for m = 0.50 (pL10_J100p)
+
+* wire loads
+Cw_vdd vdd vss 5f
+Cw_inp inp vss 5f
+Cw_inn inn vss 5f
+Cw_outp outp vss 5f
+Cw_outn outn vss 5f
+Cw_pbias pbias vss 5f
+Cw_srcp srcp vss 2f
+Cw_srcn srcn vss 2f
+Cw_mid mid vss 2f
+.ends lagwell_gm

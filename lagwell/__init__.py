@@ -1,0 +1,1 @@
+"""Lagwell: measurement and model code for the Laguerre kernel front end."""

@@ -1,0 +1,64 @@
+"""Helpers for the command benches: decks around signoff's header and cells, run by ngspice."""
+
+import os
+import re
+import subprocess
+
+from . import raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "dir": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench from signoff") from None
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def channel_text():
+    return read(os.path.join(ROOT, "cells", "lagwell_channel.sp"))
+
+
+def bench_include():
+    return read(os.path.join(ROOT, "benches", "channel.inc"))
+
+
+def subckt(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"subcircuit {name} is not in the netlist")
+    return match.group(0)
+
+
+def run_deck(folder, name, lines, vectors):
+    """Write and run a deck, and return the vectors it wrote to NAME.raw."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=1200)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    path = os.path.join(folder, f"{name}.raw")
+    if result.returncode != 0 or errors or not os.path.exists(path):
+        raise BenchError(f"ngspice failed on {deck}: {errors[:3] or result.returncode}")
+    data = raw.read_raw(path)
+    return {key: raw.vector(data, key) for key in vectors} | {"_all": data}
