@@ -1,5 +1,5 @@
 * ramp: supply from 0 to vdd in 100 us, 100 ms, code 16
-vsup vdd 0 pwl(0 0 100u {vdd})
+.include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
 vquietp sp spc 0

@@ -1,6 +1,5 @@
 * startup: bias in the channel after supply ramps of 100 us and 10 ms, code 16
-.param tramp=100u
-vsup vdd 0 pwl(0 0 {tramp} {vdd})
+.include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
 vquietp sp spc 0
@@ -16,7 +15,7 @@ let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_fast.raw vr isu
 alterparam tramp=10m
 reset
-tran 10u 15m 0 50u
+tran 10u 15m 0 10u
 let vr = v(xdut.xbias.ksource)
 let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_slow.raw vr isu

@@ -6,20 +6,20 @@
 * Retune the whole string with tap0_length alone: every tap keeps its 1.02 step.
 * end_length is the length worth of two rppd heads (about 140 ohm), taken off each piece
 * so that the head resistance does not bend the geometric steps.
-.param tap0_length = 1967u
+.param tap0_length = 1633u
 .param end_length = 0.28u
 
 * K pair and mirror
-XMunit nbias nbias vss vss sg13_hv_nmos w=50u l=10u ng=5 ad=17.5p as=17.5p pd=73.5u ps=73.5u $ 50 NU so nbias is the NU gate, 0.8 nA/um weak inversion, 500 um2 for the K pair offset (nL10_J1n)
+XMunit nbias nbias vss vss sg13_hv_nmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ 50 NU so nbias is the NU gate, 0.8 nA/um weak inversion, 500 um2 for the K pair offset (nL10_J1n)
 XMcascode pbias wcm kdrain vss sg13_hv_nmos w=20u l=5u ng=2 ad=10p as=10p pd=42u ps=42u $ holds XMwide's drain near XMunit's, so DIBL no longer follows vdd (nL5_J3n)
-XMwide kdrain nbias ksource vss sg13_hv_nmos w=400u l=10u ng=40 ad=105p as=105p pd=441u ps=441u $ K = 8 copies of XMunit, bulk at vss so V_R = UT ln 8 without n (nL10_J100p)
-XMmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=5 ad=17.5p as=17.5p pd=73.5u ps=73.5u $ 50 PU so pbias is the PU gate, gm/gds 11,000 keeps the branch ratio within 0.4 % (pL10_J1n)
-XMpbias pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=5 ad=17.5p as=17.5p pd=73.5u ps=73.5u $ pbias diode, matched to XMmirror (pL10_J1n)
+XMwide kdrain nbias ksource vss sg13_hv_nmos w=400u l=10u ng=400 ad=200p as=200p pd=801u ps=801u $ K = 8 copies of XMunit, bulk at vss so V_R = UT ln 8 without n (nL10_J100p)
+XMmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ 50 PU so pbias is the PU gate, gm/gds 11,000 keeps the branch ratio within 0.4 % (pL10_J1n)
+XMpbias pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ pbias diode, matched to XMmirror (pL10_J1n)
 
 * common-mode legs
-XMvcm_source vcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=2 ad=7p as=7p pd=30u ps=30u $ 14 PU, 11.2 nA (pL10_J1n)
+XMvcm_source vcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=7p as=7p pd=29u ps=29u $ 14 PU, 11.2 nA (pL10_J1n)
 XMvcm vcm vcm vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ replica of the all-pass output diode at 1.1 nA/um (nL10_J1n)
-XMwcm_source wcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=2 ad=7p as=7p pd=30u ps=30u $ 14 PU, 11.2 nA (pL10_J1n)
+XMwcm_source wcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=7p as=7p pd=29u ps=29u $ 14 PU, 11.2 nA (pL10_J1n)
 XMwcm vcm_copy vcm_copy wcm wcm sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ weight pair replica, well on its source, 1.1 nA/um (pL10_J1n)
 XMvcm_copy vcm_copy vcm_copy vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ copy of XMvcm so wcm sits one VSG above vcm (nL10_J1n)
 
@@ -28,7 +28,7 @@ XMvcm_copy vcm_copy vcm_copy vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p p
 * own nbias sink pulls it to vss. Once there, the sink carries no current, so the start-up
 * costs nothing at rest and XMsu sits at VGS = -nbias.
 XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nL10_J10u)
-XMwake_sink wake nbias vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 10 NU, 8 nA releases wake about 50 us after the ramp (nL10_J1n)
+XMwake_sink wake nbias vss vss sg13_hv_nmos w=10u l=10u ng=10 ad=5p as=5p pd=21u ps=21u $ 10 NU, 8 nA releases wake about 50 us after the ramp (nL10_J1n)
 XCwake wake vdd cap_cmim w=18.26u l=18.26u $ 0.5 pF couples wake to the ramp, 150 pA even at 10 ms
 Cpt_wake wake vss 6.67f
 Cpb_wake vdd vss 20f

@@ -3,7 +3,7 @@
 .subckt lagwell_gilbert vdd vss lp ln wp wn iop ion pbias
 
 * tail
-XMtail tail pbias vdd vdd sg13_hv_pmos w=19u l=10u ng=2 ad=9.5p as=9.5p pd=39u ps=39u $ 19 PU, 15.2 nA at 0.8 nA/um (pL10_J1n)
+XMtail tail pbias vdd vdd sg13_hv_pmos w=19u l=10u ng=19 ad=9.5p as=9.5p pd=39u ps=39u $ 19 PU, 15.2 nA at 0.8 nA/um (pL10_J1n)
 
 * weight degeneration
 * The gates sit at vss so that each stack is a strong-inversion triode resistor of about 3.5 Mohm, whose

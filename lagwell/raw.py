@@ -91,5 +91,9 @@ def _ascii_values(handle, path, points, width, complex_data):
 def vector(vectors, name):
     key = name.lower()
     if key not in vectors:
+        # ngspice names a plain copy of a node voltage or branch current v(name) or i(name)
+        for wrapped in (f"v({key})", f"i({key})"):
+            if wrapped in vectors:
+                return vectors[wrapped]
         raise RawFileError(f"vector {name} is not in the raw file (has {', '.join(sorted(vectors))})")
     return vectors[key]

@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIG := signoff/lagwell.toml
+TYP := tt_27C_3v0
+
+.PHONY: all tables spikes typ test signoff cells core-gds datasheet
+
+all: tables spikes
+
+tables:
+	$(PYTHON) -m lagwell.tables tables
+
+spikes:
+	$(PYTHON) -m lagwell.spikes benches/spike_train_200ms.inc 6 0.2
+	$(PYTHON) -m lagwell.spikes benches/spike_train_100ms.inc 11 0.1
+
+typ:
+	signoff sim $(CONFIG) impulse spikes --corner $(TYP) --samples 0
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+cells:
+	for deck in benches/cells/*_tb.sp; do echo "== $$deck"; ngspice -b $$deck | grep ' = '; done
+
+core-gds datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

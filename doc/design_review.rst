@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification and working
+concrete cases through it by hand. Each finding below names its failing case, how serious it is,
+the fix that went into the architecture, and the row, bench or test that now covers it. Findings
+R1 to R17 come from the first review. S1 to S5 come from a second review of the plan, and their
+status after the first simulations is given in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With gm3 = 2 gm5 into a diode load, the diode carries both pairs' currents, so gm4 = 3 gm5 and
+       each all-pass had a gain of 1/3. The spike-train row read 35 to 98 %.
+     - serious
+     - The gain of 2 moved into the all-pass core (gm1 = 2 gm2), the output stage uses
+       gm3 = gm5 = gm4, and a bleeder removes the surplus diode current.
+     - blocks bench (``allpass_gain`` row at every corner), spikes and weights rows
+   * - R2
+     - A 10 kHz all-pass output pole gave 4.8 % NRMSE on L1 and 9.2 % on L2, because the spike's
+       edges carry much of L1 and L2.
+     - serious
+     - Every wide-band node has its pole at 50 kHz or more with its real load.
+     - blocks bench (``wideband_pole`` row), impulse rows
+   * - R3
+     - A current-source summing load has only its output conductance, a pole near 3 kHz into
+       0.5 pF, and weight sets 2 and 3 read 17 to 19 %.
+     - serious
+     - Diode loads with bleeders, at least 160 nS a side.
+     - blocks bench (summing pole), weights row
+   * - R4
+     - The noise budget left out the core gain of 2, so L2 noise reached 194 to 220 uVrms at the
+       fast corner.
+     - serious
+     - Budget rebuilt with the core gain, 320 nS output stages, 12 pF sections.
+     - noise row at every corner
+   * - R5
+     - A channel that never starts passed the ramp row, because the final value came from the same
+       short run.
+     - serious
+     - 100 ms run, final value from 90 to 100 ms with a flat slope, bias ratio and distance from
+       vcm judged in the same run (100 is printed otherwise).
+     - ramp row; the planted start-up fault is not built yet and is listed in signoff/pending
+   * - R6
+     - A start-up that stays on at 35 nA still printed a bias ratio of 1.30 and passed.
+     - serious
+     - The start-up switches off, and its branch current is printed after both ramps.
+     - startup bench, ``startup_leak`` row (at most 1 nA)
+   * - R7
+     - Linear taps gave up to 2.8 % steps and a plain binary search could stop a step off.
+     - minor
+     - 32 geometric taps (ratio 1.02) and the nearer of the two bracketing codes.
+     - pole bench, which prints the code at every point
+   * - R8
+     - With pair wells at the rail, n moved 2.5 to 4 % over the supply range.
+     - minor
+     - Wells of the gm pairs tied to their sources.
+     - pole row over 2.5 to 3.6 V
+   * - R9
+     - A degeneration gate biased from vcm changes its conductance 20 times for 100 mV of input
+       common mode error.
+     - minor
+     - The degeneration gates are the pair's own inputs, and benches drive the input at vcm.
+     - crossing runs at 200 mV input common-mode offset, not run yet (signoff/pending)
+   * - R10
+     - The impulse budget left out the core gm1/gm2 ratio.
+     - minor
+     - All-pass gain budgeted as a whole at sigma 1 %.
+     - impulse rows, 10 mismatch samples a corner
+   * - R11
+     - A per-cell THD budget cannot hold for a weak-inversion diode load.
+     - minor
+     - The output stage is budgeted as one stage.
+     - thd row
+   * - R12
+     - Overlapping spikes make the PWL times go backwards.
+     - minor
+     - At least 2 ms between spikes.
+     - ``tests/test_raw_spikes.py`` (200 seeds)
+   * - R13
+     - The kit's cap_cmim leaves plate parasitics to extraction.
+     - minor
+     - Schematic cells add them as estimated loads beside every MIM unit.
+     - extracted core against the schematic, not built yet (signoff/pending)
+   * - R14
+     - Small thick-oxide devices and 8 pF sections left no noise margin at the fast corner.
+     - minor
+     - Cd = 12 pF and signal-path devices of 100 um2 or more.
+     - noise row at every corner
+   * - R15
+     - Holding section poles to sigma 1 % would need 330 um2 input devices, while the all-pass
+       gain matters more.
+     - minor
+     - Section poles at sigma 3 %, all-pass gain at sigma 1 %.
+     - impulse rows with mismatch
+   * - R16
+     - The locked rows were estimated at 170 CPU-minutes.
+     - minor
+     - 100 ms weights train and one channel transient timed first.
+     - CI time recorded in the README
+   * - R17
+     - The same error reads 4.9 % against rms and 0.65 % against peak-to-peak.
+     - minor
+     - NRMSE is the error's rms over the ideal response's rms in a window of 10/p.
+     - ``tests/test_laguerre.py``, an ideal chain with a 10 kHz output pole reads 4.9 % at L1
