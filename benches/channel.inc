@@ -15,13 +15,14 @@ rinp sp inp 10k
 rinn sn inn 10k
 
 * weights around wcm, through 10 kOhm a side
-.param w0=0 w1=0 w2=0
-ew0p w0ps wcm vol='w0/2'
-ew0n w0ns wcm vol='-w0/2'
-ew1p w1ps wcm vol='w1/2'
-ew1n w1ns wcm vol='-w1/2'
-ew2p w2ps wcm vol='w2/2'
-ew2n w2ns wcm vol='-w2/2'
+* wshift moves the weights' common mode within the tolerance that the datasheet gives the host
+.param w0=0 w1=0 w2=0 wshift=0
+ew0p w0ps wcm vol='wshift+w0/2'
+ew0n w0ns wcm vol='wshift-w0/2'
+ew1p w1ps wcm vol='wshift+w1/2'
+ew1n w1ns wcm vol='wshift-w1/2'
+ew2p w2ps wcm vol='wshift+w2/2'
+ew2n w2ns wcm vol='wshift-w2/2'
 rw0p w0ps w0p 10k
 rw0n w0ns w0n 10k
 rw1p w1ps w1p 10k

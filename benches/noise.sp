@@ -3,7 +3,10 @@ vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
 vinp sp spc dc 0 ac 0.5
-vinn spc sn dc 0 ac -0.5
+vinn spc sn dc 0 ac 0.5
+
+* KLU gives wrong .noise results in ngspice 45
+.options sparse
 
 .control
 set num_threads=1

@@ -13,5 +13,9 @@ meas tran iavg avg i(vsup) from=5m to=15m
 meas tran vavg avg v(vdd) from=5m to=15m
 let uw = -iavg * vavg * 1e6
 echo "total_uw = $&uw"
+
+* port levels for the datasheet
+meas tran vcm_v avg v(vcm) from=5m to=15m
+meas tran wcm_v avg v(wcm) from=5m to=15m
 .endc
 .end

@@ -66,16 +66,20 @@ XMtail3p src3p pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd
 XMtail3n src3n pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
 XMin3p outn corep src3p src3p sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
 XMin3n outp coren src3n src3n sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMdeg3p mid3 corep src3p src3p sg13_hv_pmos w=20u l=4u ng=2 ad=10p as=10p pd=41u ps=41u $ triode at zero VDS, W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg3n mid3 coren src3n src3n sg13_hv_pmos w=20u l=4u ng=2 ad=10p as=10p pd=41u ps=41u $ triode at zero VDS, W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg3p mid3 corep src3p src3p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg3px mid3 coren src3p src3p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
+XMdeg3n mid3 coren src3n src3n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg3nx mid3 corep src3n src3n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
 
 * gm5 from the section input, inverted
 XMtail5p src5p pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
 XMtail5n src5n pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
 XMin5p outp inp src5p src5p sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
 XMin5n outn inn src5n src5n sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMdeg5p mid5 inp src5p src5p sg13_hv_pmos w=20u l=4u ng=2 ad=10p as=10p pd=41u ps=41u $ triode at zero VDS, W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg5n mid5 inn src5n src5n sg13_hv_pmos w=20u l=4u ng=2 ad=10p as=10p pd=41u ps=41u $ triode at zero VDS, W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg5p mid5 inp src5p src5p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg5px mid5 inn src5p src5p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
+XMdeg5n mid5 inn src5n src5n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
+XMdeg5nx mid5 inp src5n src5n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
 
 * gm4 diode loads and bleeders
 * The bleeder count was tuned in simulation, because the pMOS pairs' slope factor is above the diode's.

@@ -6,7 +6,7 @@
 * Retune the whole string with tap0_length alone: every tap keeps its 1.02 step.
 * end_length is the length worth of two rppd heads (about 140 ohm), taken off each piece
 * so that the head resistance does not bend the geometric steps.
-.param tap0_length = 1633u
+.param tap0_length = 1697u
 .param end_length = 0.28u
 
 * K pair and mirror
@@ -46,7 +46,7 @@ XMtrim4_up trim4_bar trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p
 XMtrim4_down trim4_bar trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
 
 * resistor string
-XRtap0 tap0 vss vss rppd w=0.5u l={tap0_length-end_length} b=0 $ bottom piece, 0.73 of the code-16 resistance, about 1.0 Mohm
+XRtap0 tap0 vss vss rppd w=0.5u l={tap0_length-end_length} b=0 $ bottom piece, 0.73 of the code-16 resistance
 XRtap1 tap1 tap0 vss rppd w=0.5u l={tap0_length*0.02*pow(1.02,0)-end_length} b=0 $ step 1, 2 % of the resistance below it
 XRtap2 tap2 tap1 vss rppd w=0.5u l={tap0_length*0.02*pow(1.02,1)-end_length} b=0 $ step 2, 2 % of the resistance below it
 XRtap3 tap3 tap2 vss rppd w=0.5u l={tap0_length*0.02*pow(1.02,2)-end_length} b=0 $ step 3, 2 % of the resistance below it

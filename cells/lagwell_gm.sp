@@ -10,8 +10,14 @@ XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
 XMinn outp inn srcn srcn sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
 
 * degeneration
-XMdegp mid inp srcp srcp sg13_hv_pmos w=10u l=7.9u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, W/L = 1.27 for m = 0.50 (pL10_J100p)
-XMdegn mid inn srcn srcn sg13_hv_pmos w=10u l=7.9u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, W/L = 1.27 for m = 0.50 (pL10_J100p)
+* Each side's triode width is split between the two inputs. With every gate on its own input the
+* channel gave -38.2 dBc THD at L2 (thd bench, typical, schematic); the split gives about -52 dBc.
+* The halves are 2.5 um x 3.95 um because their gate capacitance sees the full differential input:
+* at 5 um x 7.9 um the next section's two gm1 cells pulled the first all-pass output pole to 50 kHz.
+XMdegp mid inp srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ triode at zero VDS, own-input half of W/L = 1.27 for m near 0.5 (pL5_J100p)
+XMdegpx mid inn srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ opposite-input half of W/L = 1.27, for linearity (pL5_J100p)
+XMdegn mid inn srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ triode at zero VDS, own-input half of W/L = 1.27 for m near 0.5 (pL5_J100p)
+XMdegnx mid inp srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ opposite-input half of W/L = 1.27, for linearity (pL5_J100p)
 
 * wire loads
 Cw_vdd vdd vss 5f

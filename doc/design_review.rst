@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the specification and working
 concrete cases through it by hand. Each finding below names its failing case, how serious it is,
 the fix that went into the architecture, and the row, bench or test that now covers it. Findings
-R1 to R17 come from the first review. S1 to S5 come from a second review of the plan, and their
-status after the first simulations is given in the last column.
+R1 to R17 come from the first review. S1 to S5 come from a second review of the plan; each was
+checked with the shortest run that shows it, and the fix and the run or test that covers it are
+given as they stand.
 
 First review
 ------------
@@ -113,3 +114,56 @@ First review
      - minor
      - NRMSE is the error's rms over the ideal response's rms in a window of 10/p.
      - ``tests/test_laguerre.py``, an ideal chain with a 10 kHz output pole reads 4.9 % at L1
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 10 mV peak and 50 Hz the all-pass core, of gain 2, hands its output stage about 16 mV
+       rather than the budget's 9 mV. With undegenerated output pairs the harmonics of the two
+       sections add to about -37 dBc at L2, and weak inversion fixes 2nUT, so sizing cannot mend
+       it.
+     - serious
+     - The output pairs gm3 and gm5 carry triode degeneration (m near 0.5, 1.5 times the tail,
+       bleeder resized so that gm3 = gm5 = gm4). The thd bench still read -38.2 dBc at typical,
+       set by the core's gm2 cell at 16 mV, so each side's degeneration is now split between the
+       two inputs in the gm cell and in both output pairs (note: THD at L2 from the all-pass core).
+     - thd row at every corner
+   * - S2
+     - The impulse fit gave each output its own gain. A mismatch sample whose bleeders draw 10 %
+       too much raises each all-pass gain by about 11 %, and the fitted gains hid it.
+     - serious
+     - One gain is fitted on L0 and held for L1 and L2, and each output gets only its own pole
+       (``LaguerreFit`` in lagwell/measure.py).
+     - impulse rows with 10 mismatch samples a corner, pytest cases in tests/test_laguerre.py
+   * - S3
+     - A wholly inverted channel (outputs of the summing load swapped, or every weight pair
+       swapped) read the same NRMSE as a correct one, because least squares returned a negative
+       gain.
+     - serious
+     - Every fitted gain is taken as its magnitude, so an inverted output reads about 200 %.
+     - impulse, weights and spikes rows; ``test_inverted_channel_fails`` and the weighted-sum case
+       in tests/test_laguerre.py
+   * - S4
+     - The weight pins had no stated common mode. At vcm, the weight pair would have about 24 mV
+       across it and the product would collapse.
+     - serious
+     - The bias cell gives a wcm output, one weight-pair VSG above vcm, and the weights sit at
+       wcm within 100 mV.
+     - weights row at wcm, project row ``weights_wcm`` at wcm - 100 mV and wcm + 100 mV
+   * - S5
+     - A 10/p window holds 16 ms of the 100 ms and 200 ms spike-train records, so an error in a
+       later burst went uncounted, and a window in a long gap had a reference near zero.
+     - minor
+     - The impulse bench keeps the 10/p window. The spikes and weights benches take both rms
+       values from the first spike to 10/p after the last.
+     - spikes and weights rows

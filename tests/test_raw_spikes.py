@@ -49,3 +49,13 @@ def test_spike_rate_is_50_per_second():
 
 def test_spike_train_is_fixed_by_seed():
     assert np.array_equal(spikes.spike_times(4, 0.2), spikes.spike_times(4, 0.2))
+
+
+def test_plain_copy_is_found_by_its_let_name(tmp_path):
+    path = tmp_path / "copy.raw"
+    path.write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
+                    "No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n"
+                    "\t1\tv(vr)\tvoltage\n\t2\ti(isu)\tcurrent\nValues:\n 0\t0.0\n\t0.05\n\t2e-12\n")
+    vectors = raw.read_raw(path)
+    assert raw.vector(vectors, "vr")[0] == 0.05
+    assert raw.vector(vectors, "isu")[0] == 2e-12
