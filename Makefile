@@ -23,6 +23,7 @@ signoff:
 	signoff run $(CONFIG)
 
 cells:
+	$(PYTHON) benches/cells/cmbreak.py build/cells
 	for deck in benches/cells/*_tb.sp; do echo "== $$deck"; ngspice -b $$deck | grep ' = '; done
 
 core-gds datasheet:

@@ -19,13 +19,7 @@ LOOPS = {"xlp": "lagwell_lp", "xap1": "lagwell_ap", "xap2": "lagwell_ap"}
 
 
 def broken_copy(netlist, cell):
-    text = bench.subckt(netlist, cell)
-    lines = text.splitlines()
-    hits = [i for i, line in enumerate(lines) if line.lower().startswith("xcmfb ")]
-    if len(hits) != 1 or " cmctl " not in f" {lines[hits[0]]} ":
-        raise bench.BenchError(f"{cell}: no single xcmfb line driving cmctl")
-    lines[hits[0]] = re.sub(r"\bcmctl\b", "cmbrk", lines[hits[0]])
-    lines[0] = re.sub(rf"\b{cell}\b", f"{cell}_brk", lines[0], count=1)
+    lines = bench.cmfb_break(netlist, cell, f"{cell}_brk", "cmbrk")
     lines.insert(-1, "vbrk cmctl cmbrk dc 0 ac 1")
     return "\n".join(lines)
 

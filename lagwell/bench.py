@@ -46,6 +46,19 @@ def subckt(text, name):
     return match.group(0)
 
 
+def cmfb_break(text, cell, name, node, ports=""):
+    """CELL's subcircuit renamed NAME, with its CMFB amplifier driving NODE instead of cmctl.
+
+    PORTS, if given, are added to the renamed subcircuit's port list."""
+    lines = subckt(text, cell).splitlines()
+    hits = [i for i, line in enumerate(lines) if line.lower().startswith("xcmfb ")]
+    if len(hits) != 1 or " cmctl " not in f" {lines[hits[0]]} ":
+        raise BenchError(f"{cell}: no single xcmfb line driving cmctl")
+    lines[hits[0]] = re.sub(r"\bcmctl\b", node, lines[hits[0]])
+    lines[0] = re.sub(rf"\b{cell}\b", name, lines[0], count=1) + (f" {ports}" if ports else "")
+    return lines
+
+
 def run_deck(folder, name, lines, vectors):
     """Write and run a deck, and return the vectors it wrote to NAME.raw."""
     deck = os.path.join(folder, f"{name}.sp")

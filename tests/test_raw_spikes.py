@@ -24,11 +24,20 @@ def test_missing_raw_fails(tmp_path):
         raw.read_raw(tmp_path / "none.raw")
 
 
+def write_ascii_raw(path, variables, points):
+    """A real transient raw file in ngspice's ASCII form: VARIABLES are (name, type) pairs."""
+    header = ["Title: t", "Date: d", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(variables)}", f"No. Points: {len(points)}", "Variables:"]
+    header += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(variables)]
+    values = [f" {i}\t{point[0]}\n" + "".join(f"\t{value}\n" for value in point[1:])
+              for i, point in enumerate(points)]
+    path.write_text("\n".join(header) + "\nValues:\n" + "".join(values))
+    return path
+
+
 def test_ascii_raw_reads(tmp_path):
-    path = tmp_path / "ascii.raw"
-    path.write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
-                    "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
-                    "Values:\n 0\t0.0\n\t1.5\n 1\t1e-3\n\t2.5\n")
+    path = write_ascii_raw(tmp_path / "ascii.raw", [("time", "time"), ("v(a)", "voltage")],
+                           [(0.0, 1.5), (1e-3, 2.5)])
     vectors = raw.read_raw(path)
     assert list(vectors["v(a)"]) == [1.5, 2.5]
 
@@ -52,10 +61,9 @@ def test_spike_train_is_fixed_by_seed():
 
 
 def test_plain_copy_is_found_by_its_let_name(tmp_path):
-    path = tmp_path / "copy.raw"
-    path.write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
-                    "No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n"
-                    "\t1\tv(vr)\tvoltage\n\t2\ti(isu)\tcurrent\nValues:\n 0\t0.0\n\t0.05\n\t2e-12\n")
+    path = write_ascii_raw(tmp_path / "copy.raw",
+                           [("time", "time"), ("v(vr)", "voltage"), ("i(isu)", "current")],
+                           [(0.0, 0.05, 2e-12)])
     vectors = raw.read_raw(path)
     assert raw.vector(vectors, "vr")[0] == 0.05
     assert raw.vector(vectors, "isu")[0] == 2e-12
