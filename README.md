@@ -81,8 +81,9 @@ bash .ci/run      # CI: tables, pytest (make test), signoff run, pending list
 The project needs `signoff`, the sign-off command of this workplace, which runs every bench of
 signoff/lagwell.toml at the three locked corners and holds each figure to the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
-stands in signoff/pending, which CI prints. A whole CI run took 7 min 59 s on 8 cores (.ci/run on a
-clean clone with an empty HOME, 2026-12-24), within the 30 minutes that review R16 allows.
+stands in signoff/pending, which CI prints. Two whole CI runs on 8 cores took 7 min 59 s and 10 min 3
+s (.ci/run on clean clones with an empty HOME, 2026-12-24), within the 30 minutes that review R16
+allows.
 
 ## Ports
 
