@@ -10,7 +10,10 @@ etrim1 trim1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 etrim0 trim0 0 vdd 0 {code-2*floor(code/2)}
 
 * input at the channel's own vcm, through 10 kOhm a side
-ecm spc 0 vcm 0 1
+* incm moves the input common mode off vcm for the crossing runs
+.param incm=0
+ecm spc cmshift vcm 0 1
+vcmshift cmshift 0 {incm}
 rinp sp inp 10k
 rinn sn inn 10k
 

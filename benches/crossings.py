@@ -1,0 +1,124 @@
+"""Crossing runs: each block's shortest bench at the corners that the locked three leave out.
+
+Writes doc/notes/crossings.md from signoff's own tables. Run by `make crossings`, outside CI."""
+
+import argparse
+import concurrent.futures
+import os
+import shlex
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "benches/crossings.toml"
+OUT = os.path.join("build", "crossings")
+NOTE = os.path.join("doc", "notes", "crossings.md")
+
+# name, corner, --at settings, what it crosses
+CASES = [
+    ("ss_0C_3v6", "ss_0C_2v5", "vdd=3.6", "slow and cold at the high supply"),
+    ("ff_70C_2v5", "ff_70C_3v6", "vdd=2.5", "fast and hot at the low supply"),
+    ("tt_27C_3v0_rcwcs", "tt_27C_3v0_rcwcs", "", "typical MOS, slow resistors and capacitors"),
+    ("tt_27C_3v0_rcbcs", "tt_27C_3v0_rcbcs", "", "typical MOS, fast resistors and capacitors"),
+    ("ss_0C_2v5_rcbcs", "ss_0C_2v5_rcbcs", "", "slow MOS, fast resistors and capacitors"),
+    ("ff_70C_3v6_rcwcs", "ff_70C_3v6_rcwcs", "", "fast MOS, slow resistors and capacitors"),
+    ("sf_27C_3v0", "sf_27C_3v0", "", "slow nMOS, fast pMOS"),
+    ("fs_27C_3v0", "fs_27C_3v0", "", "fast nMOS, slow pMOS"),
+    ("tt_incm_low", "tt_27C_3v0", "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("tt_incm_high", "tt_27C_3v0", "incm=0.2", "input common mode 200 mV above vcm"),
+    ("ss_incm_low", "ss_0C_2v5", "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("ss_incm_high", "ss_0C_2v5", "incm=0.2", "input common mode 200 mV above vcm"),
+    ("ff_incm_low", "ff_70C_3v6", "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("ff_incm_high", "ff_70C_3v6", "incm=0.2", "input common mode 200 mV above vcm"),
+]
+
+BENCHES = ["startup", "blocks", "cmfb", "pole", "multiplier", "impulse", "noise", "thd"]
+
+
+def command(bench, corner, at, out):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+             "--out", out]
+    if at:
+        words += ["--at", at]
+    return words
+
+
+def run(case, bench):
+    name, corner, at, _ = case
+    out = os.path.join(OUT, f"{name}_{bench}")
+    words = command(bench, corner, at, out)
+    result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    printed = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ")]
+    rows = read_table(os.path.join(ROOT, out, "spec", "table.md"))
+    if result.returncode != 0 or not rows:
+        last = (result.stdout.strip().splitlines() or ["no output"])[-1]
+        rows = [("(no row judged)", "", last, "", f"FAILED to run, exit {result.returncode}")]
+    return name, bench, shlex.join(words), printed, rows
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        return []
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) != 8 or cells[0] in ("Row", "---"):
+                continue
+            about, limit, worst, unit, where, _, _, status = cells
+            rows.append((about, limit, worst, unit, status))
+    return rows
+
+
+def write_note(results):
+    lines = [
+        "# Crossings",
+        "",
+        "Each block's shortest bench was run once at the corners that the three locked corners do",
+        "not cover, on the schematic, by `make crossings` (benches/crossings.py, which wrote this",
+        "file). The corners are defined in benches/crossings.toml; input common-mode offsets use the",
+        "bench parameter incm. Every figure below is signoff's own judgement of the row at that case.",
+        "",
+    ]
+    misses = []
+    for case in CASES:
+        name, corner, at, about = case
+        lines += [f"## {name}", "", f"{about.capitalize()} (corner {corner}" + (f", {at})" if at else ")"),
+                  "", "| bench | row | worst | limit | status |", "|---|---|---|---|---|"]
+        commands = []
+        for bench in BENCHES:
+            key = (name, bench)
+            if key not in results:
+                continue
+            _, _, words, _, rows = results[key]
+            commands.append(words)
+            for row_about, limit, worst, unit, status in rows:
+                lines.append(f"| {bench} | {row_about} | {worst} {unit} | {limit} | {status} |")
+                if not status.startswith("met"):
+                    misses.append(f"{name}, {bench}: {row_about} ({worst} {unit}, {status})")
+        lines += ["", "Commands:", "", "```"] + commands + ["```", ""]
+    lines += ["## Misses", ""]
+    lines += [f"- {miss}" for miss in misses] or ["None."]
+    with open(os.path.join(ROOT, NOTE), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", type=int, default=2, help="runs at once")
+    parser.add_argument("--bench", action="append", help="only these benches")
+    args = parser.parse_args()
+    benches = args.bench or BENCHES
+    jobs = [(case, bench) for case in CASES for bench in benches]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
+        for name, bench, words, printed, rows in pool.map(lambda job: run(*job), jobs):
+            results[(name, bench)] = (name, bench, words, printed, rows)
+            print(f"{name} {bench}: " + "; ".join(f"{r[2]} {r[3]} {r[4]}" for r in rows), flush=True)
+    misses = write_note(results)
+    print(f"{len(misses)} misses; table in {NOTE}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
