@@ -1,4 +1,7 @@
-"""Pole bench: trim search at 27 C and 3.0 V, then the L0 pole at the point's temperature and supply."""
+"""Pole bench: trim search at 27 C and 3.0 V, then the L0 pole at the point's temperature and supply.
+
+Cells that the configuration does not judge (all but the core, for the core's own configuration) come
+from the project's schematics."""
 
 import math
 import os
@@ -16,6 +19,7 @@ def l0_pole(env, code, temp, vdd, tag):
         f"* pole, code {code}, {temp} C, {vdd} V",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        bench.missing_cells(bench.read(env["netlist"])),
         bench.channel_text(),
         "vsup vdd 0 {vdd}",
         bench.bench_include(),

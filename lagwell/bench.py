@@ -35,6 +35,25 @@ def channel_text():
     return read(os.path.join(ROOT, "cells", "lagwell_channel.sp"))
 
 
+def defined(text):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def missing_cells(netlist):
+    """The project's schematic cells that NETLIST does not define, for a configuration that
+    judges only part of the channel (the drawn core) and needs the rest around it."""
+    have = defined(netlist)
+    blocks = []
+    for name in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+        if not name.endswith(".sp") or name == "lagwell_channel.sp":
+            continue
+        text = read(os.path.join(ROOT, "cells", name))
+        for cell in defined(text) - have:
+            blocks.append(subckt(text, cell))
+            have.add(cell)
+    return "\n".join(blocks)
+
+
 def bench_include():
     return read(os.path.join(ROOT, "benches", "channel.inc"))
 
