@@ -4,13 +4,15 @@
 * lowpass core, gain 2
 xgm1a vdd vss inp inn corep coren pbias lagwell_gm
 xgm1b vdd vss inp inn corep coren pbias lagwell_gm
-xgm2 vdd vss coren corep corep coren pbias lagwell_gm
+xgm2 vdd vss coren corep corep coren pbias lagwell_gm_feedback
 
 * core sinks
-XMsinkp corep nbias vss vss sg13_hv_nmos w=2u l=10u ng=2 ad=1p as=1p pd=5u ps=5u $ two NU units, fixed part of the 2.4 nA node current (nL10_J1n)
-XMsinkn coren nbias vss vss sg13_hv_nmos w=2u l=10u ng=2 ad=1p as=1p pd=5u ps=5u $ two NU units, fixed part of the 2.4 nA node current (nL10_J1n)
-XMctlp corep cmctl vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit on the CMFB diode, same loop gain as the lowpass (nL10_J1n)
-XMctln coren cmctl vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit on the CMFB diode, same loop gain as the lowpass (nL10_J1n)
+xsinkp1 corep nbias vss vss lagwell_nu_array $ first of two fixed NU of the 2.4 nA node current, 16 fingers against offset (nL10_W1_J300p)
+xsinkp2 corep nbias vss vss lagwell_nu_array $ second of two fixed NU of the 2.4 nA node current (nL10_W1_J300p)
+xsinkn1 coren nbias vss vss lagwell_nu_array $ first of two fixed NU of the 2.4 nA node current, 16 fingers against offset (nL10_W1_J300p)
+xsinkn2 coren nbias vss vss lagwell_nu_array $ second of two fixed NU of the 2.4 nA node current (nL10_W1_J300p)
+xctlp corep cmctl vss vss lagwell_nu_array $ one NU on the CMFB diode, same loop gain as the lowpass (nL10_W1_J300p)
+xctln coren cmctl vss vss lagwell_nu_array $ one NU on the CMFB diode, same loop gain as the lowpass (nL10_W1_J300p)
 
 * common-mode loop
 xcmfb vdd vss corep coren vcm cmctl pbias nbias lagwell_cmfb
@@ -61,32 +63,24 @@ Cpb_b5 corep vss 40f
 Cpt_b6 coren vss 13.3f
 Cpb_b6 corep vss 40f
 
-* gm3 from the core
-XMtail3p src3p pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
-XMtail3n src3n pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
-XMin3p outn corep src3p src3p sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMin3n outp coren src3n src3n sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMdeg3p mid3 corep src3p src3p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg3px mid3 coren src3p src3p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
-XMdeg3n mid3 coren src3n src3n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg3nx mid3 corep src3n src3n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
+* output stage
+* Three equal stages: gm3 from the core, gm5 from the section input with its inputs swapped, and gm4
+* with its inputs on its own outputs as the load. The output is then (gm3 core - gm5 in)/gm4, a
+* ratio of like stages, and the output nodes' DC current goes to the sinks below.
+xgm3 vdd vss corep coren outp outn pbias lagwell_gm_output
+xgm5 vdd vss inn inp outp outn pbias lagwell_gm_output
+xgm4 vdd vss outn outp outp outn pbias lagwell_gm_output
 
-* gm5 from the section input, inverted
-XMtail5p src5p pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
-XMtail5n src5n pbias vdd vdd sg13_hv_pmos w=27u l=10u ng=27 ad=13.5p as=13.5p pd=55u ps=55u $ 27 PU units, 1.5 times the tail of an undegenerated pair at this gm (pL10_J1n)
-XMin5p outp inp src5p src5p sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMin5n outn inn src5n src5n sg13_hv_pmos w=20u l=5u ng=2 ad=10p as=10p pd=41u ps=41u $ 100 um2, 1.1 nA/um weak inversion (pL5_J1n)
-XMdeg5p mid5 inp src5p src5p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg5px mid5 inn src5p src5p sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
-XMdeg5n mid5 inn src5n src5n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ triode at zero VDS, own-input half of W/L = 5 for m = 0.51 (pL5_J1n)
-XMdeg5nx mid5 inp src5n src5n sg13_hv_pmos w=10u l=4u ng=1 ad=5p as=5p pd=21u ps=21u $ opposite-input half of W/L = 5, split as in the gm cell for linearity (pL5_J1n)
+* output sinks
+* Three 36 PU tails feed each output node, 86.4 nA. The fixed sink takes all but 4 NU, and the
+* output loop sets the rest, so it can cover 3.2 nA of tail-to-sink imbalance either way.
+XMosinkp outp nbias vss vss sg13_hv_nmos w=104u l=10u ng=104 ad=19.8p as=20.1p pd=143.5u ps=146.1u $ 104 NU, 83.2 nA, 0.7 % current sigma (nL10_W1_J1n)
+XMosinkn outn nbias vss vss sg13_hv_nmos w=104u l=10u ng=104 ad=19.8p as=20.1p pd=143.5u ps=146.1u $ 104 NU, 83.2 nA, 0.7 % current sigma (nL10_W1_J1n)
+XMoctlp outp octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
+XMoctln outn octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
 
-* gm4 diode loads and bleeders
-* The bleeder count was tuned in simulation, because the pMOS pairs' slope factor is above the diode's.
-XMloadp outp outp vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ vcm replica device at 16 I_U, 345 nS for 50 kHz into 1.1 pF (nL10_J1n)
-XMloadn outn outn vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ vcm replica device at 16 I_U, 345 nS for 50 kHz into 1.1 pF (nL10_J1n)
-XMbleedp outp nbias vss vss sg13_hv_nmos w=38u l=10u ng=38 ad=19p as=19p pd=77u ps=77u $ 38 NU units leave 16 I_U of 54 in the diode for gm4 = gm3 (nL10_J1n)
-XMbleedn outn nbias vss vss sg13_hv_nmos w=38u l=10u ng=38 ad=19p as=19p pd=77u ps=77u $ 38 NU units leave 16 I_U of 54 in the diode for gm4 = gm3 (nL10_J1n)
+* output common-mode loop
+xocmfb vdd vss outp outn vcm octl pbias nbias lagwell_cmfb_output
 
 * wire loads
 Cw_vdd vdd vss 5f
@@ -100,10 +94,5 @@ Cw_vcm vcm vss 5f
 Cw_corep corep vss 2f
 Cw_coren coren vss 2f
 Cw_cmctl cmctl vss 2f
-Cw_src3p src3p vss 2f
-Cw_src3n src3n vss 2f
-Cw_mid3 mid3 vss 2f
-Cw_src5p src5p vss 2f
-Cw_src5n src5n vss 2f
-Cw_mid5 mid5 vss 2f
+Cw_octl octl vss 2f
 .ends lagwell_ap

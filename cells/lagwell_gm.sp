@@ -2,8 +2,8 @@
 .subckt lagwell_gm vdd vss inp inn outp outn pbias
 
 * tail sources
-XMtailp srcp pbias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one PU unit, 0.8 nA (pL10_J1n)
-XMtailn srcn pbias vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one PU unit, 0.8 nA (pL10_J1n)
+xtailp srcp pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
+xtailn srcn pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
 
 * input pair
 XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
@@ -18,6 +18,12 @@ XMdegp mid inp srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6
 XMdegpx mid inn srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ opposite-input half of W/L = 1.27, for linearity (pL5_J100p)
 XMdegn mid inn srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ triode at zero VDS, own-input half of W/L = 1.27 for m near 0.5 (pL5_J100p)
 XMdegnx mid inp srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ opposite-input half of W/L = 1.27, for linearity (pL5_J100p)
+
+* well capacitance
+* Each side's devices share one n-well on their source, about 14 um x 18 um with 64 um of edge.
+* The kit's ddnwpsub diode gives 0.041 fF/um2 and 0.36 fF/um at the 1 V that the well sits above vss.
+Cwell_p srcp vss 33f
+Cwell_n srcn vss 33f
 
 * wire loads
 Cw_vdd vdd vss 5f

@@ -3,13 +3,13 @@
 
 * transconductors
 xgm1 vdd vss inp inn outp outn pbias lagwell_gm
-xgm2 vdd vss outn outp outp outn pbias lagwell_gm
+xgm2 vdd vss outn outp outp outn pbias lagwell_gm_feedback
 
 * integrating-node sinks
-XMsinkp outp nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit, fixed half of the 1.6 nA node current (nL10_J1n)
-XMsinkn outn nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit, fixed half of the 1.6 nA node current (nL10_J1n)
-XMctlp outp cmctl vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit on the CMFB diode, controlled half (nL10_J1n)
-XMctln outn cmctl vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ one NU unit on the CMFB diode, controlled half (nL10_J1n)
+xsinkp outp nbias vss vss lagwell_nu_array $ one NU, fixed half of the 1.6 nA node current, 16 fingers against offset (nL10_W1_J300p)
+xsinkn outn nbias vss vss lagwell_nu_array $ one NU, fixed half of the 1.6 nA node current, 16 fingers against offset (nL10_W1_J300p)
+xctlp outp cmctl vss vss lagwell_nu_array $ one NU on the CMFB diode, controlled half (nL10_W1_J300p)
+xctln outn cmctl vss vss lagwell_nu_array $ one NU on the CMFB diode, controlled half (nL10_W1_J300p)
 
 * common-mode loop
 xcmfb vdd vss outp outn vcm cmctl pbias nbias lagwell_cmfb

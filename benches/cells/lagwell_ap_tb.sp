@@ -1,7 +1,12 @@
 * lagwell_ap block bench
 .include benches/cells/kit_tt.inc
+.include cells/lagwell_pu_array.sp
+.include cells/lagwell_nu_array.sp
 .include cells/lagwell_gm.sp
+.include cells/lagwell_gm_feedback.sp
+.include cells/lagwell_gm_output.sp
 .include cells/lagwell_cmfb.sp
+.include cells/lagwell_cmfb_output.sp
 .include cells/lagwell_ap.sp
 * loop-break copy, written by benches/cells/cmbreak.py (make cells)
 .include build/cells/lagwell_ap_cmbreak.sp

@@ -1,0 +1,35 @@
+* lagwell_gm_output: all-pass output stage, one of gm3, gm4 and gm5
+.subckt lagwell_gm_output vdd vss inp inn outp outn pbias
+
+* tail sources
+* 36 fingers give about 500 nS a side with m = 0.5, for 60 kHz into the output node at ss_0C_2v5.
+XMtailp srcp pbias vdd vdd sg13_hv_pmos w=36u l=10u ng=36 ad=6.84p as=7.14p pd=49.7u ps=52.3u $ 36 PU, 28.8 nA, 0.7 % current sigma (pL10_W1_J1n)
+XMtailn srcn pbias vdd vdd sg13_hv_pmos w=36u l=10u ng=36 ad=6.84p as=7.14p pd=49.7u ps=52.3u $ 36 PU, 28.8 nA, 0.7 % current sigma (pL10_W1_J1n)
+
+* input pair
+XMinp outn inp srcp srcp sg13_hv_pmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u $ 100 um2, 1.4 nA/um weak inversion (pL5_J1n)
+XMinn outp inn srcn srcn sg13_hv_pmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u $ 100 um2, 1.4 nA/um weak inversion (pL5_J1n)
+
+* degeneration, split between the two inputs as in lagwell_gm
+XMdegp mid inp srcp srcp sg13_hv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ own-input half of W/L = 2.5 for m = 0.51 (pL5_J1n)
+XMdegpx mid inn srcp srcp sg13_hv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ opposite-input half of W/L = 2.5 for m = 0.51 (pL5_J1n)
+XMdegn mid inn srcn srcn sg13_hv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ own-input half of W/L = 2.5 for m = 0.51 (pL5_J1n)
+XMdegnx mid inp srcn srcn sg13_hv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u $ opposite-input half of W/L = 2.5 for m = 0.51 (pL5_J1n)
+
+* well capacitance
+* One n-well a side on its source, about 24 um x 16 um with 80 um of edge. The kit's ddnwpsub diode
+* gives 0.041 fF/um2 and 0.36 fF/um at the 1 V that the well sits above vss.
+Cwell_p srcp vss 45f
+Cwell_n srcn vss 45f
+
+* wire loads
+Cw_vdd vdd vss 5f
+Cw_inp inp vss 5f
+Cw_inn inn vss 5f
+Cw_outp outp vss 5f
+Cw_outn outn vss 5f
+Cw_pbias pbias vss 5f
+Cw_srcp srcp vss 3f
+Cw_srcn srcn vss 3f
+Cw_mid mid vss 3f
+.ends lagwell_gm_output
