@@ -26,5 +26,8 @@ cells:
 	$(PYTHON) benches/cells/cmbreak.py build/cells
 	for deck in benches/cells/*_tb.sp; do echo "== $$deck"; ngspice -b $$deck | grep ' = '; done
 
-core-gds datasheet:
+core-gds:
+	$(PYTHON) layout/core_gds.py build/core_gds
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -305,191 +305,7 @@ STRING_GAP = 1.5            # between the top of one string and the Activ of the
 
 def pmos_implant(cell, x0, y0, x1, y1):
     """pSD over pMOS Activ and gates with the margins of pSD.c and pSD.i1."""
-    rect(cell, "pSD", x0 - 0.3, y0 - 0.45, x1 + 0.3, y1 + 0.3)
-
-
-def unit_array(kind, pattern, series=4, rail="vss", gate="bias", drains=None, name=None):
-    """Strings of `series` unit fingers (1 um x 10 um) stacked in y, one string per letter of
-    `pattern` (bottom first). Strings of the same letter are in parallel, with their drains on the
-    trunk of that letter; D marks a dummy string tied wholly to the rail. The rail is the sources,
-    the ring and (for pMOS) the shared NWell."""
-    letters = sorted(set(pattern) - {"D"})
-    active = device(kind, 1.0, 10.0, series)
-    dummy = device(kind, 1.0, 10.0, series, inner_contacts=True)
-    w = active.width
-    pitch = snap(w + active.BAR_HIGH + STRING_GAP)
-    end_x = active.activ_x
-    piece = Piece(name or f"lw_{kind}units_{pattern}")
-    cell = piece.cell
-
-    source_trunk = snap(-EAR + 0.5)
-    gate_trunk = snap(active.gate_x[0] + 5.0)
-    drain_trunk = {letter: snap(end_x + 0.7 + k * 1.0) for k, letter in enumerate(letters)}
-    source_x = active.diffusion_x[0] + CONT / 2
-    drain_x = active.diffusion_x[-1] - CONT / 2
-
-    for row, letter in enumerate(pattern):
-        y = row * pitch
-        if letter == "D":
-            place(cell, dummy.cell, 0, y)
-            # every node of a dummy on the rail: strips to a bottom bar, gate bar to the ear
-            for x in dummy.diffusion_x:
-                rect(cell, "Metal1", x - CONT / 2, y - 0.2, x + CONT / 2, y)
-            rect(cell, "Metal1", -EAR, y - 0.45, drain_x + CONT, y - 0.2)
-            bar = dummy.gate_bar
-            rect(cell, "Metal1", -EAR, y + bar[1], bar[2], y + bar[3])
-            rect(cell, "Metal1", -EAR, y - 0.45, -EAR + 0.7, y + bar[3])
-            rect(cell, "Metal1", -EAR, y, source_x, y + w)
-            via(cell, "Metal1", source_trunk, y + w / 2, TRUNK, 0.5)
-            continue
-        place(cell, active.cell, 0, y)
-        rect(cell, "Metal1", -EAR, y, source_x, y + w)
-        via(cell, "Metal1", source_trunk, y + w / 2, TRUNK, 0.5)
-        rect(cell, "Metal1", drain_x, y, drain_trunk[letter] + TRUNK / 2 + 0.1, y + w)
-        via(cell, "Metal1", drain_trunk[letter], y + w / 2, TRUNK, 0.5)
-        bar = active.gate_bar
-        rect(cell, "Metal2", gate_trunk - TRUNK / 2, y + bar[1], gate_trunk + TRUNK / 2, y + bar[3])
-        cuts(cell, "Via1", gate_trunk - 0.1, y + bar[1], gate_trunk + 0.1, y + bar[3], VIA, VIA_SPACE, 0)
-
-    top = (len(pattern) - 1) * pitch + active.poly_high
-    if kind == "p":
-        pmos_implant(cell, 0, 0, end_x, top)
-
-    # ring, well and thick oxide
-    x0, y0 = -EAR - 1.6, -0.45 - 1.6
-    x1, y1 = max(drain_trunk.values()) + TRUNK / 2 + 1.6, top + 1.6
-    ring(cell, "p" if kind == "n" else "n", x0, y0, x1, y1)
-    if kind == "p":
-        rect(cell, "NWell", x0, y0, x1, y1)
-    margin = WELL_MARGIN + 0.4 if kind == "p" else TGO_MARGIN
-    rect(cell, "ThickGateOx", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-
-    # trunks: the source trunk lands on the ring, the others leave over it on Metal2
-    wire(cell, "Metal2", source_trunk, y0 + TAP / 2, source_trunk, (len(pattern) - 1) * pitch + w / 2, TRUNK)
-    via(cell, "Metal1", source_trunk, y0 + TAP / 2, TRUNK, 0.5)
-    exit_y = y1 + 1.5
-    first = min(row for row, letter in enumerate(pattern) if letter != "D") * pitch
-    wire(cell, "Metal2", gate_trunk, first + w, gate_trunk, exit_y, TRUNK)
-    piece.port(gate, "Metal2", gate_trunk - TRUNK / 2, exit_y - 0.5, gate_trunk + TRUNK / 2, exit_y)
-    for letter, x in drain_trunk.items():
-        low = min(row for row, item in enumerate(pattern) if item == letter) * pitch
-        wire(cell, "Metal2", x, low + w / 2, x, exit_y, TRUNK)
-        piece.port((drains or {}).get(letter, letter), "Metal2", x - TRUNK / 2, exit_y - 0.5, x + TRUNK / 2, exit_y)
-    piece.port(rail, "Metal1", x0, y0, x0 + TAP, y0 + 2.0)
-    piece.ring = (x0, y0, x1, y1)
-    return piece
-
-
-def pair_device(kind, width=10.0, length=10.0, fingers=1, name=None):
-    """A 100 um2 signal device: `fingers` gates of width/fingers each in parallel. A pMOS gets its
-    own NWell tied to its source by a tie strip at the left end, as the gm cells need."""
-    finger = snap(width / fingers)
-    mos = device(kind, finger, length, fingers, inner_contacts=True)
-    piece = Piece(name or f"lw_{kind}pair_w{width:g}_l{length:g}_g{fingers}")
-    cell = piece.cell
-    place(cell, mos.cell, 0, 0)
-    w, end_x = mos.width, mos.activ_x
-    strips = mos.diffusion_x
-    sources = strips[0::2]
-    drains = strips[1::2]
-
-    # source ears, joined on Metal2 below the device
-    left = snap(strips[0] + CONT / 2)
-    tap_x0 = -2.0 if kind == "p" else -EAR
-    rect(cell, "Metal1", tap_x0, 0, left, w)
-    if kind == "p":
-        tie_strip(cell, "n", -2.0, 0, -2.0 + TAP, w)
-    source_x = [snap(-EAR + 0.5)]
-    if len(sources) > 1:
-        right = snap(strips[-1] - CONT / 2)
-        rect(cell, "Metal1", right, 0, end_x + EAR, w)
-        source_x.append(snap(end_x + EAR - 0.5))
-    top = snap(mos.gate_bar[3] + 1.0)
-    join_y = -2.0
-    for x in source_x:
-        low = join_y if len(source_x) > 1 else 0.25
-        wire(cell, "Metal2", x, low, x, w - 0.25, TRUNK)
-        for y in cut_positions(0.5, w - 0.5, VIA, 1.0, 0):
-            via(cell, "Metal1", x, y + VIA / 2, TRUNK, 0.5)
-    if len(source_x) > 1:
-        wire(cell, "Metal2", source_x[0], join_y, source_x[-1], join_y, TRUNK)
-    wire(cell, "Metal2", source_x[0], w - 0.25, source_x[0], top - TRUNK / 2, TRUNK)
-    piece.port("s", "Metal2", source_x[0] - TRUNK / 2, top - 0.5, source_x[0] + TRUNK / 2, top)
-
-    # drain: a side ear for one finger, a strip down past the source join for two
-    if fingers == 1:
-        drain_x = snap(end_x + EAR - 0.5)
-        rect(cell, "Metal1", snap(strips[-1] - CONT / 2), 0, end_x + EAR, w)
-        wire(cell, "Metal2", drain_x, join_y + TRUNK / 2, drain_x, w - 0.25, TRUNK)
-        for y in cut_positions(0.5, w - 0.5, VIA, 1.0, 0):
-            via(cell, "Metal1", drain_x, y + VIA / 2, TRUNK, 0.5)
-        piece.port("d", "Metal2", drain_x - TRUNK / 2, join_y, drain_x + TRUNK / 2, join_y + 0.5)
-    else:
-        for x in drains:
-            rect(cell, "Metal1", x - CONT / 2, -4.0, x + CONT / 2, 0)
-            via(cell, "Metal1", x, -3.75, TRUNK, 0.5)
-        wire(cell, "Metal2", drains[0], -3.75, drains[-1], -3.75, TRUNK)
-        piece.port("d", "Metal2", drains[0] - TRUNK / 2, -4.0, drains[0] + TRUNK / 2, -3.5)
-
-    # gate: one via on the bar, a stub up
-    bar = mos.gate_bar
-    gate_x = snap(mos.gate_x[0] + min(length, 10.0) / 2)
-    rect(cell, "Metal2", gate_x - TRUNK / 2, bar[1], gate_x + TRUNK / 2, top)
-    cuts(cell, "Via1", gate_x - 0.1, bar[1], gate_x + 0.1, bar[3], VIA, VIA_SPACE, 0)
-    piece.port("g", "Metal2", gate_x - TRUNK / 2, top - 0.5, gate_x + TRUNK / 2, top)
-
-    if kind == "p":
-        pmos_implant(cell, 0, 0, end_x, mos.poly_high)
-        piece.well = (snap(tap_x0 - WELL_MARGIN), -WELL_MARGIN,
-                      snap(max(end_x, end_x + (EAR if len(sources) > 1 else 0)) + WELL_MARGIN),
-                      snap(mos.poly_high + WELL_MARGIN))
-        rect(cell, "NWell", *piece.well)
-    piece.extent = (tap_x0, -4.0 if fingers > 1 else join_y, end_x + EAR, top)
-    return piece
-
-
-def mirrored(ports, axis):
-    """Port boxes of a piece placed mirrored about x = axis / 2 (origin moved to axis)."""
-    return {name: (layer, (snap(axis - box[2]), box[1], snap(axis - box[0]), box[3]))
-            for name, (layer, box) in ports.items()}
-
-
-WELL_SPACE = 2.0            # NW.b1 is 1.8 between NWells on different nets
-
-
-def pair_piece(kind, width=10.0, length=10.0, fingers=1, name=None):
-    """Two matched signal devices side by side, the right one mirrored, inside a guard ring: an
-    n+ ring in its own NWell (to vdd) around pMOS, a p+ ring (to vss) around nMOS."""
-    half = pair_device(kind, width, length, fingers)
-    piece = Piece(name or f"lw_{kind}pair")
-    cell = piece.cell
-    x0, y0, x1, y1 = half.extent
-    if kind == "p":
-        wx0, wy0, wx1, wy1 = half.well
-        x0, y0, x1, y1 = min(x0, wx0), min(y0, wy0), max(x1, wx1), max(y1, wy1)
-        gap = WELL_SPACE
-    else:
-        gap = 1.0
-    # right copy: mirrored so its tie sits at the outer edge
-    offset = snap(2 * x1 + gap)
-    place(cell, half.cell, 0, 0)
-    place(cell, half.cell, offset, 0, mirror_x=True)
-    for name_, (layer, box) in half.ports.items():
-        piece.port(name_ + "1", layer, *box)
-    for name_, (layer, box) in mirrored(half.ports, offset).items():
-        piece.port(name_ + "2", layer, *box)
-
-    clearance = WELL_SPACE + WELL_MARGIN + TAP if kind == "p" else 1.6
-    rx0, ry0 = snap(x0 - clearance), snap(y0 - clearance)
-    rx1, ry1 = snap(offset - x0 + clearance), snap(y1 + clearance)
-    ring(cell, "n" if kind == "p" else "p", rx0, ry0, rx1, ry1)
-    margin = WELL_MARGIN + 0.4 if kind == "p" else TGO_MARGIN
-    rect(cell, "ThickGateOx", rx0 - margin, ry0 - margin, rx1 + margin, ry1 + margin)
-    piece.port("vdd" if kind == "p" else "vss", "Metal1", rx0, ry0, rx0 + TAP, ry0 + 2.0)
-    piece.ring = (rx0, ry0, rx1, ry1)
-    return piece
-
-
+    rect(cell, "pSD", x0 - 0.3, y0 - 0.45, x1 + 0.3, y1 + 0.45)
 _MIM = {}
 
 
@@ -584,156 +400,307 @@ def mim_tab_at(cell, x, y, net):
     cuts(cell, "TopVia2", *box, TOPVIA2, TOPVIA2_SPACE, TM_OVER_TOPVIA2)
 
 
-def mim_piece():
-    """One unit alone, with its top plate up on TopMetal2 and its bottom plate through a tab."""
-    piece = Piece("lw_cmim")
-    place(piece.cell, mim_unit(), 0, 0)
-    stripe = STRIPE_Y["N"]
-    rect(piece.cell, "TopMetal2", 1.0, stripe, MIM_SIDE - 1.0, stripe + STRIPE)
-    cuts(piece.cell, "TopVia2", 1.0, stripe, MIM_SIDE - 1.0, stripe + STRIPE, TOPVIA2, TOPVIA2_SPACE, TM_OVER_TOPVIA2)
-    mim_tab_at(piece.cell, MIM_SIDE + MIM_PLATE, 0, "P")
-    rect(piece.cell, "TopMetal2", MIM_SIDE + 1.0, STRIPE_Y["P"], MIM_SIDE + 6.0, STRIPE_Y["P"] + STRIPE)
-    piece.port("top", "TopMetal2", 1.0, stripe, 3.0, stripe + STRIPE)
-    piece.port("bottom", "TopMetal2", MIM_SIDE + 4.0, STRIPE_Y["P"], MIM_SIDE + 6.0, STRIPE_Y["P"] + STRIPE)
+
+# Device grids
+
+ROW_GAP = 1.48              # Activ to Activ beyond the finger width, room for the gate bar
+FLIP_GAP = 1.0              # extra room below a flipped top dummy, whose gate bar faces down
+STRAP = 0.5                 # Metal2 strap and trunk width
+STRAP_PITCH = 1.0
+GATE_CLEAR = 3.0            # first gate trunk left of a block's Activ
+BLOCK_GAP = 2.0
+RING_GAP = 1.6              # devices to the inner edge of a guard ring
+EXIT = 1.0                  # straps end this far above the ring
+TIE_ROWS = 8
+
+
+class Block:
+    """Rows of one device shape (finger width, length, gates a row) stacked in y. Each row is
+    (gate net, [net of each diffusion column, left to right]). With dummies, a row tied wholly to
+    the grid's body is added below and above."""
+
+    def __init__(self, width, length, gates, rows, dummies=False):
+        for gate, nets in rows:
+            if len(nets) != gates + 1:
+                raise ValueError(f"{gates} gates need {gates + 1} diffusion nets, got {nets}")
+        self.width, self.length, self.gates = width, length, gates
+        self.rows, self.dummies = rows, dummies
+
+        # a body tie across the block after every TIE_ROWS rows, for the latch-up rules LU.a and LU.b
+        self.layout = []
+        for k, row in enumerate(rows):
+            if k and k % TIE_ROWS == 0 and len(rows) > TIE_ROWS + 2:
+                self.layout.append(None)
+            self.layout.append(row)
+
+
+def offsets(count):
+    return [STRAP_PITCH * k for k in (0, -1, 1, -2, 2, -3, 3)[:count]]
+
+
+class Grid:
+    """Blocks of devices side by side in one guard ring: a p+ ring to the body (vss) around nMOS,
+    or an n+ ring and NWell on the body net around pMOS. Every diffusion column carries a Metal2
+    strap for each net it holds, and every gate net a Metal2 trunk, all leaving at the top edge.
+    `ports` lists (net, x, y) of their ends."""
+
+    def __init__(self, name, kind, body, blocks):
+        self.name, self.kind, self.body = name, kind, body
+        self.cell = gdstk.Cell(name)
+        self.ports = []
+        self.straps = {}
+        x = 0.0
+        for block in blocks:
+            gate_nets = list(dict.fromkeys(gate for gate, _ in block.rows))
+            x = snap(x + GATE_CLEAR + STRAP_PITCH * (len(gate_nets) - 1) + STRAP / 2 + 1.0)
+            x = self._block(block, x, gate_nets) + BLOCK_GAP
+        self._ring()
+
+    def _reach(self, net, x, y):
+        key = (net, snap(x))
+        self.straps[key] = min(self.straps.get(key, y), y)
+
+    def _block(self, block, left, gate_nets):
+        """Draw one block with its Activ starting at x = left; return its right edge."""
+        kind, cell = self.kind, self.cell
+        active = device(kind, block.width, block.length, block.gates, inner_contacts=True)
+        w, bar = active.width, active.gate_bar
+        columns = [snap(left + x) for x in active.diffusion_x]
+        column_nets = [list(dict.fromkeys(nets[c] for _, nets in block.rows)) for c in range(len(columns))]
+        strap_x = [{net: snap(columns[c] + off) for net, off in zip(column_nets[c], offsets(len(column_nets[c])))}
+                   for c in range(len(columns))]
+        gate_x = {net: snap(left - GATE_CLEAR - STRAP_PITCH * k) for k, net in enumerate(gate_nets)}
+        pitch = snap(w + ROW_GAP)
+
+        tie_x = snap(max([left + active.activ_x] + [x for column in strap_x for x in column.values()]) + STRAP_PITCH)
+        y = 0.0
+        segment = y
+        if block.dummies:
+            self._dummy(active, left, y, flipped=False)
+            y += pitch
+        for row in block.layout:
+            if row is None:
+                if kind == "p":
+                    pmos_implant(cell, left, segment, left + active.activ_x, y - pitch + w)
+                tie_strip(cell, "n" if kind == "p" else "p", left, y, left + active.activ_x, y + TAP)
+                rect(cell, "Metal1", left, y, tie_x + 0.25, y + TAP)
+                via(cell, "Metal1", tie_x, y + TAP / 2, 0.5, 0.5)
+                self._reach(self.body, tie_x, y + TAP / 2)
+                y = snap(y + TAP + 1.0)
+                segment = y
+                continue
+            gate, nets = row
+            place(cell, active.cell, left, y)
+            middle = snap(y + w / 2)
+            for c, net in enumerate(nets):
+                x = strap_x[c][net]
+                rect(cell, "Metal1", min(x - 0.25, columns[c] - CONT / 2), middle - 0.2,
+                     max(x + 0.25, columns[c] + CONT / 2), middle + 0.2)
+                via(cell, "Metal1", x, middle, 0.5, 0.5)
+                self._reach(net, x, middle)
+            gx = gate_x[gate]
+            bar_middle = snap(y + (bar[1] + bar[3]) / 2)
+            rect(cell, "Metal1", gx - 0.25, y + bar[1], left + bar[2], y + bar[3])
+            via(cell, "Metal1", gx, bar_middle, 0.5, 0.5)
+            self._reach(gate, gx, bar_middle)
+            y += pitch
+        top = y - pitch + w
+        if block.dummies:
+            y += FLIP_GAP
+            self._dummy(active, left, y, flipped=True)
+            top = y + w
+        if kind == "p":
+            pmos_implant(self.cell, left, segment, left + active.activ_x, top)
+        right = tie_x if None in block.layout else max([left + active.activ_x] + [x for column in strap_x for x in column.values()])
+        return snap(right + STRAP / 2)
+
+    def _dummy(self, active, left, y, flipped):
+        """A row with every node on the body: its stubs joined by a Metal1 bar on the side away
+        from its gate bar, the gate bar joined to the first stub, and a strip out to the ring."""
+        cell, w, bar = self.cell, active.width, active.gate_bar
+        first = left + active.diffusion_x[0]
+        last = left + active.diffusion_x[-1]
+        if flipped:
+            cell.add(gdstk.Reference(active.cell, (snap(left), snap(y + w)), x_reflection=True))
+            join = (y + w + 0.2, y + w + 0.45)
+            gate_bar = (y + w - bar[3], y + w - bar[1])
+            stub = (y + w, join[1])
+            tie = (first - CONT / 2, y + w - bar[3], first + CONT / 2, y)
+        else:
+            place(cell, active.cell, left, y)
+            join = (y - 0.45, y - 0.2)
+            gate_bar = (y + bar[1], y + bar[3])
+            stub = (join[0], y)
+            tie = (first - CONT / 2, y + w, first + CONT / 2, y + bar[3])
+        for x in active.diffusion_x:
+            rect(cell, "Metal1", left + x - CONT / 2, stub[0], left + x + CONT / 2, stub[1])
+        rect(cell, "Metal1", first - CONT / 2, join[0], last + CONT / 2, join[1])
+        rect(cell, "Metal1", first - CONT / 2, gate_bar[0], left + bar[2], gate_bar[1])
+        rect(cell, "Metal1", *tie)
+        self.dummy_strips = getattr(self, "dummy_strips", [])
+        self.dummy_strips.append((snap((first + last) / 2), join, flipped))
+
+    def _ring(self):
+        cell = self.cell
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        x0, y0 = snap(x0 - RING_GAP - TAP), snap(y0 - RING_GAP - TAP)
+        x1, y1 = snap(x1 + RING_GAP + TAP), snap(y1 + RING_GAP + TAP)
+        ring(cell, "p" if self.kind == "n" else "n", x0, y0, x1, y1)
+        if self.kind == "p":
+            rect(cell, "NWell", x0, y0, x1, y1)
+        margin = WELL_MARGIN + 0.4 if self.kind == "p" else TGO_MARGIN
+        rect(cell, "ThickGateOx", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+        self.ring_box = (x0, y0, x1, y1)
+
+        for x, join, flipped in getattr(self, "dummy_strips", []):
+            if flipped:
+                rect(cell, "Metal1", x - 0.3, join[0], x + 0.3, y1 - TAP / 2)
+            else:
+                rect(cell, "Metal1", x - 0.3, y0 + TAP / 2, x + 0.3, join[1])
+
+        exit_y = snap(y1 + EXIT)
+        body_x = snap(x0 + TAP / 2)
+        via(cell, "Metal1", body_x, snap(y0 + TAP / 2), 0.5, 0.5)
+        self._reach(self.body, body_x, snap(y0 + TAP / 2))
+        for (net, x), low in sorted(self.straps.items(), key=lambda item: item[0][1]):
+            wire(cell, "Metal2", x, low, x, exit_y - STRAP / 2, STRAP)
+            self.ports.append((net, x, exit_y))
+        self.outline = (x0 - 1.0, y0 - 1.0, x1 + 1.0, exit_y)
+
+
+def mesh_block(letters, dummies=True):
+    """Unit arrays of four strings of four 1 um x 10 um fingers, strings of each array joined at
+    their level nodes. `letters` maps a letter to (gate, source, drain, level prefix); strings are
+    interleaved in the order ABCD DCBA ABCD DCBA, so every array has the same centroid."""
+    order = list(letters)
+    pattern = (order + order[::-1]) * 2
+    rows = []
+    for letter in pattern:
+        gate, source, drain, prefix = letters[letter]
+        rows.append((gate, [source, prefix + ".r1", prefix + ".r2", prefix + ".r3", drain]))
+    return Block(UNIT_W, UNIT_L, 4, rows, dummies=dummies)
+
+
+def finger_block(devices, width, length, fingers_per_row, dummies=False):
+    """Multi-finger devices as rows of fingers with alternating source and drain, interleaved
+    ABBA by row. `devices` lists (gate, source, drain, fingers)."""
+    groups = []
+    for gate, source, drain, fingers in devices:
+        if fingers % fingers_per_row:
+            raise ValueError(f"{fingers} fingers do not fill rows of {fingers_per_row}")
+        nets = [source if c % 2 == 0 else drain for c in range(fingers_per_row + 1)]
+        groups.append([(gate, nets)] * (fingers // fingers_per_row))
+    rows = []
+    if len(groups) == 2 and len(groups[0]) == len(groups[1]):
+        a, b = groups
+        for k in range(len(a)):
+            rows += [a[k], b[k]] if k % 2 == 0 else [b[k], a[k]]
+    else:
+        for group in groups:
+            rows += group
+    return Block(width, length, fingers_per_row, rows, dummies=dummies)
+
+
+def cap_piece(name, rows, p_net, n_net):
+    """A Cd array whose P and N bars come down to Metal2 at their upper ends."""
+    piece = cap_array(rows, name=name, exit="high")
+    ports = []
+    for port, net in (("P", p_net), ("N", n_net)):
+        layer, (x0, y0, x1, y1) = piece.ports[port]
+        x, y = snap((x0 + x1) / 2), snap(y1 - 1.0)
+        via_stack(piece.cell, "Metal2", "TopMetal2", x, y)
+        ports.append((net, x, snap(y + 0.3)))
+    piece.ports = ports
+    (x0, y0), (x1, y1) = piece.cell.bounding_box()
+    piece.outline = (x0, y0, x1, y1)
+    piece.name = name
     return piece
 
 
-def via_stack_piece():
-    """Metal1 to TopMetal2 stack, the way a Cd node comes down to the devices."""
-    piece = Piece("lw_viastack")
-    via_stack(piece.cell, "Metal1", "TopMetal2", 0, 0)
-    piece.port("a", "Metal1", -0.3, -0.3, 0.3, 0.3)
-    piece.port("a_top", "TopMetal2", -1.0, -1.0, 1.0, 1.0)
-    return piece
+# Assembly
+
+TRACK = 0.5                 # Metal3 track and Metal4 spine width
+TRACK_PITCH = 1.5
+PIECE_GAP = 4.0             # NW.b1 between wells of different nets, with the rings' NWell margins
+SPINE_CLEAR = 4.0
 
 
-class Placed:
-    """A piece referenced in a parent, with its port boxes and outline in the parent's coordinates.
-    flip_y mirrors it top to bottom."""
+class Floor:
+    """Rows of pieces from the bottom up, each row followed by a channel of Metal3 tracks that
+    its ports reach on Metal2. Nets met in more than one channel, and the cell's ports, run on
+    Metal4 spines left of the rows."""
 
-    def __init__(self, parent, piece, x, y, flip_y=False):
-        x, y = snap(x), snap(y)
-        parent.add(gdstk.Reference(piece.cell, (x, y), x_reflection=flip_y))
-        self.ports = {name: (layer, self._box(box, x, y, flip_y)) for name, (layer, box) in piece.ports.items()}
-        self.ring = self._box(piece.ring, x, y, flip_y) if hasattr(piece, "ring") else None
-        self.outline = self._box(piece.bbox(), x, y, flip_y)
+    def __init__(self, name, ports):
+        self.cell = gdstk.Cell(name)
+        self.top_ports = ports
+        self.rows = []
+
+    def row(self, pieces, gap=PIECE_GAP):
+        self.rows.append((pieces, gap))
+
+    def build(self):
+        cell = self.cell
+        y = 0.0
+        channels = []
+        for pieces, gap in self.rows:
+            x = 0.0
+            ports = []
+            height = 0.0
+            for piece in pieces:
+                ox0, oy0, ox1, oy1 = piece.outline
+                dx, dy = snap(x - ox0), snap(y - oy0)
+                cell.add(gdstk.Reference(piece.cell, (dx, dy)))
+                ports += [(net, snap(px + dx), snap(py + dy)) for net, px, py in piece.ports]
+                x = snap(x + ox1 - ox0 + gap)
+                height = max(height, oy1 - oy0)
+            bottom = snap(y + height + 1.0)
+            nets = list(dict.fromkeys(net for net, _, _ in ports))
+            tracks = {net: snap(bottom + 1.5 + k * TRACK_PITCH) for k, net in enumerate(nets)}
+            channels.append((ports, tracks))
+            y = snap(bottom + 1.5 + len(nets) * TRACK_PITCH + 2.0)
+        self._check_drops(channels)
+
+        count = {}
+        for _, tracks in channels:
+            for net in tracks:
+                count[net] = count.get(net, 0) + 1
+        spines = [net for net in self.top_ports] + sorted(net for net, n in count.items()
+                                                          if n > 1 and net not in self.top_ports)
+        spine_x = {net: snap(-SPINE_CLEAR - k * TRACK_PITCH) for k, net in enumerate(spines)}
+        reach = {}
+        for ports, tracks in channels:
+            span = {}
+            for net, x, y_port in ports:
+                wire(cell, "Metal2", x, y_port, x, tracks[net], STRAP)
+                via(cell, "Metal2", x, tracks[net], 0.6, 0.6)
+                low, high = span.get(net, (x, x))
+                span[net] = (min(low, x), max(high, x))
+            for net, (low, high) in span.items():
+                if net in spine_x:
+                    low = spine_x[net]
+                    via(cell, "Metal3", low, tracks[net], 0.6, 0.6)
+                    ys = reach.setdefault(net, [])
+                    ys.append(tracks[net])
+                wire(cell, "Metal3", low, tracks[net], high, tracks[net], TRACK)
+        top = y
+        for net, x in spine_x.items():
+            ys = reach.get(net)
+            if not ys:
+                raise SystemExit(f"{self.cell.name}: port {net} reaches no piece")
+            high = top if net in self.top_ports else max(ys)
+            wire(cell, "Metal4", x, min(ys), x, high, TRACK)
+            if net in self.top_ports:
+                pin(cell, "Metal4", net, x - TRACK / 2, high - 2.0, x + TRACK / 2, high)
+        return self
 
     @staticmethod
-    def _box(box, x, y, flip_y):
-        x0, y0, x1, y1 = box
-        if flip_y:
-            y0, y1 = -y1, -y0
-        return (snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y))
-
-    def centre(self, name):
-        layer, (x0, y0, x1, y1) = self.ports[name]
-        return snap((x0 + x1) / 2), snap((y0 + y1) / 2)
-
-
-TRACK = 0.5                 # Metal3 track width
-TRACK_PITCH = 1.5
-
-
-class Channel:
-    """Horizontal Metal3 tracks between two rows of pieces; ports on Metal2 reach them by
-    vertical Metal2 wires and a Via2."""
-
-    def __init__(self, cell, bottom, nets):
-        self.cell = cell
-        self.y = {net: snap(bottom + 2.0 + k * TRACK_PITCH) for k, net in enumerate(nets)}
-        self.top = snap(bottom + 2.0 + (len(nets) - 1) * TRACK_PITCH + 2.0)
-        self.span = {}
-
-    def drop(self, net, x, y):
-        """A Metal2 wire from a port at (x, y) to the net's track."""
-        track = self.y[net]
-        wire(self.cell, "Metal2", x, y, x, track, TRUNK)
-        via(self.cell, "Metal2", x, track, 0.6, 0.6)
-        self.reach(net, x)
-
-    def reach(self, net, x):
-        low, high = self.span.get(net, (x, x))
-        self.span[net] = (min(low, x), max(high, x))
-
-    def draw(self):
-        for net, (low, high) in self.span.items():
-            wire(self.cell, "Metal3", low, self.y[net], high, self.y[net], TRACK)
-
-
-def test_cell(name="lw_test"):
-    """A tiny gm stage built from the pieces, for LVS: a 4 x 4 PU tail (four strings of four unit
-    fingers) under dummies, a 10 um x 10 um pMOS pair in wells tied to their source, NU sinks as
-    two interleaved 2 x 4 arrays (ABBA with dummies), and a Cd of one unit per half with a dummy
-    at each edge."""
-    piece = Piece(name)
-    cell = piece.cell
-    tail = unit_array("p", "DAAAAD", rail="vdd", gate="pbias", drains={"A": "src"}, name=name + "_tail")
-    pair = pair_piece("p", 10.0, 10.0, 1, name=name + "_pair")
-    sinks = unit_array("n", "DABBAD", rail="vss", gate="nbias", drains={"A": "outp", "B": "outn"},
-                       name=name + "_sinks")
-    cd = cap_array(["DABD"], name=name + "_cd", exit="high")
-    left = 20.0
-
-    # Cd at the bottom, its bars carried up to Metal4
-    cd_placed = Placed(cell, cd, 0, 0)
-    stacks = {}
-    for net, port in (("outp", "P"), ("outn", "N")):
-        x, y = cd_placed.centre(port)
-        via_stack(cell, "Metal4", "TopMetal2", x, y)
-        stacks[net] = (x, y)
-
-    # sinks, then channel 2, the pair, channel 1 and the tail (flipped so its ports face down)
-    sinks_y = cd_placed.outline[3] + 6.0 - sinks.ring[1]
-    sinks_placed = Placed(cell, sinks, left - sinks.ring[0], sinks_y)
-    lower = Channel(cell, sinks_placed.outline[3], ["nbias", "outp", "outn"])
-    pair_y = lower.top + 2.0 - pair.ring[1]
-    pair_placed = Placed(cell, pair, left - pair.ring[0], pair_y)
-    upper = Channel(cell, pair_placed.outline[3], ["inn", "inp", "src", "pbias"])
-    tail_y = upper.top + 2.0 + tail.ring[3]
-    tail_placed = Placed(cell, tail, left - tail.ring[0], tail_y, flip_y=True)
-
-    # channel 1: tail drain to both pair sources, gates out to the left
-    for port, net in (("src", "src"), ("pbias", "pbias")):
-        x, y = tail_placed.centre(port)
-        upper.drop(net, x, tail_placed.ports[port][1][3])
-    for port, net in (("s1", "src"), ("s2", "src"), ("g1", "inp"), ("g2", "inn")):
-        x, y = pair_placed.centre(port)
-        upper.drop(net, x, pair_placed.ports[port][1][1])
-
-    # channel 2: pair drains to the sink trunks and down to Cd
-    for port, net in (("d1", "outn"), ("d2", "outp")):
-        x, y = pair_placed.centre(port)
-        lower.drop(net, x, pair_placed.ports[port][1][3])
-    for port in ("outp", "outn", "nbias"):
-        x, y = sinks_placed.centre(port)
-        lower.drop(port, x, sinks_placed.ports[port][1][1])
-    for net, (x, y) in stacks.items():
-        track = lower.y[net]
-        wire(cell, "Metal4", x, y, x, track, 1.0)
-        via(cell, "Metal3", x, track, 1.0, 0.6)
-        lower.reach(net, x)
-
-    # pins on the tracks' left ends
-    pin_x = -6.0
-    for channel, nets in ((upper, ("inp", "inn", "pbias")), (lower, ("nbias", "outp", "outn"))):
-        for net in nets:
-            channel.reach(net, pin_x)
-            piece.port(net, "Metal3", pin_x - TRACK / 2, channel.y[net] - TRACK / 2, pin_x + 1.0, channel.y[net] + TRACK / 2)
-    upper.draw()
-    lower.draw()
-
-    # vdd: the tail's ring and the pair's ring joined on Metal2 at their left sides
-    x = snap(left + TAP / 2)
-    top_ring, pair_ring = tail_placed.ring, pair_placed.ring
-    wire(cell, "Metal2", x, pair_ring[3] - 1.0, x, top_ring[1] + 1.0, TRUNK)
-    via(cell, "Metal1", x, pair_ring[3] - 1.0, TAP, 0.6)
-    via(cell, "Metal1", x, top_ring[1] + 1.0, TAP, 0.6)
-    piece.port("vdd", "Metal1", top_ring[0], top_ring[3] - 3.0, top_ring[0] + TAP, top_ring[3] - 1.0)
-    ring_box = sinks_placed.ring
-    piece.port("vss", "Metal1", ring_box[0], ring_box[1] + 1.0, ring_box[0] + TAP, ring_box[1] + 3.0)
-    return piece
-
-
+    def _check_drops(channels):
+        """Drops of one channel must not touch, since each is a separate net until its track."""
+        for ports, tracks in channels:
+            drops = sorted((x, net) for net, x, _ in ports)
+            for (xa, na), (xb, nb) in zip(drops, drops[1:]):
+                if na != nb and xb - xa < STRAP + 0.5:
+                    raise SystemExit(f"drops of {na} and {nb} too close at x = {xa}, {xb}")
 CUT_COVER = {
     "Cont": (("Activ", "GatPoly"), ("Metal1",)),
     "Via1": (("Metal1",), ("Metal2",)),
@@ -763,28 +730,105 @@ def uncovered_cuts(cell):
     return missing
 
 
+
+# Device sizes, as in the cells (width, length, fingers); a size change is an edit here
+
+UNIT_W, UNIT_L = 1.0, 10.0                  # PU and NU fingers of the arrays
+GM = {"pair": (10.0, 10.0, 1), "degeneration": (2.5, 3.95, 1)}
+GM_FEEDBACK = {"pair": (10.0, 10.0, 1), "degeneration": (5.0, 7.9, 1)}
+GM_OUTPUT = {"tail": 36, "pair": (20.0, 5.0, 2), "degeneration": (10.0, 4.0, 1)}
+CMFB = {"tail": 2, "sense": (5.0, 10.0, 1), "diode": 2}
+CMFB_OUTPUT = {"tail": 3, "sense": (2.0, 10.0, 1), "diode": 3}
+OUTPUT_SINK = 104                           # NU fingers a side in the all-pass output sinks
+OUTPUT_CONTROL = 4                          # NU fingers a side on the output loop's diode
+CD_ROWS = ["DABABABD", "DBABABAD"]          # 1 pF units of one Cd, two 6 pF halves
+
+
+def pair_nets(fingers, source, drain):
+    return [source if c % 2 == 0 else drain for c in range(fingers + 1)]
+
+
+def gm_sides(name, sizes, inp, inn, outp, outn):
+    """The two wells of a gm cell (lagwell_gm or lagwell_gm_feedback), each on its own source:
+    the input device and the two degeneration halves."""
+    pair_w, pair_l, pair_fingers = sizes["pair"]
+    deg_w, deg_l, deg_fingers = sizes["degeneration"]
+    mid = name + ".mid"
+    grids = []
+    for side, own, other, drain in (("p", inp, inn, outn), ("n", inn, inp, outp)):
+        source = f"{name}.src{side}"
+        pair = Block(pair_w / pair_fingers, pair_l, pair_fingers,
+                     [(own, pair_nets(pair_fingers, source, drain))])
+        degeneration = Block(deg_w / deg_fingers, deg_l, deg_fingers,
+                             [(own, pair_nets(deg_fingers, source, mid)),
+                              (other, pair_nets(deg_fingers, source, mid))])
+        grids.append(Grid(f"{name.replace('.', '_')}_{side}", "p", source, [pair, degeneration]))
+    return grids
+
+
+def cmfb_sides(name, sizes, outp, outn, vcm, control):
+    """Sense and reference devices of a CMFB amplifier, one well a side on its tail."""
+    sense_w, sense_l, fingers = sizes["sense"]
+    grids = []
+    for side, sensed in (("p", outp), ("n", outn)):
+        tail = f"{name}.tail{side}"
+        block = Block(sense_w / fingers, sense_l, fingers,
+                      [(sensed, pair_nets(fingers, tail, "vss")), (vcm, pair_nets(fingers, tail, control))])
+        grids.append(Grid(f"{name.replace('.', '_')}_{side}", "p", tail, [block]))
+    return grids
+
+
+def lowpass(prefix, inp, inn, outp, outn):
+    """Rows of the lowpass section (lagwell_lp) from the bottom: Cd, the sinks and the CMFB
+    diode, the tails, then the wells of both gm cells and the CMFB."""
+    gm1, gm2, cmfb = prefix + ".gm1", prefix + ".gm2", prefix + ".cmfb"
+    control = prefix + ".cmctl"
+    cd = cap_piece(prefix + "_cd", CD_ROWS, outp, outn)
+
+    sinks = mesh_block({
+        "A": ("nbias", "vss", outp, prefix + ".sinkp"),
+        "B": ("nbias", "vss", outn, prefix + ".sinkn"),
+        "C": (control, "vss", outp, prefix + ".ctlp"),
+        "D": (control, "vss", outn, prefix + ".ctln"),
+    })
+    diode = Block(UNIT_W, UNIT_L, CMFB["diode"], [(control, pair_nets(CMFB["diode"], "vss", control))])
+    nmos = Grid(prefix + "_sinks", "n", "vss", [sinks, diode])
+
+    tails = mesh_block({
+        "A": ("pbias", "vdd", gm1 + ".srcp", gm1 + ".tailp"),
+        "B": ("pbias", "vdd", gm1 + ".srcn", gm1 + ".tailn"),
+        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
+        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
+    })
+    cmfb_tails = Block(UNIT_W, UNIT_L, CMFB["tail"],
+                       [("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailp")),
+                        ("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailn"))])
+    pmos = Grid(prefix + "_tails", "p", "vdd", [tails, cmfb_tails])
+
+    wells = gm_sides(gm1, GM, inp, inn, outp, outn)
+    wells += gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
+    wells += cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control)
+    return [[cd], [nmos], [pmos], wells]
+
+
+def lowpass_cell():
+    floor = Floor("lagwell_lp", ["vdd", "vss", "inp", "inn", "outp", "outn", "pbias", "nbias", "vcm"])
+    for row in lowpass("lp", "inp", "inn", "outp", "outn"):
+        floor.row(row)
+    return floor.build()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/core_gds")
+    parser.add_argument("--cell", default="lagwell_core", choices=["lagwell_lp", "lagwell_core"])
     args = parser.parse_args(argv)
     os.makedirs(args.folder, exist_ok=True)
-    pieces = [
-        unit_array("n", "A", series=1, rail="vss", gate="g", drains={"A": "d"}, name="lw_nunit"),
-        unit_array("p", "A", series=1, rail="vdd", gate="g", drains={"A": "d"}, name="lw_punit"),
-        unit_array("n", "DABBAD", rail="vss", gate="nbias", name="lw_nunits"),
-        unit_array("p", "DAAAAD", rail="vdd", gate="pbias", name="lw_punits"),
-        pair_piece("p", 10.0, 10.0, 1, name="lw_ppair"),
-        pair_piece("n", 20.0, 5.0, 2, name="lw_npair"),
-        via_stack_piece(),
-        mim_piece(),
-        cap_array(["DABABABD", "DBABABAD"]),
-        test_cell(),
-    ]
-    for piece in pieces:
-        missing = uncovered_cuts(piece.cell)
-        if missing:
-            raise SystemExit(f"{piece.cell.name}: {len(missing)} cuts without metal, first {missing[0]}")
-        print(write(piece.label().cell, args.folder))
+    floor = lowpass_cell() if args.cell == "lagwell_lp" else core_cell()
+    missing = uncovered_cuts(floor.cell)
+    if missing:
+        raise SystemExit(f"{floor.cell.name}: {len(missing)} cuts without metal, first {missing[0]}")
+    print(write(floor.cell, args.folder))
 
 
 def write(cell, folder):
