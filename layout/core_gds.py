@@ -411,7 +411,7 @@ GATE_CLEAR = 3.0            # first gate trunk left of a block's Activ
 BLOCK_GAP = 2.0
 RING_GAP = 1.6              # devices to the inner edge of a guard ring
 EXIT = 1.0                  # straps end this far above the ring
-TIE_ROWS = 8
+TIE_ROWS = 6
 
 
 class Block:
@@ -426,16 +426,22 @@ class Block:
         self.width, self.length, self.gates = width, length, gates
         self.rows, self.dummies = rows, dummies
 
-        # a body tie across the block after every TIE_ROWS rows, for the latch-up rules LU.a and LU.b
+        # body ties across the block at most TIE_ROWS rows apart, for the latch-up rules LU.a and
+        # LU.b, placed symmetrically so that interleaved arrays keep their common centroid
+        count = -(-len(rows) // TIE_ROWS) - 1
+        ties = {round(len(rows) * k / (count + 1)) for k in range(1, count + 1)}
         self.layout = []
         for k, row in enumerate(rows):
-            if k and k % TIE_ROWS == 0 and len(rows) > TIE_ROWS + 2:
+            if k in ties:
                 self.layout.append(None)
             self.layout.append(row)
 
 
 def offsets(count):
-    return [STRAP_PITCH * k for k in (0, -1, 1, -2, 2, -3, 3)[:count]]
+    steps = [0] + [sign * k for k in range(1, 6) for sign in (-1, 1)]
+    if count > len(steps):
+        raise ValueError(f"{count} nets on one diffusion column")
+    return [STRAP_PITCH * k for k in steps[:count]]
 
 
 class Grid:
@@ -582,8 +588,9 @@ def mesh_block(letters, dummies=True):
 
 
 def finger_block(devices, width, length, fingers_per_row, dummies=False):
-    """Multi-finger devices as rows of fingers with alternating source and drain, interleaved
-    ABBA by row. `devices` lists (gate, source, drain, fingers)."""
+    """Multi-finger devices as rows of fingers with alternating source and drain. `devices`
+    lists (gate, source, drain, fingers); devices with the same row count are interleaved by row
+    in the order AB BA AB, so they share a centroid."""
     groups = []
     for gate, source, drain, fingers in devices:
         if fingers % fingers_per_row:
@@ -591,10 +598,10 @@ def finger_block(devices, width, length, fingers_per_row, dummies=False):
         nets = [source if c % 2 == 0 else drain for c in range(fingers_per_row + 1)]
         groups.append([(gate, nets)] * (fingers // fingers_per_row))
     rows = []
-    if len(groups) == 2 and len(groups[0]) == len(groups[1]):
-        a, b = groups
-        for k in range(len(a)):
-            rows += [a[k], b[k]] if k % 2 == 0 else [b[k], a[k]]
+    if len({len(group) for group in groups}) == 1:
+        order = list(range(len(groups)))
+        for k in range(len(groups[0])):
+            rows += [groups[g][k] for g in (order if k % 2 == 0 else order[::-1])]
     else:
         for group in groups:
             rows += group
@@ -699,7 +706,7 @@ class Floor:
         for ports, tracks in channels:
             drops = sorted((x, net) for net, x, _ in ports)
             for (xa, na), (xb, nb) in zip(drops, drops[1:]):
-                if na != nb and xb - xa < STRAP + 0.5:
+                if na != nb and xb - xa < STRAP + 0.5 - 1e-6:
                     raise SystemExit(f"drops of {na} and {nb} too close at x = {xa}, {xb}")
 CUT_COVER = {
     "Cont": (("Activ", "GatPoly"), ("Metal1",)),
@@ -808,13 +815,109 @@ def lowpass(prefix, inp, inn, outp, outn):
     wells = gm_sides(gm1, GM, inp, inn, outp, outn)
     wells += gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
     wells += cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control)
-    return [[cd], [nmos], [pmos], wells]
+    return {"caps": [cd], "nmos": [nmos], "pmos": [pmos], "wells": wells}
+
+
+def allpass(prefix, inp, inn, outp, outn):
+    """Pieces of the all-pass section (lagwell_ap): the core as in the lowpass with gm1 as two
+    cells and two dummy gm cells, then the output stage of three like stages and its CMFB."""
+    gm1a, gm1b, gm2 = prefix + ".gm1a", prefix + ".gm1b", prefix + ".gm2"
+    dummya, dummyb = prefix + ".dummya", prefix + ".dummyb"
+    gm3, gm4, gm5 = prefix + ".gm3", prefix + ".gm4", prefix + ".gm5"
+    cmfb, output_cmfb = prefix + ".cmfb", prefix + ".ocmfb"
+    corep, coren = prefix + ".corep", prefix + ".coren"
+    control, output_control = prefix + ".cmctl", prefix + ".octl"
+    cd = cap_piece(prefix + "_cd", CD_ROWS, corep, coren)
+
+    # core sinks, output sinks and both loops' diodes
+    sinks = mesh_block({
+        "A": ("nbias", "vss", corep, prefix + ".sinkp1"),
+        "B": ("nbias", "vss", coren, prefix + ".sinkn1"),
+        "C": ("nbias", "vss", corep, prefix + ".sinkp2"),
+        "D": ("nbias", "vss", coren, prefix + ".sinkn2"),
+        "E": (control, "vss", corep, prefix + ".ctlp"),
+        "F": (control, "vss", coren, prefix + ".ctln"),
+    })
+    diodes = Block(UNIT_W, UNIT_L, 1, [(control, ["vss", control])] * CMFB["diode"]
+                   + [(output_control, ["vss", output_control])] * CMFB_OUTPUT["diode"])
+    core_sinks = Grid(prefix + "_sinks", "n", "vss", [sinks, diodes])
+    per_row = OUTPUT_SINK // 8
+    output_sinks = finger_block([("nbias", "vss", outp, OUTPUT_SINK), ("nbias", "vss", outn, OUTPUT_SINK)],
+                                UNIT_W, UNIT_L, per_row)
+    output_controls = finger_block([(output_control, "vss", outp, OUTPUT_CONTROL),
+                                    (output_control, "vss", outn, OUTPUT_CONTROL)],
+                                   UNIT_W, UNIT_L, OUTPUT_CONTROL)
+    stage_sinks = Grid(prefix + "_osinks", "n", "vss", [output_sinks, output_controls])
+
+    # core tails: gm1a, gm1b and gm2 in one common centroid, the dummies beside it
+    tails = mesh_block({
+        "A": ("pbias", "vdd", gm1a + ".srcp", gm1a + ".tailp"),
+        "B": ("pbias", "vdd", gm1a + ".srcn", gm1a + ".tailn"),
+        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
+        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
+        "E": ("pbias", "vdd", gm1b + ".srcp", gm1b + ".tailp"),
+        "F": ("pbias", "vdd", gm1b + ".srcn", gm1b + ".tailn"),
+    })
+    dummy_tails = mesh_block({
+        "A": ("pbias", "vdd", dummya + ".srcp", dummya + ".tailp"),
+        "B": ("pbias", "vdd", dummya + ".srcn", dummya + ".tailn"),
+        "C": ("pbias", "vdd", dummyb + ".srcp", dummyb + ".tailp"),
+        "D": ("pbias", "vdd", dummyb + ".srcn", dummyb + ".tailn"),
+    })
+    loop_tails = Block(UNIT_W, UNIT_L, 1,
+                       [("pbias", ["vdd", cmfb + ".tailp"])] * CMFB["tail"]
+                       + [("pbias", ["vdd", cmfb + ".tailn"])] * CMFB["tail"]
+                       + [("pbias", ["vdd", output_cmfb + ".tailp"])] * CMFB_OUTPUT["tail"]
+                       + [("pbias", ["vdd", output_cmfb + ".tailn"])] * CMFB_OUTPUT["tail"])
+    core_tails = Grid(prefix + "_tails", "p", "vdd", [tails, dummy_tails, loop_tails])
+    stage_tails = Grid(prefix + "_otails", "p", "vdd", [finger_block(
+        [("pbias", "vdd", stage + side, GM_OUTPUT["tail"]) for stage in (gm3, gm5, gm4) for side in (".srcp", ".srcn")],
+        UNIT_W, UNIT_L, GM_OUTPUT["tail"] // 3)])
+
+    wells = gm_sides(gm1a, GM, inp, inn, corep, coren)
+    wells += gm_sides(gm1b, GM, inp, inn, corep, coren)
+    wells += gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren)
+    wells += gm_sides(dummya, GM, corep, coren, "vss", "vss")
+    wells += gm_sides(dummyb, GM, corep, coren, "vss", "vss")
+    wells += cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control)
+    wells += gm_sides(gm3, GM_OUTPUT, corep, coren, outp, outn)
+    wells += gm_sides(gm5, GM_OUTPUT, inn, inp, outp, outn)
+    wells += gm_sides(gm4, GM_OUTPUT, outn, outp, outp, outn)
+    wells += cmfb_sides(output_cmfb, CMFB_OUTPUT, outp, outn, "vcm", output_control)
+    return {"caps": [cd], "nmos": [core_sinks, stage_sinks], "pmos": [core_tails, stage_tails], "wells": wells}
+
+
+def fill_rows(floor, pieces, width):
+    """Pieces left to right in rows no wider than `width`."""
+    row, used = [], 0.0
+    for piece in pieces:
+        size = piece.outline[2] - piece.outline[0] + PIECE_GAP
+        if row and used + size > width:
+            floor.row(row)
+            row, used = [], 0.0
+        row.append(piece)
+        used += size
+    if row:
+        floor.row(row)
 
 
 def lowpass_cell():
     floor = Floor("lagwell_lp", ["vdd", "vss", "inp", "inn", "outp", "outn", "pbias", "nbias", "vcm"])
-    for row in lowpass("lp", "inp", "inn", "outp", "outn"):
-        floor.row(row)
+    parts = lowpass("lp", "inp", "inn", "outp", "outn")
+    for group in ("caps", "nmos", "pmos", "wells"):
+        floor.row(parts[group])
+    return floor.build()
+
+
+def core_cell():
+    floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
+    lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
+    ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
+    caps = lp["caps"] + ap["caps"]
+    floor.row(caps)
+    width = sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in caps)
+    for group in ("nmos", "pmos", "wells"):
+        fill_rows(floor, lp[group] + ap[group], width)
     return floor.build()
 
 
