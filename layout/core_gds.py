@@ -647,54 +647,73 @@ class Floor:
 
     def build(self):
         cell = self.cell
-        y = 0.0
-        channels = []
+
+        # pieces left to right; ports in x and in height above their row's bottom
+        rows = []
         for pieces, gap in self.rows:
-            x = 0.0
-            ports = []
-            height = 0.0
+            x, height, placed, ports = 0.0, 0.0, [], []
             for piece in pieces:
                 ox0, oy0, ox1, oy1 = piece.outline
-                dx, dy = snap(x - ox0), snap(y - oy0)
-                cell.add(gdstk.Reference(piece.cell, (dx, dy)))
-                ports += [(net, snap(px + dx), snap(py + dy)) for net, px, py in piece.ports]
+                placed.append((piece, snap(x - ox0), snap(-oy0)))
+                ports += [(net, snap(px + x - ox0), snap(py - oy0)) for net, px, py in piece.ports]
                 x = snap(x + ox1 - ox0 + gap)
                 height = max(height, oy1 - oy0)
-            bottom = snap(y + height + 1.0)
-            nets = list(dict.fromkeys(net for net, _, _ in ports))
-            tracks = {net: snap(bottom + 1.5 + k * TRACK_PITCH) for k, net in enumerate(nets)}
-            channels.append((ports, tracks))
-            y = snap(bottom + 1.5 + len(nets) * TRACK_PITCH + 2.0)
-        self._check_drops(channels)
+            rows.append((placed, ports, height))
 
+        # a net with one strap in all (a level node of a unit mesh) needs no channel
         count = {}
-        for _, tracks in channels:
-            for net in tracks:
+        for _, ports, _ in rows:
+            for net, _, _ in ports:
                 count[net] = count.get(net, 0) + 1
-        spines = [net for net in self.top_ports] + sorted(net for net, n in count.items()
-                                                          if n > 1 and net not in self.top_ports)
-        spine_x = {net: snap(-SPINE_CLEAR - k * TRACK_PITCH) for k, net in enumerate(spines)}
+        rows = [(placed, [port for port in ports if count[port[0]] > 1 or port[0] in self.top_ports], height)
+                for placed, ports, height in rows]
+        self._check_drops(ports for _, ports, _ in rows)
+
+        # spines: nets met in more than one channel, and the cell's ports, at the left end of their drops
+        channels_of, leftmost = {}, {}
+        for k, (_, ports, _) in enumerate(rows):
+            for net, x, _ in ports:
+                channels_of.setdefault(net, set()).add(k)
+                leftmost[net] = min(leftmost.get(net, x), x)
+        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in self.top_ports]
+        spine_x, last = {}, -1e9
+        for net in sorted(spined, key=lambda n: leftmost[n]):
+            last = spine_x[net] = snap(max(leftmost[net], last + TRACK_PITCH))
+
+        # rows and their channels from the bottom up; nets share a track where their spans leave room
         reach = {}
-        for ports, tracks in channels:
-            span = {}
-            for net, x, y_port in ports:
-                wire(cell, "Metal2", x, y_port, x, tracks[net], STRAP)
-                via(cell, "Metal2", x, tracks[net], 0.6, 0.6)
-                low, high = span.get(net, (x, x))
-                span[net] = (min(low, x), max(high, x))
-            for net, (low, high) in span.items():
+        y = 0.0
+        for placed, ports, height in rows:
+            for piece, dx, dy in placed:
+                cell.add(gdstk.Reference(piece.cell, (dx, snap(dy + y))))
+            spans = {}
+            for net, x, _ in ports:
+                low, high = spans.get(net, (x, x))
                 if net in spine_x:
-                    low = spine_x[net]
-                    via(cell, "Metal3", low, tracks[net], 0.6, 0.6)
-                    ys = reach.setdefault(net, [])
-                    ys.append(tracks[net])
-                wire(cell, "Metal3", low, tracks[net], high, tracks[net], TRACK)
-        top = y
+                    low, high = min(low, spine_x[net]), max(high, spine_x[net])
+                spans[net] = (min(low, x), max(high, x))
+            ends, track = [], {}
+            for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+                index = next((k for k, end in enumerate(ends) if end + TRACK_PITCH < low), len(ends))
+                if index == len(ends):
+                    ends.append(high)
+                ends[index] = high
+                track[net] = index
+            bottom = snap(y + height + 1.0)
+            track_y = {net: snap(bottom + 1.5 + index * TRACK_PITCH) for net, index in track.items()}
+            for net, x, port_y in ports:
+                wire(cell, "Metal2", x, snap(port_y + y), x, track_y[net], STRAP)
+                via(cell, "Metal2", x, track_y[net], 0.6, 0.6)
+            for net, (low, high) in spans.items():
+                wire(cell, "Metal3", low, track_y[net], high, track_y[net], 0.6)
+                if net in spine_x:
+                    via(cell, "Metal3", spine_x[net], track_y[net], 0.6, 0.6)
+                    reach.setdefault(net, []).append(track_y[net])
+            y = snap(bottom + 1.5 + len(ends) * TRACK_PITCH + 2.0)
+
         for net, x in spine_x.items():
-            ys = reach.get(net)
-            if not ys:
-                raise SystemExit(f"{self.cell.name}: port {net} reaches no piece")
-            high = top if net in self.top_ports else max(ys)
+            ys = reach[net]
+            high = y if net in self.top_ports else max(ys)
             wire(cell, "Metal4", x, min(ys), x, high, TRACK)
             if net in self.top_ports:
                 pin(cell, "Metal4", net, x - TRACK / 2, high - 2.0, x + TRACK / 2, high)
@@ -703,7 +722,7 @@ class Floor:
     @staticmethod
     def _check_drops(channels):
         """Drops of one channel must not touch, since each is a separate net until its track."""
-        for ports, tracks in channels:
+        for ports in channels:
             drops = sorted((x, net) for net, x, _ in ports)
             for (xa, na), (xb, nb) in zip(drops, drops[1:]):
                 if na != nb and xb - xa < STRAP + 0.5 - 1e-6:
