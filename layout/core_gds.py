@@ -371,19 +371,15 @@ def cap_array(rows, name="lw_cd", exit="low"):
         rect(cell, "TopMetal2", left_bar[1] + WIDE_SPACE, y + STRIPE_Y["N"], right_bar[1], y + STRIPE_Y["N"] + STRIPE)
 
     last = (len(rows) - 1) * ROW_PITCH
-    if exit == "low":
-        low, high = -MIM_PLATE - 10.0, None
-    else:
-        low, high = None, last + MIM_SIDE + MIM_PLATE + 10.0
-    p_low = low if low is not None else STRIPE_Y["P"]
-    n_low = low if low is not None else STRIPE_Y["N"]
-    p_high = high or last + STRIPE_Y["P"] + STRIPE
-    n_high = high or last + STRIPE_Y["N"] + STRIPE
-    rect(cell, "TopMetal2", left_bar[0], p_low, left_bar[1], p_high)
-    rect(cell, "TopMetal2", right_bar[0], n_low, right_bar[1], n_high)
-    end = (low, low + 2.0) if low is not None else (high - 2.0, high)
-    piece.port("P", "TopMetal2", left_bar[0], end[0], left_bar[1], end[1])
-    piece.port("N", "TopMetal2", right_bar[0], end[0], right_bar[1], end[1])
+    low, high = -MIM_PLATE - 10.0, last + MIM_SIDE + MIM_PLATE + 10.0
+    for port, bar, up in (("P", left_bar, exit in ("high", "split")), ("N", right_bar, exit == "high")):
+        stripe = STRIPE_Y[port]
+        if up:
+            rect(cell, "TopMetal2", bar[0], stripe, bar[1], high)
+            piece.port(port, "TopMetal2", bar[0], high - 2.0, bar[1], high)
+        else:
+            rect(cell, "TopMetal2", bar[0], low, bar[1], last + stripe + STRIPE)
+            piece.port(port, "TopMetal2", bar[0], low, bar[1], low + 2.0)
     return piece
 
 
@@ -641,9 +637,14 @@ class Floor:
         self.cell = gdstk.Cell(name)
         self.top_ports = ports
         self.rows = []
+        self.overlays = []
 
     def row(self, pieces, gap=PIECE_GAP):
         self.rows.append((pieces, gap))
+
+    def overlay(self, array, x, y, p_net, n_net):
+        """A Cd array drawn over the rows, its bars joined on TopMetal2 to the spines of its nets."""
+        self.overlays.append((array, x, y, p_net, n_net))
 
     def build(self):
         cell = self.cell
@@ -675,7 +676,8 @@ class Floor:
             for net, x, _ in ports:
                 channels_of.setdefault(net, set()).add(k)
                 leftmost[net] = min(leftmost.get(net, x), x)
-        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in self.top_ports]
+        plates = {net for *_, p_net, n_net in self.overlays for net in (p_net, n_net)}
+        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in set(self.top_ports) | plates]
         spine_x, last = {}, -1e9
         for net in sorted(spined, key=lambda n: leftmost[n]):
             last = spine_x[net] = snap(max(leftmost[net], last + TRACK_PITCH))
@@ -711,12 +713,22 @@ class Floor:
                     reach.setdefault(net, []).append(track_y[net])
             y = snap(bottom + 1.5 + len(ends) * TRACK_PITCH + 2.0)
 
+        for array, x, y_array, p_net, n_net in self.overlays:
+            cell.add(gdstk.Reference(array.cell, (snap(x), snap(y_array))))
+            for port, net in (("P", p_net), ("N", n_net)):
+                layer, (x0, y0, x1, y1) = array.ports[port]
+                strap_y = snap(y_array + (y0 + y1) / 2)
+                rect(cell, "TopMetal2", min(spine_x[net] - 1.0, x + x0), strap_y - 1.0,
+                     max(spine_x[net] + 1.0, x + x1), strap_y + 1.0)
+                via_stack(cell, "Metal4", "TopMetal2", spine_x[net], strap_y)
+                reach[net].append(strap_y)
+
         for net, x in spine_x.items():
             ys = reach[net]
-            high = y if net in self.top_ports else max(ys)
-            wire(cell, "Metal4", x, min(ys), x, high, TRACK)
+            high = max([y] + ys) if net in self.top_ports else max(ys)
+            wire(cell, "Metal4", x, min(ys), x, high, 0.6)
             if net in self.top_ports:
-                pin(cell, "Metal4", net, x - TRACK / 2, high - 2.0, x + TRACK / 2, high)
+                pin(cell, "Metal4", net, x - 0.3, high - 2.0, x + 0.3, high)
         return self
 
     @staticmethod
@@ -928,16 +940,30 @@ def lowpass_cell():
     return floor.build()
 
 
+CAP_Y = 10.0                # both Cd arrays over the lowest rows, which use no metal above Metal4
+CAP_GAP = 10.0
+
+
 def core_cell():
-    floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
+    """The core at the row width, from 250 um up, that gives the smallest area."""
     lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
     ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
-    caps = lp["caps"] + ap["caps"]
-    floor.row(caps)
-    width = sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in caps)
-    for group in ("nmos", "pmos", "wells"):
-        fill_rows(floor, lp[group] + ap[group], width)
-    return floor.build()
+    pieces = [piece for group in ("nmos", "pmos", "wells") for piece in lp[group] + ap[group]]
+    arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
+    (x0, y0), (x1, y1) = arrays[0].cell.bounding_box()
+    step = snap(y1 - y0 + CAP_GAP)
+    best = None
+    for width in range(250, 460, 10):
+        floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
+        fill_rows(floor, pieces, width)
+        floor.overlay(arrays[0], 10.0 - x0, CAP_Y - y0, "l0p", "l0n")
+        floor.overlay(arrays[1], 10.0 - x0, CAP_Y - y0 + step, "ap1.corep", "ap1.coren")
+        floor.build()
+        (bx0, by0), (bx1, by1) = floor.cell.bounding_box()
+        area = (bx1 - bx0) * (by1 - by0)
+        if best is None or area < best[0]:
+            best = (area, floor)
+    return best[1]
 
 
 def main(argv=None):
