@@ -405,7 +405,7 @@ STRAP = 0.5                 # Metal2 strap and trunk width
 STRAP_PITCH = 1.0
 GATE_CLEAR = 3.0            # first gate trunk left of a block's Activ
 BLOCK_GAP = 2.0
-RING_GAP = 1.6              # devices to the inner edge of a guard ring
+RING_GAP = 0.8              # bounding box of the devices to the inner edge of a guard ring
 EXIT = 1.0                  # straps end this far above the ring
 TIE_ROWS = 6
 
@@ -624,7 +624,7 @@ def cap_piece(name, rows, p_net, n_net):
 
 TRACK = 0.5                 # Metal3 track and Metal4 spine width
 TRACK_PITCH = 1.5
-PIECE_GAP = 4.0             # NW.b1 between wells of different nets, with the rings' NWell margins
+PIECE_GAP = 1.6             # with the 1 um outline margins, NW.b1 between wells of different nets
 SPINE_CLEAR = 4.0
 
 
@@ -786,32 +786,42 @@ def pair_nets(fingers, source, drain):
     return [source if c % 2 == 0 else drain for c in range(fingers + 1)]
 
 
+def halves(width, fingers):
+    """Finger width and finger count of each half of a device split in two."""
+    if fingers % 2 == 0:
+        return width / fingers, fingers // 2
+    return width / fingers / 2, fingers
+
+
 def gm_sides(name, sizes, inp, inn, outp, outn):
-    """The two wells of a gm cell (lagwell_gm or lagwell_gm_feedback), each on its own source:
-    the input device and the two degeneration halves."""
-    pair_w, pair_l, pair_fingers = sizes["pair"]
+    """The wells of a gm cell (lagwell_gm, lagwell_gm_feedback or lagwell_gm_output), two a side on
+    its source, in the order p n n p so that the input pair shares a centroid. Each well holds half
+    of its side's input device and one degeneration half."""
+    finger, fingers = halves(sizes["pair"][0], sizes["pair"][2])
+    pair_l = sizes["pair"][1]
     deg_w, deg_l, deg_fingers = sizes["degeneration"]
     mid = name + ".mid"
-    grids = []
+    sides = {}
     for side, own, other, drain in (("p", inp, inn, outn), ("n", inn, inp, outp)):
         source = f"{name}.src{side}"
-        pair = Block(pair_w / pair_fingers, pair_l, pair_fingers,
-                     [(own, pair_nets(pair_fingers, source, drain))])
-        degeneration = Block(deg_w / deg_fingers, deg_l, deg_fingers,
-                             [(own, pair_nets(deg_fingers, source, mid)),
-                              (other, pair_nets(deg_fingers, source, mid))])
-        grids.append(Grid(f"{name.replace('.', '_')}_{side}", "p", source, [pair, degeneration]))
-    return grids
+        for half, gate in (("a", own), ("b", other)):
+            pair = Block(finger, pair_l, fingers, [(own, pair_nets(fingers, source, drain))])
+            degeneration = Block(deg_w / deg_fingers, deg_l, deg_fingers, [(gate, pair_nets(deg_fingers, source, mid))])
+            sides[side + half] = Grid(f"{name.replace('.', '_')}_{side}{half}", "p", source, [pair, degeneration])
+    return [sides["pa"], sides["na"], sides["nb"], sides["pb"]]
 
 
 def cmfb_sides(name, sizes, outp, outn, vcm, control):
-    """Sense and reference devices of a CMFB amplifier, one well a side on its tail."""
+    """Sense and reference devices of a CMFB amplifier, one well a side on its tail, each device
+    split in two and stacked sense, reference, reference, sense."""
     sense_w, sense_l, fingers = sizes["sense"]
+    finger, count = halves(sense_w, fingers)
     grids = []
     for side, sensed in (("p", outp), ("n", outn)):
         tail = f"{name}.tail{side}"
-        block = Block(sense_w / fingers, sense_l, fingers,
-                      [(sensed, pair_nets(fingers, tail, "vss")), (vcm, pair_nets(fingers, tail, control))])
+        sense = (sensed, pair_nets(count, tail, "vss"))
+        reference = (vcm, pair_nets(count, tail, control))
+        block = Block(finger, sense_l, count, [sense, reference, reference, sense])
         grids.append(Grid(f"{name.replace('.', '_')}_{side}", "p", tail, [block]))
     return grids
 
