@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells core-gds datasheet
+.PHONY: all tables spikes typ test signoff cells core-gds core-png datasheet
 
 all: tables spikes
 
@@ -28,6 +28,9 @@ cells:
 
 core-gds:
 	$(PYTHON) layout/core_gds.py build/core_gds
+
+core-png: core-gds
+	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png
 
 datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drawn pieces of the Lagwell core (lowpass and first all-pass) on IHP SG13G2, written with gdstk."""
+"""Layout of the Lagwell core (lowpass and first all-pass) on IHP SG13G2, drawn with gdstk."""
 
 import argparse
 import math
@@ -277,15 +277,6 @@ class Piece:
     def port(self, name, layer, x0, y0, x1, y1):
         self.ports[name] = (layer, (snap(x0), snap(y0), snap(x1), snap(y1)))
 
-    def label(self):
-        for name, (layer, box) in self.ports.items():
-            pin(self.cell, layer, name, *box)
-        return self
-
-    def bbox(self):
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
-        return x0, y0, x1, y1
-
 
 def wire(cell, layer, x0, y0, x1, y1, width):
     """A straight wire of the given width along the centre line from (x0, y0) to (x1, y1)."""
@@ -298,9 +289,6 @@ def wire(cell, layer, x0, y0, x1, y1, width):
         raise ValueError("wires run along x or y")
 
 
-TRUNK = 0.5                 # Metal2 trunk width
-EAR = 1.2                   # Metal1 ear beyond the source end of a string
-STRING_GAP = 1.5            # between the top of one string and the Activ of the next
 
 
 def pmos_implant(cell, x0, y0, x1, y1):
@@ -622,7 +610,6 @@ def cap_piece(name, rows, p_net, n_net):
 
 # Assembly
 
-TRACK = 0.5                 # Metal3 track and Metal4 spine width
 TRACK_PITCH = 1.5
 PIECE_GAP = 1.6             # with the 1 um outline margins, NW.b1 between wells of different nets
 SPINE_CLEAR = 4.0

@@ -1,0 +1,46 @@
+# Core layout
+
+The drawn core (lagwell_core) holds the lowpass and the first all-pass with their CMFB loops and
+both 12 pF Cd arrays. It is drawn by layout/core_gds.py (`make core-gds`, into build/core_gds/) with
+explicit placement. The device sizes sit in one table near the end of the script, copied from the
+cells, so a size change in a cell is a one-line edit there.
+
+![Drawn core](core_layout.png)
+
+The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
+build/core_gds/lagwell_core.gds. The core measures 283 um x 434 um, 0.123 mm2.
+
+## Floorplan
+
+Devices sit in grids, each inside its own guard ring: nMOS grids in a p+ ring to vss, pMOS grids in
+an n+ ring on their own NWell. The grids fill rows from the bottom up: the sinks, the tails, then
+the wells of the gm cells and CMFB amplifiers. Every net leaves a grid on a Metal2 strap at its top
+edge and drops to a Metal3 track in the channel above the row. Nets met in more than one channel run
+on Metal4 spines, and the core's ports are labelled at the spines' upper ends. The script tries row
+widths from 250 um up and keeps the one with the smallest area.
+
+The two Cd arrays lie over the lowest rows, which use no metal above Metal4. Their plate bars on
+TopMetal2 run to the spines of their nets, where a via stack comes down to Metal4.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| unit meshes (PU tails, NU sinks) | four strings of four 1 um x 10 um fingers on shared diffusion, level nodes strapped on Metal2 across the strings, strings of all arrays in a grid interleaved ABCD DCBA ABCD DCBA, a dummy string at each end |
+| output-stage tails and sinks | rows of 1 um fingers, devices interleaved by row in the order AB BA |
+| gm input pairs | each side split in two wells, placed p n n p, each holding half the input device and one degeneration half |
+| CMFB sense pairs | each device split in two, stacked sense, reference, reference, sense in its well |
+| Cd | 1 pF cap_cmim units, two 6 pF halves in opposite polarity interleaved in two rows (DABABABD over DBABABAD), dummy columns at both edges |
+
+Body ties cross each block at most six rows apart, at rows placed symmetrically about the block's
+middle, so every p+ area in a well and every N+ area outside one lies within 20 um of a tie.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
+| LVS | `signoff extract signoff/lagwell_core.toml` | circuits match uniquely |
+
+The lvs check of `signoff run` waits for the cells to drop their estimated wire loads (design note
+on the core's LVS and wire loads).
