@@ -390,7 +390,7 @@ def mim_tab_at(cell, x, y, net):
 ROW_GAP = 1.48              # Activ to Activ beyond the finger width, room for the gate bar
 FLIP_GAP = 1.0              # extra room below a flipped top dummy, whose gate bar faces down
 STRAP = 0.5                 # Metal2 strap and trunk width
-STRAP_PITCH = 1.0
+STRAP_PITCH = 1.5
 GATE_CLEAR = 3.0            # first gate trunk left of a block's Activ
 BLOCK_GAP = 2.0
 RING_GAP = 0.8              # bounding box of the devices to the inner edge of a guard ring
@@ -617,8 +617,8 @@ SPINE_CLEAR = 4.0
 
 class Floor:
     """Rows of pieces from the bottom up, each row followed by a channel of Metal3 tracks that
-    its ports reach on Metal2. Nets met in more than one channel, and the cell's ports, run on
-    Metal4 spines left of the rows."""
+    its ports reach on Metal2. Nets met in more than one channel run on Metal4 spines at the left
+    end of their drops, and the cell's ports are labelled on their spine or track."""
 
     def __init__(self, name, ports):
         self.cell = gdstk.Cell(name)
@@ -657,14 +657,14 @@ class Floor:
                 for placed, ports, height in rows]
         self._check_drops(ports for _, ports, _ in rows)
 
-        # spines: nets met in more than one channel, and the cell's ports, at the left end of their drops
+        # spines: nets met in more than one channel or joined to a Cd array, at the left end of their drops
         channels_of, leftmost = {}, {}
         for k, (_, ports, _) in enumerate(rows):
             for net, x, _ in ports:
                 channels_of.setdefault(net, set()).add(k)
                 leftmost[net] = min(leftmost.get(net, x), x)
         plates = {net for *_, p_net, n_net in self.overlays for net in (p_net, n_net)}
-        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in set(self.top_ports) | plates]
+        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in plates]
         spine_x, last = {}, -1e9
         for net in sorted(spined, key=lambda n: leftmost[n]):
             last = spine_x[net] = snap(max(leftmost[net], last + TRACK_PITCH))
@@ -698,6 +698,8 @@ class Floor:
                 if net in spine_x:
                     via(cell, "Metal3", spine_x[net], track_y[net], 0.6, 0.6)
                     reach.setdefault(net, []).append(track_y[net])
+                elif net in self.top_ports:
+                    pin(cell, "Metal3", net, low - 0.3, track_y[net] - 0.3, low + 1.7, track_y[net] + 0.3)
             y = snap(bottom + 1.5 + len(ends) * TRACK_PITCH + 2.0)
 
         for array, x, y_array, p_net, n_net in self.overlays:
@@ -712,10 +714,9 @@ class Floor:
 
         for net, x in spine_x.items():
             ys = reach[net]
-            high = max([y] + ys) if net in self.top_ports else max(ys)
-            wire(cell, "Metal4", x, min(ys), x, high, 0.6)
+            wire(cell, "Metal4", x, min(ys), x, max(ys), 0.6)
             if net in self.top_ports:
-                pin(cell, "Metal4", net, x - 0.3, high - 2.0, x + 0.3, high)
+                pin(cell, "Metal4", net, x - 0.3, max(ys) - 2.0, x + 0.3, max(ys))
         return self
 
     @staticmethod

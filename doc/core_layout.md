@@ -8,7 +8,7 @@ cells, so a size change in a cell is a one-line edit there.
 ![Drawn core](core_layout.png)
 
 The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds. The core measures 283 um x 434 um, 0.123 mm2.
+build/core_gds/lagwell_core.gds. The core measures 284 um x 431 um, 0.123 mm2.
 
 ## Floorplan
 
