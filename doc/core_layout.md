@@ -44,3 +44,18 @@ middle, so every p+ area in a well and every N+ area outside one lies within 20 
 
 The lvs check of `signoff run` waits for the cells to drop their estimated wire loads (design note
 on the core's LVS and wire loads).
+
+## Extracted wiring
+
+The extracted netlist carries every net's wiring capacitance, the plates' parasitics included. For the
+nodes that set the poles it reads as below (`signoff extract signoff/lagwell_core.toml`, layout,
+capacitance only).
+
+| Node | Total wiring capacitance | Of which to the other side |
+|---|---|---|
+| l0p, l0n (lowpass Cd) | 513 fF, 532 fF | 164 fF |
+| all-pass core (corep, coren) | 585 fF, 589 fF | |
+| l1p, l1n (all-pass output) | 237 fF, 261 fF | 25 fF |
+
+Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring, so the
+extracted load should lower its pole by roughly a sixth.
