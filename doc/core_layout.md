@@ -57,5 +57,7 @@ capacitance only).
 | all-pass core (corep, coren) | 585 fF, 589 fF | |
 | l1p, l1n (all-pass output) | 237 fF, 261 fF | 25 fF |
 
-Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring, so the
-extracted load should lower its pole by roughly a sixth.
+Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring. At
+about 500 nS a stage that node holds roughly 1.3 pF, so some 210 fF more would lower its pole by
+about 14 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
+decides.
