@@ -841,9 +841,9 @@ def lowpass(prefix, inp, inn, outp, outn):
                         ("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailn"))])
     pmos = Grid(prefix + "_tails", "p", "vdd", [tails, cmfb_tails])
 
-    wells = gm_sides(gm1, GM, inp, inn, outp, outn)
-    wells += gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
-    wells += cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control)
+    wells = [gm_sides(gm1, GM, inp, inn, outp, outn),
+             gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn),
+             cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control)]
     return {"caps": [cd], "nmos": [nmos], "pmos": [pmos], "wells": wells}
 
 
@@ -903,28 +903,30 @@ def allpass(prefix, inp, inn, outp, outn):
         [("pbias", "vdd", stage + side, GM_OUTPUT["tail"]) for stage in (gm3, gm5, gm4) for side in (".srcp", ".srcn")],
         UNIT_W, UNIT_L, GM_OUTPUT["tail"] // 3)])
 
-    wells = gm_sides(gm1a, GM, inp, inn, corep, coren)
-    wells += gm_sides(gm1b, GM, inp, inn, corep, coren)
-    wells += gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren)
-    wells += gm_sides(dummya, GM, corep, coren, "vss", "vss")
-    wells += gm_sides(dummyb, GM, corep, coren, "vss", "vss")
-    wells += cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control)
-    wells += gm_sides(gm3, GM_OUTPUT, corep, coren, outp, outn)
-    wells += gm_sides(gm5, GM_OUTPUT, inn, inp, outp, outn)
-    wells += gm_sides(gm4, GM_OUTPUT, outn, outp, outp, outn)
-    wells += cmfb_sides(output_cmfb, CMFB_OUTPUT, outp, outn, "vcm", output_control)
-    return {"caps": [cd], "nmos": [core_sinks, stage_sinks], "pmos": [core_tails, stage_tails], "wells": wells}
+    wells = [gm_sides(gm1a, GM, inp, inn, corep, coren),
+             gm_sides(gm1b, GM, inp, inn, corep, coren),
+             gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren),
+             cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control),
+             gm_sides(dummya, GM, corep, coren, "vss", "vss"),
+             gm_sides(dummyb, GM, corep, coren, "vss", "vss")]
+    stage_wells = [gm_sides(gm3, GM_OUTPUT, corep, coren, outp, outn),
+                   gm_sides(gm5, GM_OUTPUT, inn, inp, outp, outn),
+                   gm_sides(gm4, GM_OUTPUT, outn, outp, outp, outn),
+                   cmfb_sides(output_cmfb, CMFB_OUTPUT, outp, outn, "vcm", output_control)]
+    return {"caps": [cd], "nmos": [core_sinks], "pmos": [core_tails], "wells": wells,
+            "stage": [[stage_sinks], [stage_tails]] + stage_wells}
 
 
-def fill_rows(floor, pieces, width):
-    """Pieces left to right in rows no wider than `width`."""
+def fill_rows(floor, clusters, width):
+    """Clusters of pieces left to right in rows no wider than `width`. A cluster is never split,
+    so the wells of one gm cell keep their common centroid."""
     row, used = [], 0.0
-    for piece in pieces:
-        size = piece.outline[2] - piece.outline[0] + PIECE_GAP
+    for cluster in clusters:
+        size = sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in cluster)
         if row and used + size > width:
             floor.row(row)
             row, used = [], 0.0
-        row.append(piece)
+        row += cluster
         used += size
     if row:
         floor.row(row)
@@ -933,8 +935,8 @@ def fill_rows(floor, pieces, width):
 def lowpass_cell():
     floor = Floor("lagwell_lp", ["vdd", "vss", "inp", "inn", "outp", "outn", "pbias", "nbias", "vcm"])
     parts = lowpass("lp", "inp", "inn", "outp", "outn")
-    for group in ("caps", "nmos", "pmos", "wells"):
-        floor.row(parts[group])
+    for row in (parts["caps"], parts["nmos"], parts["pmos"], sum(parts["wells"], [])):
+        floor.row(row)
     return floor.build()
 
 
@@ -946,14 +948,17 @@ def core_cell():
     """The core at the row width, from 250 um up, that gives the smallest area."""
     lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
     ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
-    pieces = [piece for group in ("nmos", "pmos", "wells") for piece in lp[group] + ap[group]]
+    # the wide sink and tail grids first, under the Cd arrays, then the output stage and its wells
+    # together to keep the wide-band output nodes short, then the integrating nodes' wells
+    clusters = [[piece] for piece in lp["nmos"] + ap["nmos"] + lp["pmos"] + ap["pmos"]]
+    clusters += ap["stage"] + ap["wells"] + lp["wells"]
     arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
     (x0, y0), (x1, y1) = arrays[0].cell.bounding_box()
     step = snap(y1 - y0 + CAP_GAP)
     best = None
     for width in range(250, 460, 10):
         floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
-        fill_rows(floor, pieces, width)
+        fill_rows(floor, clusters, width)
         floor.overlay(arrays[0], 10.0 - x0, CAP_Y - y0, "l0p", "l0n")
         floor.overlay(arrays[1], 10.0 - x0, CAP_Y - y0 + step, "ap1.corep", "ap1.coren")
         floor.build()

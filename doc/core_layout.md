@@ -8,13 +8,15 @@ cells, so a size change in a cell is a one-line edit there.
 ![Drawn core](core_layout.png)
 
 The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds. The core measures 284 um x 431 um, 0.123 mm2.
+build/core_gds/lagwell_core.gds. The core measures 396 um x 305 um, 0.121 mm2.
 
 ## Floorplan
 
 Devices sit in grids, each inside its own guard ring: nMOS grids in a p+ ring to vss, pMOS grids in
-an n+ ring on their own NWell. The grids fill rows from the bottom up: the sinks, the tails, then
-the wells of the gm cells and CMFB amplifiers. Every net leaves a grid on a Metal2 strap at its top
+an n+ ring on their own NWell. The grids fill rows from the bottom up: the core sinks and tails,
+the output stage's sinks and tails, the output stage's wells, then the wells of the integrating
+nodes' gm cells and CMFB amplifiers. The output stage sits in adjacent rows to keep the wide-band
+output nodes short, and the wells of one gm cell always share a row. Every net leaves a grid on a Metal2 strap at its top
 edge and drops to a Metal3 track in the channel above the row. Nets met in more than one channel run
 on Metal4 spines, and the core's ports are labelled at the spines' upper ends. The script tries row
 widths from 250 um up and keeps the one with the smallest area.
@@ -53,11 +55,11 @@ capacitance only).
 
 | Node | Total wiring capacitance | Of which to the other side |
 |---|---|---|
-| l0p, l0n (lowpass Cd) | 513 fF, 532 fF | 164 fF |
-| all-pass core (corep, coren) | 585 fF, 589 fF | |
-| l1p, l1n (all-pass output) | 237 fF, 261 fF | 25 fF |
+| l0p, l0n (lowpass Cd) | 520 fF, 547 fF | 155 fF |
+| all-pass core (corep, coren) | 589 fF, 589 fF | |
+| l1p, l1n (all-pass output) | 200 fF, 211 fF | 25 fF |
 
 Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring. At
-about 500 nS a stage that node holds roughly 1.3 pF, so some 210 fF more would lower its pole by
-about 14 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
+about 500 nS a stage that node holds roughly 1.3 pF, so some 175 fF more would lower its pole by
+about 12 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
 decides.
