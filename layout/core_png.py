@@ -20,9 +20,10 @@ def main():
     view.load_layout(args.gds)
     view.load_layer_props(LYP)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = int(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image(args.png, args.width, height)
     print(args.png)
 
