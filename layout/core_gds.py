@@ -699,7 +699,7 @@ class Floor:
                     via(cell, "Metal3", spine_x[net], track_y[net], 0.6, 0.6)
                     reach.setdefault(net, []).append(track_y[net])
                 elif net in self.top_ports:
-                    pin(cell, "Metal3", net, low - 0.3, track_y[net] - 0.3, low + 1.7, track_y[net] + 0.3)
+                    pin(cell, "Metal3", net, low - 0.3, track_y[net] - 0.3, low + 0.3, track_y[net] + 0.3)
             y = snap(bottom + 1.5 + len(ends) * TRACK_PITCH + 2.0)
 
         for array, x, y_array, p_net, n_net in self.overlays:

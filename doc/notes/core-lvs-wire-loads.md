@@ -10,3 +10,7 @@ The drawn cells lose these estimated loads once the core's layout key is in sign
 since the extracted netlist then carries the real ones. Until the cells drop them, the match was
 checked on a copy of the cells with every line starting with C removed, where the lvs check passes
 as well.
+
+A port labelled on its Metal3 track once shorted outp to nbias in the lowpass test cell. The pin
+box reached 1.7 um along the track, past the end of a one-drop net and onto the next net sharing
+that track. Fix: a track's pin covers only its own via landing.
