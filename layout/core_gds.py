@@ -301,7 +301,7 @@ def mim_unit():
     """The 1 pF cap_cmim unit: MIM, Metal5 bottom plate, TopMetal1 top plate and its Vmim array,
     drawn as the PDK's PCell draws w = l = 25.82 um. Origin at the MIM corner."""
     if "unit" not in _MIM:
-        cell = gdstk.Cell("lw_cmim_unit")
+        cell = gdstk.Cell("cmim_unit")
         rect(cell, "MIM", 0, 0, MIM_SIDE, MIM_SIDE)
         rect(cell, "Metal5", -MIM_PLATE, -MIM_PLATE, MIM_SIDE + MIM_PLATE, MIM_SIDE + MIM_PLATE)
         rect(cell, "TopMetal1", MIM_TOP_INSET, MIM_TOP_INSET, MIM_SIDE - MIM_TOP_INSET, MIM_SIDE - MIM_TOP_INSET)
@@ -329,10 +329,11 @@ def plate_nets(letter, column, columns):
     return side, side
 
 
-def cap_array(rows, name="lw_cd", exit="low"):
+def cap_array(rows, name="cd", exit="low"):
     """A Cd array of 1 pF units. `rows` lists the units of each row from the bottom, A and B for the
     two halves and D for a dummy, for example ["DABABABD", "DBABABAD"]. P and N leave on TopMetal2
-    bars over the dummy columns (P on the left, N on the right), below the array or above it."""
+    bars over the dummy columns (P on the left, N on the right): both below the array (exit "low"),
+    both above it ("high"), or P above and N below ("split")."""
     unit = mim_unit()
     piece = Piece(name)
     cell = piece.cell
@@ -759,14 +760,32 @@ def uncovered_cuts(cell):
 
 # Device sizes, as in the cells (width, length, fingers); a size change is an edit here
 
-UNIT_W, UNIT_L = 1.0, 10.0                  # PU and NU fingers of the arrays
-GM = {"pair": (10.0, 10.0, 1), "degeneration": (2.5, 3.95, 1)}
-GM_FEEDBACK = {"pair": (10.0, 10.0, 1), "degeneration": (5.0, 7.9, 1)}
-GM_OUTPUT = {"tail": 36, "pair": (20.0, 5.0, 2), "degeneration": (10.0, 4.0, 1)}
-CMFB = {"tail": 2, "sense": (5.0, 10.0, 1), "diode": 2}
-CMFB_OUTPUT = {"tail": 3, "sense": (2.0, 10.0, 1), "diode": 3}
-OUTPUT_SINK = 104                           # NU fingers a side in the all-pass output sinks
-OUTPUT_CONTROL = 4                          # NU fingers a side on the output loop's diode
+UNIT_W, UNIT_L = 1.0, 10.0                  # PU and NU fingers (pL10_W1_J300p, nL10_W1_J300p, pL10_W1_J1n)
+GM = {
+    "pair": (10.0, 10.0, 1),                # pL10_J100p
+    "degeneration": (2.5, 3.95, 1),         # pL5_J100p
+}
+GM_FEEDBACK = {
+    "pair": (10.0, 10.0, 1),                # pL10_J100p
+    "degeneration": (5.0, 7.9, 1),          # pL10_J100p
+}
+GM_OUTPUT = {
+    "tail": 36,                             # PU fingers a side (pL10_W1_J1n)
+    "pair": (20.0, 5.0, 2),                 # pL5_J1n
+    "degeneration": (10.0, 4.0, 1),         # pL5_J1n
+}
+CMFB = {
+    "tail": 2,                              # PU fingers (pL10_W1_J1n)
+    "sense": (5.0, 10.0, 1),                # pL10_J100p
+    "diode": 2,                             # NU fingers (nL10_W1_J1n)
+}
+CMFB_OUTPUT = {
+    "tail": 3,                              # PU fingers (pL10_W1_J1n)
+    "sense": (2.0, 10.0, 1),                # pL10_J1n
+    "diode": 3,                             # NU fingers (nL10_W1_J1n)
+}
+OUTPUT_SINK = 104                           # NU fingers a side in the all-pass output sinks (nL10_W1_J1n)
+OUTPUT_CONTROL = 4                          # NU fingers a side on the output loop's diode (nL10_W1_J1n)
 CD_ROWS = ["DABABABD", "DBABABAD"]          # 1 pF units of one Cd, two 6 pF halves
 
 
