@@ -463,12 +463,13 @@ class Grid:
         gate_x = {net: snap(left - GATE_CLEAR - STRAP_PITCH * k) for k, net in enumerate(gate_nets)}
         pitch = snap(w + ROW_GAP)
 
-        tie_x = snap(max([left + active.activ_x] + [x for column in strap_x for x in column.values()]) + STRAP_PITCH)
+        widest = max([left + active.activ_x] + [x for column in strap_x for x in column.values()])
+        tie_x = snap(widest + STRAP_PITCH)
         y = 0.0
         segment = y
         if block.dummies:
             self._dummy(active, left, y, flipped=False)
-            y += pitch
+            y = snap(y + pitch)
         for row in block.layout:
             if row is None:
                 if kind == "p":
@@ -494,16 +495,15 @@ class Grid:
             rect(cell, "Metal1", gx - 0.25, y + bar[1], left + bar[2], y + bar[3])
             via(cell, "Metal1", gx, bar_middle, 0.5, 0.5)
             self._reach(gate, gx, bar_middle)
-            y += pitch
+            y = snap(y + pitch)
         top = y - pitch + w
         if block.dummies:
-            y += FLIP_GAP
+            y = snap(y + FLIP_GAP)
             self._dummy(active, left, y, flipped=True)
             top = y + w
         if kind == "p":
             pmos_implant(self.cell, left, segment, left + active.activ_x, top)
-        right = tie_x if None in block.layout else max([left + active.activ_x] + [x for column in strap_x for x in column.values()])
-        return snap(right + STRAP / 2)
+        return snap((tie_x if None in block.layout else widest) + STRAP / 2)
 
     def _dummy(self, active, left, y, flipped):
         """A row with every node on the body: its stubs joined by a Metal1 bar on the side away
