@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells crossings core-gds datasheet
+.PHONY: all tables spikes typ test signoff cells crossings core-gds core-png datasheet
 
 all: tables spikes
 
@@ -29,5 +29,11 @@ cells:
 crossings:
 	$(PYTHON) benches/crossings.py -j 4
 
-core-gds datasheet:
+core-gds:
+	$(PYTHON) layout/core_gds.py build/core_gds
+
+core-png: core-gds
+	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -1,0 +1,65 @@
+# Core layout
+
+The drawn core (lagwell_core) holds the lowpass and the first all-pass with their CMFB loops and
+both 12 pF Cd arrays. It is drawn by layout/core_gds.py (`make core-gds`, into build/core_gds/) with
+explicit placement. The device sizes sit in one table near the end of the script, copied from the
+cells, so a size change in a cell is a one-line edit there.
+
+![Drawn core](core_layout.png)
+
+The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
+build/core_gds/lagwell_core.gds. The core measures 396 um x 305 um, 0.121 mm2.
+
+## Floorplan
+
+Devices sit in grids, each inside its own guard ring: nMOS grids in a p+ ring to vss, pMOS grids in
+an n+ ring on their own NWell. The grids fill rows from the bottom up: the core sinks and tails,
+the output stage's sinks and tails, the output stage's wells, then the wells of the integrating
+nodes' gm cells and CMFB amplifiers. The output stage sits in adjacent rows to keep the wide-band
+output nodes short, and the wells of one gm cell always share a row. Every net leaves a grid on a Metal2 strap at its top
+edge and drops to a Metal3 track in the channel above the row. Nets met in more than one channel run
+on Metal4 spines, and the core's ports are labelled at the spines' upper ends. The script tries row
+widths from 250 um up and keeps the one with the smallest area.
+
+The two Cd arrays lie over the lowest rows, which use no metal above Metal4. Their plate bars on
+TopMetal2 run to the spines of their nets, where a via stack comes down to Metal4.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| unit meshes (PU tails, NU sinks) | four strings of four 1 um x 10 um fingers on shared diffusion, level nodes strapped on Metal2 across the strings, strings of all arrays in a grid interleaved ABCD DCBA ABCD DCBA, a dummy string at each end |
+| output-stage tails and sinks | rows of 1 um fingers, devices interleaved by row in the order AB BA |
+| gm input pairs | each side split in two wells, placed p n n p, each holding half the input device and one degeneration half |
+| CMFB sense pairs | each device split in two, stacked sense, reference, reference, sense in its well |
+| Cd | 1 pF cap_cmim units, two 6 pF halves in opposite polarity interleaved in two rows (DABABABD over DBABABAD), dummy columns at both edges |
+
+Body ties cross each block at most six rows apart, at rows placed symmetrically about the block's
+middle, so every p+ area in a well and every N+ area outside one lies within 20 um of a tie.
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
+| LVS | `signoff extract signoff/lagwell_core.toml` | circuits match uniquely |
+
+The lvs check of `signoff run` waits for the cells to drop their estimated wire loads (design note
+on the core's LVS and wire loads).
+
+## Extracted wiring
+
+The extracted netlist carries every net's wiring capacitance, the plates' parasitics included. For the
+nodes that set the poles it reads as below (`signoff extract signoff/lagwell_core.toml`, layout,
+capacitance only).
+
+| Node | Total wiring capacitance | Of which to the other side |
+|---|---|---|
+| l0p, l0n (lowpass Cd) | 520 fF, 547 fF | 155 fF |
+| all-pass core (corep, coren) | 589 fF, 589 fF | |
+| l1p, l1n (all-pass output) | 200 fF, 211 fF | 25 fF |
+
+Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring. At
+about 500 nS a stage that node holds roughly 1.3 pF, so some 175 fF more would lower its pole by
+about 12 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
+decides.
