@@ -31,6 +31,7 @@ crossings:
 
 core-gds:
 	$(PYTHON) layout/core_gds.py build/core_gds
+	$(PYTHON) layout/core_netlist.py build/core_gds/lagwell_core.sp
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png
