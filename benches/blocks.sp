@@ -12,7 +12,7 @@ ac dec 20 1 10meg
 let l0 = v(xdut.l0p) - v(xdut.l0n)
 let l1 = v(xdut.l1p) - v(xdut.l1n)
 let l2 = v(xdut.l2p) - v(xdut.l2n)
-let core1 = v(xdut.xap1.corep) - v(xdut.xap1.coren)
+let core1 = v(xdut.xcore.xap1.corep) - v(xdut.xcore.xap1.coren)
 let core2 = v(xdut.xap2.corep) - v(xdut.xap2.coren)
 let out = v(outp) - v(outn)
 write blocks.raw l0 l1 l2 core1 core2 out

@@ -6,8 +6,7 @@
 xbias vdd vss trim4 trim3 trim2 trim1 trim0 pbias nbias vcm wcm lagwell_bias
 
 * Laguerre sections
-xlp vdd vss inp inn l0p l0n pbias nbias vcm lagwell_lp
-xap1 vdd vss l0p l0n l1p l1n pbias nbias vcm lagwell_ap
+xcore vdd vss inp inn l0p l0n l1p l1n pbias nbias vcm lagwell_core
 xap2 vdd vss l1p l1n l2p l2n pbias nbias vcm lagwell_ap
 
 * weighting

@@ -1,4 +1,4 @@
-* lagwell_gm_feedback: gm cell for the integrating node, degeneration halves of 40 um2
+* lagwell_gm_feedback: gm cell for the integrating node, degeneration halves of 89 um2
 .subckt lagwell_gm_feedback vdd vss inp inn outp outn pbias
 
 * tail sources
@@ -10,19 +10,55 @@ XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
 XMinn outp inn srcn srcn sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
 
 * degeneration
-* Split between the two inputs for linearity, as in lagwell_gm. This cell's input is the 12 pF node,
-* so its halves can be 40 um2 at the same W/L. At 10 um2 each half cost about 0.6 % of section gain
-* per sigma.
-XMdegp mid inp srcp srcp sg13_hv_pmos w=5u l=7.9u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ own-input half of W/L = 0.63, 40 um2 for matching (pL10_J100p)
-XMdegpx mid inn srcp srcp sg13_hv_pmos w=5u l=7.9u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ opposite-input half of W/L = 0.63, 40 um2 for matching (pL10_J100p)
-XMdegn mid inn srcn srcn sg13_hv_pmos w=5u l=7.9u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ own-input half of W/L = 0.63, 40 um2 for matching (pL10_J100p)
-XMdegnx mid inp srcn srcn sg13_hv_pmos w=5u l=7.9u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ opposite-input half of W/L = 0.63, 40 um2 for matching (pL10_J100p)
+* Split between the two inputs for linearity, as in lagwell_gm. Each half is a 3 x 3 mesh of the gm
+* cell's own 2.5 um x 3.95 um half, so W/L is the same and gm1/gm2 is a count of like devices. One
+* 5 um x 7.9 um device of the same W/L came out 2.8 % weaker and set the all-pass gain at 1.05.
+* The 89 um2 a half costs little here, because this cell's input is the 12 pF node.
+XMdegp1a dp1 inp srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp1b dp1 inp srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp1c dp1 inp srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp2a dp2 inp dp1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp2b dp2 inp dp1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp2c dp2 inp dp1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp3a mid inp dp2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp3b mid inp dp2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegp3c mid inp dp2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+
+XMdegpx1a dpx1 inn srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx1b dpx1 inn srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx1c dpx1 inn srcp srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx2a dpx2 inn dpx1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx2b dpx2 inn dpx1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx2c dpx2 inn dpx1 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx3a mid inn dpx2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx3b mid inn dpx2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegpx3c mid inn dpx2 srcp sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+
+XMdegn1a dn1 inn srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn1b dn1 inn srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn1c dn1 inn srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn2a dn2 inn dn1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn2b dn2 inn dn1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn2c dn2 inn dn1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn3a mid inn dn2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn3b mid inn dn2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegn3c mid inn dn2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+
+XMdegnx1a dnx1 inp srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx1b dnx1 inp srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx1c dnx1 inp srcn srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx2a dnx2 inp dnx1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx2b dnx2 inp dnx1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx2c dnx2 inp dnx1 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx3a mid inp dnx2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx3b mid inp dnx2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
+XMdegnx3c mid inp dnx2 srcn sg13_hv_pmos w=2.5u l=3.95u ng=1 ad=1.25p as=1.25p pd=6u ps=6u $ gm cell's half as a unit (pL5_J100p)
 
 * well capacitance
-* Each side's devices share one n-well on their source, about 16 um x 24 um with 80 um of edge.
+* Each side's devices share one n-well on their source, about 24 um x 24 um with 96 um of edge.
 * The kit's ddnwpsub diode gives 0.041 fF/um2 and 0.36 fF/um at the 1 V that the well sits above vss.
-Cwell_p srcp vss 45f
-Cwell_n srcn vss 45f
+Cwell_p srcp vss 58f
+Cwell_n srcn vss 58f
 
 * wire loads
 Cw_vdd vdd vss 5f
