@@ -1,8 +1,10 @@
 """CMFB bench: loop gain of each common-mode loop, broken at the CMFB amplifier's output.
 
-A copy of the section is made whose xcmfb drives cmbrk instead of cmctl, with a series AC source
-from cmbrk to cmctl. The amplifier output is a diode (low impedance) and cmctl only drives gates,
-so voltage injection reads the loop gain T = -v(cmbrk)/v(cmctl) directly."""
+A copy of the section is made whose amplifier drives cmbrk instead of its control net, with a
+series AC source from cmbrk to the control net, and copies of the cells above it use that copy. The
+amplifier output is a diode (low impedance) and the control net only drives gates, so voltage
+injection reads the loop gain T = -v(cmbrk)/v(control) directly. Five loops: the lowpass's, and
+each all-pass section's core and output loops."""
 
 import math
 import os
@@ -15,13 +17,35 @@ sys.path.insert(0, os.getcwd())
 
 from lagwell import bench  # noqa: E402
 
-LOOPS = {"xlp": "lagwell_lp", "xap1": "lagwell_ap", "xap2": "lagwell_ap"}
+CELLS = {"xcore": "lagwell_core", "xlp": "lagwell_lp", "xap1": "lagwell_ap", "xap2": "lagwell_ap"}
+
+# instance path, amplifier, controlled net
+LOOPS = [
+    ("xcore.xlp", "xcmfb", "cmctl"),
+    ("xcore.xap1", "xcmfb", "cmctl"),
+    ("xcore.xap1", "xocmfb", "octl"),
+    ("xap2", "xcmfb", "cmctl"),
+    ("xap2", "xocmfb", "octl"),
+]
 
 
-def broken_copy(netlist, cell):
-    lines = bench.cmfb_break(netlist, cell, f"{cell}_brk", "cmbrk")
-    lines.insert(-1, "vbrk cmctl cmbrk dc 0 ac 1")
-    return "\n".join(lines)
+def broken_channel(netlist, path, amplifier, control):
+    """Broken copies of every cell along PATH, and the channel text that uses them."""
+    instances = path.split(".")
+    leaf = CELLS[instances[-1]]
+    lines = bench.cmfb_break(netlist, leaf, f"{leaf}_brk", "cmbrk", amplifier=amplifier,
+                             control=control)
+    lines.insert(-1, f"vbrk {control} cmbrk dc 0 ac 1")
+    copies = ["\n".join(lines)]
+    for parent, child in zip(reversed(instances[:-1]), reversed(instances[1:])):
+        cell = CELLS[parent]
+        text = bench.subckt(netlist, cell)
+        text = bench.use_cell(text, child, CELLS[child], f"{CELLS[child]}_brk")
+        copies.append(re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_brk", text, count=1,
+                             flags=re.I))
+    top = instances[0]
+    channel = bench.use_cell(bench.channel_text(), top, CELLS[top], f"{CELLS[top]}_brk")
+    return "\n".join(copies), channel
 
 
 def phase_margin(freq, loop):
@@ -42,16 +66,14 @@ def phase_margin(freq, loop):
 def main():
     env = bench.environment()
     netlist = bench.read(env["netlist"])
-    for instance, cell in LOOPS.items():
-        channel = re.sub(rf"^({instance}\s.*\s){cell}\s*$", rf"\1{cell}_brk", bench.channel_text(),
-                         flags=re.M | re.I)
-        if f"{cell}_brk" not in channel:
-            raise bench.BenchError(f"instance {instance} of {cell} is not in the channel")
+    for path, amplifier, control in LOOPS:
+        copies, channel = broken_channel(netlist, path, amplifier, control)
+        name = f"loop_{path.replace('.', '_')}_{amplifier}"
         lines = [
-            f"* cmfb loop of {instance}",
+            f"* cmfb loop of {amplifier} in {path}",
             f".include {env['header']}",
             f".include {env['netlist']}",
-            broken_copy(netlist, cell),
+            copies,
             channel,
             "vsup vdd 0 {vdd}",
             bench.bench_include(),
@@ -60,14 +82,15 @@ def main():
             ".control",
             "set num_threads=1",
             "ac dec 20 0.1 10meg",
-            f"let t = -v(xdut.{instance}.cmbrk) / v(xdut.{instance}.cmctl)",
-            f"write loop_{instance}.raw t",
+            f"let t = -v(xdut.{path}.cmbrk) / v(xdut.{path}.{control})",
+            f"write {name}.raw t",
             ".endc",
             ".end",
         ]
-        data = bench.run_deck(env["dir"], f"loop_{instance}", lines, ["frequency", "t"])
+        data = bench.run_deck(env["dir"], name, lines, ["frequency", "t"])
         margin, unity = phase_margin(data["frequency"], data["t"])
-        print(f"{instance} unity-gain frequency {unity:.4g} Hz", file=sys.stderr)
+        print(f"{amplifier} in {path}: unity-gain frequency {unity:.4g} Hz, margin {margin:.4g} degrees",
+              file=sys.stderr)
         print(f"pm_deg = {margin:.4g}")
 
 

@@ -18,7 +18,9 @@ def main():
     outputs = []
     for name in ("l0", "l1", "l2"):
         _, y = measure.uniform(time, raw.vector(vectors, name), STEP)
-        outputs.append(y - measure.baseline(t, y, SPIKE))
+        offset = measure.baseline(t, y, SPIKE)
+        print(f"{name}_offset_mv = {1e3 * offset:.4g}")
+        outputs.append(y - offset)
     fit = measure.LaguerreFit(t, u, SPIKE, SPIKE)
     for order, (pole, gain, error) in enumerate(fit.fit_all(outputs)):
         print(f"l{order}_pole_hz = {pole:.4g}")

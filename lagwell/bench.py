@@ -46,17 +46,26 @@ def subckt(text, name):
     return match.group(0)
 
 
-def cmfb_break(text, cell, name, node, ports=""):
-    """CELL's subcircuit renamed NAME, with its CMFB amplifier driving NODE instead of cmctl.
+def cmfb_break(text, cell, name, node, ports="", amplifier="xcmfb", control="cmctl"):
+    """CELL's subcircuit renamed NAME, with its AMPLIFIER driving NODE instead of CONTROL.
 
     PORTS, if given, are added to the renamed subcircuit's port list."""
     lines = subckt(text, cell).splitlines()
-    hits = [i for i, line in enumerate(lines) if line.lower().startswith("xcmfb ")]
-    if len(hits) != 1 or " cmctl " not in f" {lines[hits[0]]} ":
-        raise BenchError(f"{cell}: no single xcmfb line driving cmctl")
-    lines[hits[0]] = re.sub(r"\bcmctl\b", node, lines[hits[0]])
+    hits = [i for i, line in enumerate(lines) if line.lower().startswith(f"{amplifier} ")]
+    if len(hits) != 1 or f" {control} " not in f" {lines[hits[0]]} ":
+        raise BenchError(f"{cell}: no single {amplifier} line driving {control}")
+    lines[hits[0]] = re.sub(rf"\b{control}\b", node, lines[hits[0]])
     lines[0] = re.sub(rf"\b{cell}\b", name, lines[0], count=1) + (f" {ports}" if ports else "")
     return lines
+
+
+def use_cell(text, instance, cell, name):
+    """TEXT with INSTANCE of CELL turned into an instance of NAME."""
+    pattern = rf"^({instance}\s.*\s){cell}(\s*)$"
+    result, count = re.subn(pattern, rf"\g<1>{name}\g<2>", text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError(f"instance {instance} of {cell} is not in the text")
+    return result
 
 
 def run_deck(folder, name, lines, vectors):

@@ -1,0 +1,170 @@
+"""All-pass gain sensitivity to each device group's threshold, for the mismatch budget.
+
+Each group's gates are moved by the group's own Vt sigma (the kit's mismatch figure over the square
+root of the group's gate area) through a series source, one group at a time, and the section gain
+is read at 10 Hz, at tt, 27 C and 3.0 V. The section sits on bench bias currents and drives a copy
+of itself, as in the cell bench. Run: python3 benches/sensitivity.py [folder]."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from lagwell import bench  # noqa: E402
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = ("lagwell_pu_array", "lagwell_nu_array", "lagwell_gm", "lagwell_gm_feedback",
+         "lagwell_gm_output", "lagwell_cmfb", "lagwell_cmfb_output", "lagwell_ap")
+
+# kit mismatch, V um
+AVT = {"p": 4.5e-3, "n": 7.0e-3}
+
+# name, devices as (instance path inside lagwell_ap), kind, gate area of one draw in um2,
+# draws behind one device, copies of the group in a section
+GROUPS = [
+    ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 10, 16, 4),
+    ("gm2 tail arrays", ["xgm2.xtailp"], "p", 10, 16, 2),
+    ("gm1 input devices", ["xgm1a.XMinp"], "p", 100, 1, 4),
+    ("gm2 input devices", ["xgm2.XMinp"], "p", 100, 1, 2),
+    ("gm1 degeneration halves", ["xgm1a.XMdegp"], "p", 9.875, 1, 8),
+    ("gm2 degeneration halves", [f"xgm2.XMdegp{level}{column}" for level in "123" for column in "abc"],
+     "p", 9.875, 9, 4),
+    ("core fixed sinks", ["xsinkp1"], "n", 10, 16, 4),
+    ("core controlled sinks", ["xctlp"], "n", 10, 16, 2),
+    ("core CMFB sense devices", ["xcmfb.XMsensep"], "p", 50, 1, 4),
+    ("gm3 tails", ["xgm3.XMtailp"], "p", 360, 1, 2),
+    ("gm5 tails", ["xgm5.XMtailp"], "p", 360, 1, 2),
+    ("gm4 tails", ["xgm4.XMtailp"], "p", 360, 1, 2),
+    ("gm3 input devices", ["xgm3.XMinp"], "p", 100, 1, 2),
+    ("gm5 input devices", ["xgm5.XMinp"], "p", 100, 1, 2),
+    ("gm4 input devices", ["xgm4.XMinp"], "p", 100, 1, 2),
+    ("gm3 to gm5 degeneration halves", ["xgm3.XMdegp"], "p", 40, 1, 12),
+    ("output fixed sinks", ["XMosinkp"], "n", 1040, 1, 2),
+    ("output controlled sinks", ["XMoctlp"], "n", 40, 1, 2),
+    ("output CMFB sense devices", ["xocmfb.XMsensep"], "p", 20, 1, 4),
+]
+
+BENCH = """* bench bias, as in the cell bench
+.param iunit={0.8n*(27+273.15)/300.15}
+Vdd vdd 0 3.0
+Iref pbias 0 {50*iunit}
+XMpref pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u
+Irefn vdd nbias {50*iunit}
+XMnref nbias nbias 0 0 sg13_hv_nmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u
+Icm vdd vcm {14*iunit}
+XMncm vcm vcm 0 0 sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
+
+* differential drive around vcm, 10 kOhm a side
+Esrcp srcp vcm vdiff 0 0.5
+Esrcn srcn vcm vdiff 0 -0.5
+Vdiff vdiff 0 dc 0 ac 1
+Rsrcp srcp inp 10k
+Rsrcn srcn inn 10k
+
+* section under test, loaded by the next section and a Gilbert quad
+Xap vdd 0 inp inn outp outn pbias nbias vcm lagwell_ap_sens
+Xnext vdd 0 outp outn nextp nextn pbias nbias vcm lagwell_ap
+Cgilp outp 0 0.25p
+Cgiln outn 0 0.25p
+"""
+
+
+def sigma(kind, area, draws):
+    return AVT[kind] / math.sqrt(area * draws)
+
+
+def instance_line(text, name):
+    lines = [line for line in text.splitlines()
+             if line.split() and line.split()[0].lower() == name.lower()]
+    if len(lines) != 1:
+        raise bench.BenchError(f"instance {name} is not in the cell exactly once")
+    return lines[0]
+
+
+def shift_gate(text, name, number):
+    """TEXT with device NAME's gate fed through a source of value shift{number}."""
+    line = instance_line(text, name)
+    tokens = line.split()
+    node = f"gshift{number}_{name.lower()}"
+    tokens[2], gate = node, tokens[2]
+    source = f"Vshift{number}_{name.lower()} {node} {gate} dc {{shift{number}}}"
+    return text.replace(line, " ".join(tokens) + "\n" + source)
+
+
+def rename(text, cell, name):
+    return re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{name}", text, count=1, flags=re.I)
+
+
+def deck(groups):
+    cells = {name: bench.subckt(bench.read(os.path.join(bench.ROOT, "cells", f"{name}.sp")), name)
+             for name in CELLS}
+    section = rename(cells["lagwell_ap"], "lagwell_ap", "lagwell_ap_sens")
+    copies = {}
+    for number, (_, paths, *_) in enumerate(groups):
+        for path in paths:
+            if "." not in path:
+                section = shift_gate(section, path, number)
+                continue
+            parent, device = path.split(".")
+            line = instance_line(section, parent)
+            child = line.split()[-1]
+            # a cell already copied for an earlier group is copied again, shifts and all
+            copy = child if child.endswith(f"_s{number}") else f"{child}_s{number}"
+            if copy != child:
+                section = section.replace(line, re.sub(rf"\b{child}\s*$", copy, line))
+                copies[copy] = rename(copies.get(child) or cells[child], child, copy)
+            copies[copy] = shift_gate(copies[copy], device, number)
+    lines = ["* all-pass gain sensitivity",
+             f".lib {MODELS}/cornerMOShv.lib mos_tt",
+             f".lib {MODELS}/cornerRES.lib res_typ",
+             f".lib {MODELS}/cornerCAP.lib cap_typ",
+             ".temp 27",
+             ".options reltol=1e-4",
+             ".param " + " ".join(f"shift{number}=0" for number in range(len(groups)))]
+    lines += list(cells.values()) + list(copies.values()) + [section, BENCH]
+    control = [".control", "set num_threads=1", "op", "ac lin 1 10 10",
+               "let gain = mag(v(outp)-v(outn))", "echo nominal gain = $&gain"]
+    for number, (name, _, kind, area, draws, _) in enumerate(groups):
+        for sign in (1, -1):
+            control += [f"alterparam shift{number}={sign * sigma(kind, area, draws):.6g}", "reset",
+                        "op", "ac lin 1 10 10", "let gain = mag(v(outp)-v(outn))",
+                        f"echo group{number} {'+' if sign > 0 else '-'} gain = $&gain"]
+        control.append(f"alterparam shift{number}=0")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "sensitivity.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(GROUPS))
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "sensitivity.log"), "w") as handle:
+        handle.write(log)
+    gains = dict(re.findall(r"^(nominal|group\d+ [+-]) gain = (\S+)", log, re.M))
+    if result.returncode != 0 or len(gains) != 1 + 2 * len(GROUPS):
+        raise bench.BenchError(f"ngspice failed on {path}, see sensitivity.log")
+    nominal = float(gains["nominal"])
+    print(f"nominal gain at 10 Hz: {nominal:.5f}")
+    print("| group | sigma (mV) | gain per sigma (%) | second order (%) | copies | budget (%) |")
+    print("|---|---|---|---|---|---|")
+    total = 0.0
+    for number, (name, _, kind, area, draws, copies) in enumerate(GROUPS):
+        plus, minus = float(gains[f"group{number} +"]), float(gains[f"group{number} -"])
+        slope = 100 * (plus - minus) / 2 / nominal
+        curve = 100 * ((plus + minus) / 2 - nominal) / nominal
+        share = abs(slope) * math.sqrt(copies)
+        total += share ** 2
+        print(f"| {name} | {1e3 * sigma(kind, area, draws):.3g} | {slope:.3g} | {curve:.2g} | "
+              f"{copies} | {share:.3g} |")
+    print(f"| root-sum-square | | | | | {math.sqrt(total):.3g} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(bench.ROOT, "build", "sensitivity"))
