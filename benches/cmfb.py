@@ -30,8 +30,13 @@ LOOPS = [
 
 
 def broken_channel(netlist, path, amplifier, control):
-    """Broken copies of every cell along PATH, and the channel text that uses them."""
+    """Broken copies of every cell along PATH, the channel text that uses them, and the two probed nets."""
     instances = path.split(".")
+    if instances[0] == "xcore" and bench.is_flat(netlist, "lagwell_core", instances[1]):
+        net = f"{instances[1]}_{control}"
+        lines = bench.flat_break(netlist, "lagwell_core", "lagwell_core_brk", net, f"{net}_brk")
+        channel = bench.use_cell(bench.channel_text(), "xcore", "lagwell_core", "lagwell_core_brk")
+        return "\n".join(lines), channel, (f"xcore.{net}_brk", f"xcore.{net}")
     leaf = CELLS[instances[-1]]
     lines = bench.cmfb_break(netlist, leaf, f"{leaf}_brk", "cmbrk", amplifier=amplifier,
                              control=control)
@@ -45,7 +50,7 @@ def broken_channel(netlist, path, amplifier, control):
                              flags=re.I))
     top = instances[0]
     channel = bench.use_cell(bench.channel_text(), top, CELLS[top], f"{CELLS[top]}_brk")
-    return "\n".join(copies), channel
+    return "\n".join(copies), channel, (f"{path}.cmbrk", f"{path}.{control}")
 
 
 def phase_margin(freq, loop):
@@ -67,7 +72,7 @@ def main():
     env = bench.environment()
     netlist = bench.read(env["netlist"])
     for path, amplifier, control in LOOPS:
-        copies, channel = broken_channel(netlist, path, amplifier, control)
+        copies, channel, (broken, driven) = broken_channel(netlist, path, amplifier, control)
         name = f"loop_{path.replace('.', '_')}_{amplifier}"
         lines = [
             f"* cmfb loop of {amplifier} in {path}",
@@ -82,7 +87,7 @@ def main():
             ".control",
             "set num_threads=1",
             "ac dec 20 0.1 10meg",
-            f"let t = -v(xdut.{path}.cmbrk) / v(xdut.{path}.{control})",
+            f"let t = -v(xdut.{broken}) / v(xdut.{driven})",
             f"write {name}.raw t",
             ".endc",
             ".end",

@@ -78,6 +78,34 @@ def cmfb_break(text, cell, name, node, ports="", amplifier="xcmfb", control="cmc
     return lines
 
 
+def is_flat(text, cell, instance):
+    """True when CELL in TEXT is an extracted, flat netlist rather than the schematic that places INSTANCE."""
+    body = subckt(text, cell)
+    return not re.search(rf"^{instance}\s", body, re.M | re.I)
+
+
+def flat_break(text, cell, name, control, node):
+    """Flat CELL renamed NAME, with every device that has CONTROL on its drain or source (the CMFB
+    amplifier's reference pair and diode) moved onto NODE, and a series source from NODE to CONTROL.
+    Devices with CONTROL on the gate only (the controlled sinks) stay on it. An extraction may swap
+    drain and source, so both count."""
+    lines = subckt(text, cell).splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise BenchError(f"{cell}: continuation lines are not read by the loop break")
+    moved = 0
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 4 and words[0][0] in "xXmM" and control in (words[1], words[3]):
+            lines[i] = " ".join([words[0]] + [node if word == control else word for word in words[1:4]]
+                                + words[4:])
+            moved += 1
+    if moved < 3:
+        raise BenchError(f"{cell}: {moved} devices on the drain side of {control}, expected the amplifier's")
+    lines[0] = re.sub(rf"\b{cell}\b", name, lines[0], count=1)
+    lines.insert(-1, f"vbrk {control} {node} dc 0 ac 1")
+    return lines
+
+
 def use_cell(text, instance, cell, name):
     """TEXT with INSTANCE of CELL turned into an instance of NAME."""
     pattern = rf"^({instance}\s.*\s){cell}(\s*)$"

@@ -1,0 +1,67 @@
+"""Blocks bench: all-pass gains at 10 Hz and the pole of every wide-band node, code 16.
+
+An all-pass output is (gm3 core - gm5 in)/(gm4 + s C), so out/(core - in) leaves the output
+node's own pole. The summing pole is the roll-off of out/L0 with only weight 0 set. The first
+all-pass core is read inside the drawn core, whose extracted netlist is flat (xap1_corep)."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from lagwell import bench, measure  # noqa: E402
+
+
+def wideband_pole(freq, ratio):
+    normalised = ratio / ratio[np.argmin(np.abs(freq - 100.0))]
+    pole, _ = measure.fit_pole_ac(freq, normalised, low=100.0, high=1e6)
+    return pole
+
+
+def core_probe(netlist, side):
+    if bench.is_flat(netlist, "lagwell_core", "xap1"):
+        return f"v(xdut.xcore.xap1_core{side})"
+    return f"v(xdut.xcore.xap1.core{side})"
+
+
+def main():
+    env = bench.environment()
+    netlist = bench.read(env["netlist"])
+    lines = [
+        "* blocks: all-pass gains at 10 Hz and the wide-band poles, code 16",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        bench.missing_cells(netlist),
+        bench.channel_text(),
+        "vsup vdd 0 {vdd}",
+        bench.bench_include(),
+        ".param w0=40m",
+        "vacp sp spc dc 0 ac 0.5",
+        "vacn spc sn dc 0 ac 0.5",
+        ".control",
+        "set num_threads=1",
+        "ac dec 20 1 10meg",
+        "let l0 = v(xdut.l0p) - v(xdut.l0n)",
+        "let l1 = v(xdut.l1p) - v(xdut.l1n)",
+        "let l2 = v(xdut.l2p) - v(xdut.l2n)",
+        f"let core1 = {core_probe(netlist, 'p')} - {core_probe(netlist, 'n')}",
+        "let core2 = v(xdut.xap2.corep) - v(xdut.xap2.coren)",
+        "let out = v(outp) - v(outn)",
+        "write blocks.raw l0 l1 l2 core1 core2 out",
+        ".endc",
+        ".end",
+    ]
+    data = bench.run_deck(env["dir"], "blocks", lines, ["frequency", "l0", "l1", "l2", "core1", "core2", "out"])
+    freq, l0, l1, l2 = data["frequency"], data["l0"], data["l1"], data["l2"]
+    at_10hz = np.argmin(np.abs(freq - 10.0))
+    print(f"ap_gain = {abs(l1[at_10hz] / l0[at_10hz]):.4g}")
+    print(f"ap_gain = {abs(l2[at_10hz] / l1[at_10hz]):.4g}")
+    for core, section_in, section_out in (("core1", l0, l1), ("core2", l1, l2)):
+        print(f"wideband_pole_khz = {wideband_pole(freq, section_out / (data[core] - section_in)) / 1e3:.4g}")
+    print(f"wideband_pole_khz = {wideband_pole(freq, data['out'] / l0) / 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    main()
