@@ -36,7 +36,7 @@ BENCHES = ["startup", "blocks", "cmfb", "pole", "multiplier", "impulse", "noise"
 
 
 def command(bench, corner, at, out):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0", "-j", "1",
              "--out", out]
     if at:
         words += ["--at", at]
