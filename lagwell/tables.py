@@ -10,7 +10,8 @@ import tempfile
 
 import numpy as np
 
-WIDTH_UM = 10.0
+# 10 um sweeps, and the 1 um unit finger that the cells repeat (narrow-width shift of 15 to 25 %)
+WIDTHS_UM = [10.0, 1.0]
 LENGTHS_UM = [0.5, 1.0, 2.0, 5.0, 10.0]
 DENSITIES = ["10p", "30p", "100p", "300p", "1n", "3n", "10n", "30n", "100n", "300n", "1u", "3u", "10u"]
 PREFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -31,8 +32,9 @@ def length_label(length):
     return text.replace(".", "p")
 
 
-def row_id(kind, length, density):
-    return f"{kind}L{length_label(length)}_J{density}"
+def row_id(kind, length, density, width=10.0):
+    finger = "" if width == 10.0 else f"_W{length_label(width)}"
+    return f"{kind}L{length_label(length)}{finger}_J{density}"
 
 
 def mismatch_avt_mv_um(kind):
@@ -47,17 +49,17 @@ def mismatch_avt_mv_um(kind):
     return float(match.group(1)) * 1e3
 
 
-def sweep_deck(kind, length, folder):
+def sweep_deck(kind, length, width, folder):
     device = DEVICES[kind]
     sign = 1 if kind == "n" else -1
     probe = f"@n.xm.n{device}"
     models = os.path.join(pdk_models(), "models")
     lines = [
-        f"* {device} sweep at L = {length} um",
+        f"* {device} sweep at W = {width} um, L = {length} um",
         f".lib {models}/cornerMOShv.lib mos_tt",
         f"vd d 0 {sign * VDS}",
         "vg g 0 0",
-        f"xm d g 0 0 {device} w={WIDTH_UM}u l={length}u",
+        f"xm d g 0 0 {device} w={width}u l={length}u",
         ".temp 27",
         ".control",
         "set num_threads=1",
@@ -70,17 +72,17 @@ def sweep_deck(kind, length, folder):
     return "\n".join(lines) + "\n"
 
 
-def run_sweep(kind, length):
+def run_sweep(kind, length, width):
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(f"osdi '{pdk_models()}/osdi/psp103.osdi'\n")
         deck = os.path.join(folder, "sweep.sp")
         with open(deck, "w") as handle:
-            handle.write(sweep_deck(kind, length, folder))
+            handle.write(sweep_deck(kind, length, width, folder))
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
         data_path = os.path.join(folder, "sweep.txt")
         if result.returncode != 0 or not os.path.exists(data_path):
-            raise RuntimeError(f"ngspice sweep failed for {kind} L={length}:\n{result.stdout}\n{result.stderr}")
+            raise RuntimeError(f"ngspice sweep failed for {kind} W={width} L={length}:\n{result.stdout}\n{result.stderr}")
         data = np.loadtxt(data_path)
     # wrdata writes x, y pairs for every vector
     vgs = np.abs(data[:, 0])
@@ -94,30 +96,38 @@ def run_sweep(kind, length):
 def table_rows(kind):
     avt = mismatch_avt_mv_um(kind)
     rows = []
-    for length in LENGTHS_UM:
-        vgs, ids, gm, gds, cgg = run_sweep(kind, length)
-        keep = ids > 0
-        log_id = np.log(ids[keep])
-        for label in DENSITIES:
-            target = density_value(label) * WIDTH_UM
-            if not log_id[0] <= math.log(target) <= log_id[-1]:
-                continue
-            at = math.log(target)
+    for width in WIDTHS_UM:
+        for length in LENGTHS_UM:
+            rows.extend(length_rows(kind, length, width, avt))
+    return rows
 
-            def interp(values):
-                return float(np.interp(at, log_id, values[keep]))
 
-            gm_at = interp(gm)
-            rows.append({
-                "id": row_id(kind, length, label),
-                "L_um": length,
-                "J_A_per_um": f"{density_value(label):.3g}",
-                "vgs_V": round(interp(vgs), 4),
-                "gm_id_per_V": round(gm_at / target, 3),
-                "gm_gds": round(gm_at / interp(gds), 1),
-                "ft_Hz": float(f"{gm_at / (2 * math.pi * interp(cgg)):.4g}"),
-                "sigma_vt_mV": round(avt / math.sqrt(WIDTH_UM * length), 3),
-            })
+def length_rows(kind, length, width, avt):
+    vgs, ids, gm, gds, cgg = run_sweep(kind, length, width)
+    keep = ids > 0
+    log_id = np.log(ids[keep])
+    rows = []
+    for label in DENSITIES:
+        target = density_value(label) * width
+        if not log_id[0] <= math.log(target) <= log_id[-1]:
+            continue
+        at = math.log(target)
+
+        def interp(values):
+            return float(np.interp(at, log_id, values[keep]))
+
+        gm_at = interp(gm)
+        rows.append({
+            "id": row_id(kind, length, label, width),
+            "L_um": length,
+            "W_um": width,
+            "J_A_per_um": f"{density_value(label):.3g}",
+            "vgs_V": round(interp(vgs), 4),
+            "gm_id_per_V": round(gm_at / target, 3),
+            "gm_gds": round(gm_at / interp(gds), 1),
+            "ft_Hz": float(f"{gm_at / (2 * math.pi * interp(cgg)):.4g}"),
+            "sigma_vt_mV": round(avt / math.sqrt(width * length), 3),
+        })
     return rows
 
 
@@ -126,7 +136,7 @@ def write_table(kind, folder):
     rows = table_rows(kind)
     with open(path, "w", newline="") as handle:
         handle.write(f"# generated by lagwell/tables.py (make tables) from {DEVICES[kind]}, tt, 27 C, "
-                     f"|VDS| = {VDS} V, W = {WIDTH_UM} um; do not edit\n")
+                     f"|VDS| = {VDS} V, one finger of W_um; do not edit\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
