@@ -1,23 +1,45 @@
-* startup: bias in the channel after supply ramps of 100 us and 10 ms, code 16
+* startup: bias in the channel after supply ramps of 100 us, 10 ms and 100 ms, and after a knock-out, code 16
 .include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
 vquietp sp spc 0
 vquietn spc sn 0
 
-.options method=gear reltol=1e-4
+* knock-out
+* The core's gates are pulled to the rails for 1 ms at a steady supply. The 1e16 ohm open
+* switches leak below 0.4 fA.
+.param knockout=5m
+vknock knock 0 pwl(0 0 {knockout} 0 {knockout+10u} 1 {knockout+1m} 1 {knockout+1.01m} 0)
+sknockp vdd xdut.pbias knock 0 knockswitch
+sknockn xdut.nbias 0 knock 0 knockswitch
+.model knockswitch sw vt=0.5 vh=0 ron=10k roff=1e16
+
+.options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(xdut.xbias.ksource) @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
-tran 10u 5m 0 20u
+
+* 100 us ramp, then the knock-out at 5 ms
+tran 10u 16m 0 20u
 let vr = v(xdut.xbias.ksource)
 let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_fast.raw vr isu
+
+* 10 ms ramp
 alterparam tramp=10m
+alterparam knockout=1
 reset
 tran 10u 15m 0 10u
 let vr = v(xdut.xbias.ksource)
 let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_slow.raw vr isu
+
+* 100 ms ramp
+alterparam tramp=100m
+reset
+tran 10u 105m 0 50u
+let vr = v(xdut.xbias.ksource)
+let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
+write startup_ramp100.raw vr isu
 .endc
 .end

@@ -10,28 +10,125 @@
 .param end_length = 0.28u
 
 * K pair and mirror
-XMunit nbias nbias vss vss sg13_hv_nmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ 50 NU so nbias is the NU gate, 0.8 nA/um weak inversion, 500 um2 for the K pair offset (nL10_J1n)
-XMcascode pbias wcm kdrain vss sg13_hv_nmos w=20u l=5u ng=2 ad=10p as=10p pd=42u ps=42u $ holds XMwide's drain near XMunit's, so DIBL no longer follows vdd (nL5_J3n)
-XMwide kdrain nbias ksource vss sg13_hv_nmos w=400u l=10u ng=400 ad=200p as=200p pd=801u ps=801u $ K = 8 copies of XMunit, bulk at vss so V_R = UT ln 8 without n (nL10_J100p)
-XMmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ 50 PU so pbias is the PU gate, gm/gds 11,000 keeps the branch ratio within 0.4 % (pL10_J1n)
-XMpbias pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u $ pbias diode, matched to XMmirror (pL10_J1n)
+XMunit nbias nbias vss vss sg13_hv_nmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ 50 NU so nbias is the NU gate, 0.8 nA/um weak inversion, 500 um2 for the K pair offset (nL10_W1_J1n)
+XMcascode pbias wcm kdrain vss sg13_hv_nmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ holds XMwide's drain near XMunit's, so DIBL no longer follows vdd (nL5_J3n)
+XMwide kdrain nbias ksource vss sg13_hv_nmos w=400u l=10u ng=400 ad=76p as=76.3p pd=552u ps=554.6u $ K = 8 copies of XMunit, bulk at vss so V_R = UT ln 8 without n (nL10_W1_J100p)
+XMmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ 50 PU so pbias is the PU gate, gm/gds 11,000 keeps the branch ratio within 0.4 % (pL10_W1_J1n)
+XMpbias pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ pbias diode, matched to XMmirror (pL10_W1_J1n)
 
 * common-mode legs
-XMvcm_source vcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=7p as=7p pd=29u ps=29u $ 14 PU, 11.2 nA (pL10_J1n)
+XMvcm_source vcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=2.66p as=2.96p pd=19.32u ps=21.92u $ 14 PU, 11.2 nA (pL10_W1_J1n)
 XMvcm vcm vcm vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ replica of the all-pass output diode at 1.1 nA/um (nL10_J1n)
-XMwcm_source wcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=7p as=7p pd=29u ps=29u $ 14 PU, 11.2 nA (pL10_J1n)
+XMwcm_source wcm pbias vdd vdd sg13_hv_pmos w=14u l=10u ng=14 ad=2.66p as=2.96p pd=19.32u ps=21.92u $ 14 PU, 11.2 nA (pL10_W1_J1n)
 XMwcm vcm_copy vcm_copy wcm wcm sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ weight pair replica, well on its source, 1.1 nA/um (pL10_J1n)
 XMvcm_copy vcm_copy vcm_copy vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ copy of XMvcm so wcm sits one VSG above vcm (nL10_J1n)
+* well estimate: 11.2 x 11.9 um, 0.041 fF/um2 and 0.36 fF/um
+Cwell_wcm wcm vss 22f
 
 * start-up
-* wake follows vdd through the MIM cap during the ramp and holds XMsu on until the core's
-* own nbias sink pulls it to vss. Once there, the sink carries no current, so the start-up
-* costs nothing at rest and XMsu sits at VGS = -nbias.
-XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nL10_J10u)
-XMwake_sink wake nbias vss vss sg13_hv_nmos w=10u l=10u ng=10 ad=5p as=5p pd=21u ps=21u $ 10 NU, 8 nA releases wake about 50 us after the ramp (nL10_J1n)
-XCwake wake vdd cap_cmim w=18.26u l=18.26u $ 0.5 pF couples wake to the ramp, 150 pA even at 10 ms
-Cpt_wake wake vss 6.67f
-Cpb_wake vdd vss 20f
+* XMpull sources a copy of the keeper's current into wake, so wake rises to within about 0.5 V
+* of vdd whenever the core is off, and XMsu then injects from pbias into nbias. The running core
+* turns XMcutoff on, which holds wake within a few mV of vss, so XMsu sits at VGS = -nbias and
+* leaks only fA into the core. XMpull's 1 to 10 nA (2.5 to 3.6 V) then flows through XMcutoff,
+* whose 30 NU keep a margin of two at the fast corner.
+XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nL10_W1_J10u)
+XMcutoff wake nbias vss vss sg13_hv_nmos w=30u l=10u ng=30 ad=5.7p as=6p pd=41.4u ps=44u $ 30 NU, 24 nA against XMpull's 10 nA at most (nL10_W1_J1n)
+* The cap slows the hand-over from XMsu to the core. With wake alone (about 40 fF) the
+* fall of wake stopped the 100 us ramp with 'timestep too small' at nbias.
+XCwake wake vss cap_cmim w=11.55u l=11.55u $ 0.2 pF, 0.4 ms to 1 V on XMpull's 0.5 nA at the slow corner
+Cpt_wake wake vss 2.7f
+
+* keeper
+* Three long pMOS diodes in series across the supply. Each is 20 devices of 0.3 x 10 um in
+* series, so it runs in strong inversion at nA and its current moves about 7 times over the
+* supply range instead of exponentially. Each diode has its own well on its top node, so no
+* diode sees body effect. XMpull copies the top diode.
+XMkeep1_1 keep1_1 keep1 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_2 keep1_2 keep1 keep1_1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_3 keep1_3 keep1 keep1_2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_4 keep1_4 keep1 keep1_3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_5 keep1_5 keep1 keep1_4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_6 keep1_6 keep1 keep1_5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_7 keep1_7 keep1 keep1_6 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_8 keep1_8 keep1 keep1_7 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_9 keep1_9 keep1 keep1_8 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_10 keep1_10 keep1 keep1_9 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_11 keep1_11 keep1 keep1_10 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_12 keep1_12 keep1 keep1_11 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_13 keep1_13 keep1 keep1_12 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_14 keep1_14 keep1 keep1_13 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_15 keep1_15 keep1 keep1_14 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_16 keep1_16 keep1 keep1_15 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_17 keep1_17 keep1 keep1_16 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_18 keep1_18 keep1 keep1_17 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_19 keep1_19 keep1 keep1_18 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep1_20 keep1 keep1 keep1_19 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_1 keep2_1 keep2 keep1 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_2 keep2_2 keep2 keep2_1 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_3 keep2_3 keep2 keep2_2 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_4 keep2_4 keep2 keep2_3 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_5 keep2_5 keep2 keep2_4 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_6 keep2_6 keep2 keep2_5 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_7 keep2_7 keep2 keep2_6 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_8 keep2_8 keep2 keep2_7 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_9 keep2_9 keep2 keep2_8 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_10 keep2_10 keep2 keep2_9 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_11 keep2_11 keep2 keep2_10 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_12 keep2_12 keep2 keep2_11 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_13 keep2_13 keep2 keep2_12 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_14 keep2_14 keep2 keep2_13 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_15 keep2_15 keep2 keep2_14 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_16 keep2_16 keep2 keep2_15 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_17 keep2_17 keep2 keep2_16 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_18 keep2_18 keep2 keep2_17 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_19 keep2_19 keep2 keep2_18 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep2_20 keep2 keep2 keep2_19 keep1 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_1 keep3_1 vss keep2 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_2 keep3_2 vss keep3_1 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_3 keep3_3 vss keep3_2 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_4 keep3_4 vss keep3_3 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_5 keep3_5 vss keep3_4 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_6 keep3_6 vss keep3_5 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_7 keep3_7 vss keep3_6 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_8 keep3_8 vss keep3_7 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_9 keep3_9 vss keep3_8 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_10 keep3_10 vss keep3_9 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_11 keep3_11 vss keep3_10 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_12 keep3_12 vss keep3_11 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_13 keep3_13 vss keep3_12 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_14 keep3_14 vss keep3_13 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_15 keep3_15 vss keep3_14 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_16 keep3_16 vss keep3_15 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_17 keep3_17 vss keep3_16 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_18 keep3_18 vss keep3_17 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_19 keep3_19 vss keep3_18 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMkeep3_20 vss vss keep3_19 keep2 sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, 1 V across the diode at 3 V (nearest row pL10_W1_J100n)
+XMpull_1 pull_1 keep1 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_2 pull_2 keep1 pull_1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_3 pull_3 keep1 pull_2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_4 pull_4 keep1 pull_3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_5 pull_5 keep1 pull_4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_6 pull_6 keep1 pull_5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_7 pull_7 keep1 pull_6 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_8 pull_8 keep1 pull_7 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_9 pull_9 keep1 pull_8 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_10 pull_10 keep1 pull_9 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_11 pull_11 keep1 pull_10 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_12 pull_12 keep1 pull_11 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_13 pull_13 keep1 pull_12 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_14 pull_14 keep1 pull_13 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_15 pull_15 keep1 pull_14 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_16 pull_16 keep1 pull_15 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_17 pull_17 keep1 pull_16 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_18 pull_18 keep1 pull_17 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_19 pull_19 keep1 pull_18 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+XMpull_20 wake keep1 pull_19 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
+* Operating points start the keeper near its running levels. Without this, .op of the channel
+* at ss_0C_2v5 failed and fell back to an unsettled transient one with the bias nearly off.
+.nodeset v(keep1)=1.9 v(keep2)=0.95 v(wake)=0
+* well estimate: 5 x 4 array in one 60 x 6.2 um well, 0.041 fF/um2 and 0.36 fF/um
+Cwell_keep1 keep1 vss 63f
+Cwell_keep2 keep2 vss 63f
 
 * code inverters
 XMtrim0_up trim0_bar trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
@@ -289,5 +386,7 @@ Cw_trim3_bar trim3_bar vss 2f
 Cw_trim4_bar trim4_bar vss 2f
 Cw_vcm_copy vcm_copy vss 2f
 Cw_wake wake vss 2f
+Cw_keep1 keep1 vss 2f
+Cw_keep2 keep2 vss 2f
 
 .ends lagwell_bias
