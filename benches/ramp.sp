@@ -5,7 +5,7 @@
 vquietp sp spc 0
 vquietn spc sn 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(xdut.l0p) v(xdut.l0n) v(xdut.l1p) v(xdut.l1n) v(xdut.l2p) v(xdut.l2n) v(outp) v(outn) v(vcm) v(xdut.xbias.ksource)
