@@ -31,7 +31,7 @@ Cwell_wcm wcm vss 22f
 * turns XMcutoff on, which holds wake within a few mV of vss, so XMsu sits at VGS = -nbias and
 * leaks only fA into the core. XMpull's 1 to 10 nA (2.5 to 3.6 V) then flows through XMcutoff,
 * whose 30 NU keep a margin of two at the fast corner.
-XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nL10_W1_J10u)
+XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nearest row nL10_W1_J3u, strong inversion while it injects)
 XMcutoff wake nbias vss vss sg13_hv_nmos w=30u l=10u ng=30 ad=5.7p as=6p pd=41.4u ps=44u $ 30 NU, 24 nA against XMpull's 10 nA at most (nL10_W1_J1n)
 * The cap slows the hand-over from XMsu to the core. With wake alone (about 40 fF) the
 * fall of wake stopped the 100 us ramp with 'timestep too small' at nbias.
@@ -131,16 +131,16 @@ Cwell_keep1 keep1 vss 63f
 Cwell_keep2 keep2 vss 63f
 
 * code inverters
-XMtrim0_up trim0_bar trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
-XMtrim0_down trim0_bar trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
-XMtrim1_up trim1_bar trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
-XMtrim1_down trim1_bar trim1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
-XMtrim2_up trim2_bar trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
-XMtrim2_down trim2_bar trim2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
-XMtrim3_up trim3_bar trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
-XMtrim3_down trim3_bar trim3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
-XMtrim4_up trim4_bar trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_J10u)
-XMtrim4_down trim4_bar trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_J10u)
+XMtrim0_up trim0_bar trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_W1_J10u)
+XMtrim0_down trim0_bar trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_W1_J10u)
+XMtrim1_up trim1_bar trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_W1_J10u)
+XMtrim1_down trim1_bar trim1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_W1_J10u)
+XMtrim2_up trim2_bar trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_W1_J10u)
+XMtrim2_down trim2_bar trim2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_W1_J10u)
+XMtrim3_up trim3_bar trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_W1_J10u)
+XMtrim3_down trim3_bar trim3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_W1_J10u)
+XMtrim4_up trim4_bar trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (pL0p5_W1_J10u)
+XMtrim4_down trim4_bar trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ static level, minimum useful size (nL0p5_W1_J10u)
 
 * resistor string
 XRtap0 tap0 vss vss rppd w=0.5u l={tap0_length-end_length} b=0 $ bottom piece, 0.73 of the code-16 resistance
@@ -180,129 +180,129 @@ XRtap31 tap31 tap30 vss rppd w=0.5u l={tap0_length*0.02*pow(1.02,30)-end_length}
 * The selected path sits within 60 mV of vss, so the nMOS of each gate carries it;
 * five in series add about 1.7 kohm, 0.12 % of R.
 XMsel0_0_low_n mux0_0 trim0_bar tap0 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_0_low_p mux0_0 trim0 tap0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_0_low_p mux0_0 trim0 tap0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_0_high_n mux0_0 trim0 tap1 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_0_high_p mux0_0 trim0_bar tap1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_0_high_p mux0_0 trim0_bar tap1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_1_low_n mux0_1 trim0_bar tap2 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_1_low_p mux0_1 trim0 tap2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_1_low_p mux0_1 trim0 tap2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_1_high_n mux0_1 trim0 tap3 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_1_high_p mux0_1 trim0_bar tap3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_1_high_p mux0_1 trim0_bar tap3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_2_low_n mux0_2 trim0_bar tap4 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_2_low_p mux0_2 trim0 tap4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_2_low_p mux0_2 trim0 tap4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_2_high_n mux0_2 trim0 tap5 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_2_high_p mux0_2 trim0_bar tap5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_2_high_p mux0_2 trim0_bar tap5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_3_low_n mux0_3 trim0_bar tap6 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_3_low_p mux0_3 trim0 tap6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_3_low_p mux0_3 trim0 tap6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_3_high_n mux0_3 trim0 tap7 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_3_high_p mux0_3 trim0_bar tap7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_3_high_p mux0_3 trim0_bar tap7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_4_low_n mux0_4 trim0_bar tap8 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_4_low_p mux0_4 trim0 tap8 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_4_low_p mux0_4 trim0 tap8 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_4_high_n mux0_4 trim0 tap9 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_4_high_p mux0_4 trim0_bar tap9 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_4_high_p mux0_4 trim0_bar tap9 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_5_low_n mux0_5 trim0_bar tap10 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_5_low_p mux0_5 trim0 tap10 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_5_low_p mux0_5 trim0 tap10 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_5_high_n mux0_5 trim0 tap11 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_5_high_p mux0_5 trim0_bar tap11 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_5_high_p mux0_5 trim0_bar tap11 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_6_low_n mux0_6 trim0_bar tap12 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_6_low_p mux0_6 trim0 tap12 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_6_low_p mux0_6 trim0 tap12 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_6_high_n mux0_6 trim0 tap13 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_6_high_p mux0_6 trim0_bar tap13 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_6_high_p mux0_6 trim0_bar tap13 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_7_low_n mux0_7 trim0_bar tap14 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_7_low_p mux0_7 trim0 tap14 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_7_low_p mux0_7 trim0 tap14 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_7_high_n mux0_7 trim0 tap15 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_7_high_p mux0_7 trim0_bar tap15 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_7_high_p mux0_7 trim0_bar tap15 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_8_low_n mux0_8 trim0_bar tap16 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_8_low_p mux0_8 trim0 tap16 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_8_low_p mux0_8 trim0 tap16 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_8_high_n mux0_8 trim0 tap17 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_8_high_p mux0_8 trim0_bar tap17 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_8_high_p mux0_8 trim0_bar tap17 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_9_low_n mux0_9 trim0_bar tap18 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_9_low_p mux0_9 trim0 tap18 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_9_low_p mux0_9 trim0 tap18 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_9_high_n mux0_9 trim0 tap19 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_9_high_p mux0_9 trim0_bar tap19 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_9_high_p mux0_9 trim0_bar tap19 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_10_low_n mux0_10 trim0_bar tap20 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_10_low_p mux0_10 trim0 tap20 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_10_low_p mux0_10 trim0 tap20 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_10_high_n mux0_10 trim0 tap21 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_10_high_p mux0_10 trim0_bar tap21 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_10_high_p mux0_10 trim0_bar tap21 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_11_low_n mux0_11 trim0_bar tap22 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_11_low_p mux0_11 trim0 tap22 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_11_low_p mux0_11 trim0 tap22 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_11_high_n mux0_11 trim0 tap23 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_11_high_p mux0_11 trim0_bar tap23 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_11_high_p mux0_11 trim0_bar tap23 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_12_low_n mux0_12 trim0_bar tap24 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_12_low_p mux0_12 trim0 tap24 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_12_low_p mux0_12 trim0 tap24 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_12_high_n mux0_12 trim0 tap25 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_12_high_p mux0_12 trim0_bar tap25 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_12_high_p mux0_12 trim0_bar tap25 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_13_low_n mux0_13 trim0_bar tap26 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_13_low_p mux0_13 trim0 tap26 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_13_low_p mux0_13 trim0 tap26 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_13_high_n mux0_13 trim0 tap27 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_13_high_p mux0_13 trim0_bar tap27 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_13_high_p mux0_13 trim0_bar tap27 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_14_low_n mux0_14 trim0_bar tap28 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_14_low_p mux0_14 trim0 tap28 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_14_low_p mux0_14 trim0 tap28 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_14_high_n mux0_14 trim0 tap29 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_14_high_p mux0_14 trim0_bar tap29 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_14_high_p mux0_14 trim0_bar tap29 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_15_low_n mux0_15 trim0_bar tap30 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_15_low_p mux0_15 trim0 tap30 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_15_low_p mux0_15 trim0 tap30 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel0_15_high_n mux0_15 trim0 tap31 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel0_15_high_p mux0_15 trim0_bar tap31 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel0_15_high_p mux0_15 trim0_bar tap31 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_0_low_n mux1_0 trim1_bar mux0_0 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_0_low_p mux1_0 trim1 mux0_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_0_low_p mux1_0 trim1 mux0_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_0_high_n mux1_0 trim1 mux0_1 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_0_high_p mux1_0 trim1_bar mux0_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_0_high_p mux1_0 trim1_bar mux0_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_1_low_n mux1_1 trim1_bar mux0_2 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_1_low_p mux1_1 trim1 mux0_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_1_low_p mux1_1 trim1 mux0_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_1_high_n mux1_1 trim1 mux0_3 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_1_high_p mux1_1 trim1_bar mux0_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_1_high_p mux1_1 trim1_bar mux0_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_2_low_n mux1_2 trim1_bar mux0_4 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_2_low_p mux1_2 trim1 mux0_4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_2_low_p mux1_2 trim1 mux0_4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_2_high_n mux1_2 trim1 mux0_5 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_2_high_p mux1_2 trim1_bar mux0_5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_2_high_p mux1_2 trim1_bar mux0_5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_3_low_n mux1_3 trim1_bar mux0_6 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_3_low_p mux1_3 trim1 mux0_6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_3_low_p mux1_3 trim1 mux0_6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_3_high_n mux1_3 trim1 mux0_7 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_3_high_p mux1_3 trim1_bar mux0_7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_3_high_p mux1_3 trim1_bar mux0_7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_4_low_n mux1_4 trim1_bar mux0_8 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_4_low_p mux1_4 trim1 mux0_8 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_4_low_p mux1_4 trim1 mux0_8 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_4_high_n mux1_4 trim1 mux0_9 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_4_high_p mux1_4 trim1_bar mux0_9 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_4_high_p mux1_4 trim1_bar mux0_9 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_5_low_n mux1_5 trim1_bar mux0_10 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_5_low_p mux1_5 trim1 mux0_10 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_5_low_p mux1_5 trim1 mux0_10 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_5_high_n mux1_5 trim1 mux0_11 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_5_high_p mux1_5 trim1_bar mux0_11 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_5_high_p mux1_5 trim1_bar mux0_11 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_6_low_n mux1_6 trim1_bar mux0_12 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_6_low_p mux1_6 trim1 mux0_12 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_6_low_p mux1_6 trim1 mux0_12 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_6_high_n mux1_6 trim1 mux0_13 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_6_high_p mux1_6 trim1_bar mux0_13 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_6_high_p mux1_6 trim1_bar mux0_13 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_7_low_n mux1_7 trim1_bar mux0_14 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_7_low_p mux1_7 trim1 mux0_14 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_7_low_p mux1_7 trim1 mux0_14 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel1_7_high_n mux1_7 trim1 mux0_15 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel1_7_high_p mux1_7 trim1_bar mux0_15 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel1_7_high_p mux1_7 trim1_bar mux0_15 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_0_low_n mux2_0 trim2_bar mux1_0 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_0_low_p mux2_0 trim2 mux1_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_0_low_p mux2_0 trim2 mux1_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_0_high_n mux2_0 trim2 mux1_1 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_0_high_p mux2_0 trim2_bar mux1_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_0_high_p mux2_0 trim2_bar mux1_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_1_low_n mux2_1 trim2_bar mux1_2 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_1_low_p mux2_1 trim2 mux1_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_1_low_p mux2_1 trim2 mux1_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_1_high_n mux2_1 trim2 mux1_3 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_1_high_p mux2_1 trim2_bar mux1_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_1_high_p mux2_1 trim2_bar mux1_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_2_low_n mux2_2 trim2_bar mux1_4 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_2_low_p mux2_2 trim2 mux1_4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_2_low_p mux2_2 trim2 mux1_4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_2_high_n mux2_2 trim2 mux1_5 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_2_high_p mux2_2 trim2_bar mux1_5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_2_high_p mux2_2 trim2_bar mux1_5 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_3_low_n mux2_3 trim2_bar mux1_6 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_3_low_p mux2_3 trim2 mux1_6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_3_low_p mux2_3 trim2 mux1_6 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel2_3_high_n mux2_3 trim2 mux1_7 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel2_3_high_p mux2_3 trim2_bar mux1_7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel2_3_high_p mux2_3 trim2_bar mux1_7 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel3_0_low_n mux3_0 trim3_bar mux2_0 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel3_0_low_p mux3_0 trim3 mux2_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel3_0_low_p mux3_0 trim3 mux2_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel3_0_high_n mux3_0 trim3 mux2_1 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel3_0_high_p mux3_0 trim3_bar mux2_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel3_0_high_p mux3_0 trim3_bar mux2_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel3_1_low_n mux3_1 trim3_bar mux2_2 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel3_1_low_p mux3_1 trim3 mux2_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel3_1_low_p mux3_1 trim3 mux2_2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel3_1_high_n mux3_1 trim3 mux2_3 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel3_1_high_p mux3_1 trim3_bar mux2_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel3_1_high_p mux3_1 trim3_bar mux2_3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel4_0_low_n ksource trim4_bar mux3_0 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel4_0_low_p ksource trim4 mux3_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel4_0_low_p ksource trim4 mux3_0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 XMsel4_0_high_n ksource trim4 mux3_1 vss sg13_hv_nmos w=5u l=0.5u ng=1 ad=2.5p as=2.5p pd=11u ps=11u $ 5 um for 340 ohm on at VGS near vdd, triode (nL0p5_J10u)
-XMsel4_0_high_p ksource trim4_bar mux3_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_J10u)
+XMsel4_0_high_p ksource trim4_bar mux3_1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.5p as=0.5p pd=3u ps=3u $ complement of the gate, off this close to vss (pL0p5_W1_J10u)
 
 * wire loads
 Cw_vdd vdd vss 5f
