@@ -29,10 +29,10 @@ Cwell_wcm wcm vss 22f
 * XMpull sources a copy of the keeper's current into wake, so wake rises to within about 0.5 V
 * of vdd whenever the core is off, and XMsu then injects from pbias into nbias. The running core
 * turns XMcutoff on, which holds wake within a few mV of vss, so XMsu sits at VGS = -nbias and
-* leaks only fA into the core. XMpull's 1 to 10 nA (2.5 to 3.6 V) then flows through XMcutoff,
-* whose 30 NU keep a margin of two at the fast corner.
+* leaks only fA into the core. XMpull's 0.5 to 10 nA (2.5 to 3.6 V) then flows through XMcutoff,
+* whose 30 NU keep a margin of at least two.
 XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nearest row nL10_W1_J3u, strong inversion while it injects)
-XMcutoff wake nbias vss vss sg13_hv_nmos w=30u l=10u ng=30 ad=5.7p as=6p pd=41.4u ps=44u $ 30 NU, 24 nA against XMpull's 10 nA at most (nL10_W1_J1n)
+XMcutoff wake nbias vss vss sg13_hv_nmos w=30u l=10u ng=30 ad=5.7p as=6p pd=41.4u ps=44u $ 30 NU, 28 nA at typical against XMpull's 10 nA at most (nL10_W1_J1n)
 * The cap slows the hand-over from XMsu to the core. With wake alone (about 40 fF) the
 * fall of wake stopped the 100 us ramp with 'timestep too small' at nbias.
 XCwake wake vss cap_cmim w=11.55u l=11.55u $ 0.2 pF, 0.4 ms to 1 V on XMpull's 0.5 nA at the slow corner
