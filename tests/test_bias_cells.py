@@ -56,7 +56,8 @@ def test_fault_patch_applies(patch, tmp_path):
     path = os.path.join(FAULTS, patch)
     with open(path) as text:
         assert "deliberate test bug" in text.readline().lower()
-    shutil.copytree(os.path.join(ROOT, "cells"), tmp_path / "cells")
+    for folder in ("cells", "layout"):
+        shutil.copytree(os.path.join(ROOT, folder), tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", path], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
