@@ -51,12 +51,13 @@ First review
      - serious
      - 100 ms run, final value from 90 to 100 ms with a flat slope, bias ratio and distance from
        vcm judged in the same run (100 is printed otherwise).
-     - ramp row; the planted start-up fault is not built yet and is listed in signoff/pending
+     - ramp row, and the planted fault ``bias_no_cutoff_ramp``, which leaves out the start-up's
+       cut-off device
    * - R6
      - A start-up that stays on at 35 nA still printed a bias ratio of 1.30 and passed.
      - serious
-     - The start-up switches off, and its branch current is printed after both ramps.
-     - startup bench, ``startup_leak`` row (at most 1 nA)
+     - The start-up switches off, and its injection is printed after every ramp and the knock-out.
+     - startup bench, ``startup_leak`` row (at most 1 nA), planted fault ``bias_no_cutoff_leak``
    * - R7
      - Linear taps gave up to 2.8 % steps and a plain binary search could stop a step off.
      - minor
@@ -92,7 +93,8 @@ First review
      - The kit's cap_cmim leaves plate parasitics to extraction.
      - minor
      - Schematic cells add them as estimated loads beside every MIM unit.
-     - extracted core against the schematic, not built yet (signoff/pending)
+     - every locked row run on the extracted core, and the ``core_pole`` row of the core's own
+       configuration
    * - R14
      - Small thick-oxide devices and 8 pF sections left no noise margin at the fast corner.
      - minor
@@ -167,3 +169,103 @@ Second review
      - The impulse bench keeps the 10/p window. The spikes and weights benches take both rms
        values from the first spike to 10/p after the last.
      - spikes and weights rows
+
+After the first build
+---------------------
+
+The first build was run whole and read as netlists: a whole-channel operating point at the three
+corners and two crossings, a threshold-sensitivity run of the all-pass section, trials of two
+repairs in a copy, and a second measurement of the spike-train figures with an independent script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Worst of 10 mismatch samples read L1 13.7 % and L2 33.1 % at tt_27C_3v0, 15.6 and 40.0 %
+       at ss_0C_2v5. The diode load, fed by 54 tail units less a 38-unit bleeder, put the bias
+       current ratio, the bleeder and the output offset into every section's gain, and the core
+       tails were single 10 um2 units.
+     - serious
+     - gm4 is a self-connected copy of gm3 and gm5, on nMOS sinks under an output CMFB loop. Core
+       tails and sinks are 16-finger arrays, and the offsets have a budget.
+     - impulse rows at every corner with 10 samples, ``l2_offset`` row, cmfb bench over five
+       loops, mismatch budget in the design notes
+   * - V2
+     - With the core's gates pulled to the rails for 1 ms at a steady supply and released, the
+       supply current 37 ms later was 24 pA at tt_27C_3v0. The start-up fired only on a rising
+       rail.
+     - serious
+     - The start-up senses the core's level and the running core cuts it off.
+     - startup bench knock-out at a steady supply (``restart`` row), ``startup_leak`` row after
+       every event, planted faults ``bias_no_cutoff_leak``, ``bias_no_cutoff_ratio`` and
+       ``bias_no_cutoff_ramp``
+   * - V3
+     - The multiplier's gain spread from 0.40 (ff) to 0.76 (ss) V/V, because the weight
+       degeneration was a triode gated at vss.
+     - medium
+     - The weight pair's degeneration is gated from wp and wn, split as in the gm cell.
+     - ``multiplier_gain`` row at every corner, temperature, supply and wcm offset
+   * - V4
+     - A 1 s supply ramp stopped with 'timestep too small' near 0.64 V.
+     - minor
+     - The startup bench ramps the supply over 100 ms.
+     - ``slow_ramp`` row
+   * - V5
+     - Table rows came from 10 um-wide sweeps while the cells repeat 1 um fingers, multi-finger
+       devices carried one strip's junctions, and source-tied wells had no capacitance.
+     - minor
+     - Unit-finger table rows, junction values for the finger count, estimated well capacitance.
+     - ``make tables``, tests/test_bias_cells.py for the bias, Gilbert and summing cells, and
+       every locked row run on the extracted core
+
+Revised plan
+------------
+
+The revised plan was read again by hand calculation from the tables and the first build's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The L2 budget left out the nominal error and the cold corner. The 4x area trial projects to
+       5.1 % at 0 C.
+     - serious
+     - Nominal at L2 held to 2 %, mismatch budgeted at 0 C, core tails of 16 units or more, gm2
+       degeneration halves of 40 um2 or more.
+     - impulse rows at ss_0C_2v5 with 10 samples, sensitivity bench and mismatch budget in the
+       design notes
+   * - A2
+     - The core's CMFB cell could not cover a 3 sigma tail-to-sink imbalance at an output node.
+     - serious
+     - The output loop has its own amplifier and controlled sinks for a 3 sigma imbalance.
+     - cmfb row over five loops, ramp row, impulse rows' mismatch samples
+   * - A3
+     - A Gilbert degeneration gated from a replica at wcm would follow the weights' 100 mV
+       common-mode tolerance.
+     - serious
+     - Triode halves gated from wp and wn themselves.
+     - ``weights_wcm`` row, ``multiplier_gain`` row at wcm - 100 mV and wcm + 100 mV
+   * - A4
+     - The multiplier gain cannot be flat in temperature, because its voltage scale is n UT.
+     - medium
+     - The row holds the gain times T/300 K within 10 % of typical, and the datasheet gives the
+       1/T law.
+     - ``multiplier_gain`` row over the pole row's temperatures and supplies
+   * - A5
+     - gm4's gates load the output node, so 320 nS gave about 44 kHz at the worst corner.
+     - medium
+     - Each output stage is sized for 60 kHz with every gate on the node counted, and the budget
+       is 600 nA.
+     - ``wideband_pole`` row at every corner, power row
