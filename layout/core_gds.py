@@ -767,7 +767,8 @@ GM = {
 }
 GM_FEEDBACK = {
     "pair": (10.0, 10.0, 1),                # pL10_J100p
-    "degeneration": (5.0, 7.9, 1),          # pL10_J100p
+    "degeneration": (2.5, 3.95, 1),         # pL5_J100p
+    "mesh": 3,                              # levels and strings of each degeneration half
 }
 GM_OUTPUT = {
     "tail": 36,                             # PU fingers a side (pL10_W1_J1n)
@@ -800,20 +801,31 @@ def halves(width, fingers):
     return width / fingers / 2, fingers
 
 
+def degeneration_block(sizes, gate, source, mid, levels_prefix):
+    """One degeneration half. A mesh of n levels is drawn as n strings of n fingers on shared
+    diffusion, so each diffusion column is one level node, strapped across the strings."""
+    deg_w, deg_l, deg_fingers = sizes["degeneration"]
+    levels = sizes.get("mesh", 1)
+    if levels == 1:
+        return Block(deg_w / deg_fingers, deg_l, deg_fingers, [(gate, pair_nets(deg_fingers, source, mid))])
+    nets = [source] + [f"{levels_prefix}{k}" for k in range(1, levels)] + [mid]
+    return Block(deg_w, deg_l, levels, [(gate, nets)] * levels)
+
+
 def gm_sides(name, sizes, inp, inn, outp, outn):
     """The wells of a gm cell (lagwell_gm, lagwell_gm_feedback or lagwell_gm_output), two a side on
     its source, in the order p n n p so that the input pair shares a centroid. Each well holds half
     of its side's input device and one degeneration half."""
     finger, fingers = halves(sizes["pair"][0], sizes["pair"][2])
     pair_l = sizes["pair"][1]
-    deg_w, deg_l, deg_fingers = sizes["degeneration"]
     mid = name + ".mid"
     sides = {}
     for side, own, other, drain in (("p", inp, inn, outn), ("n", inn, inp, outp)):
         source = f"{name}.src{side}"
         for half, gate in (("a", own), ("b", other)):
             pair = Block(finger, pair_l, fingers, [(own, pair_nets(fingers, source, drain))])
-            degeneration = Block(deg_w / deg_fingers, deg_l, deg_fingers, [(gate, pair_nets(deg_fingers, source, mid))])
+            level = f"{name}.d{side}" + ("x" if half == "b" else "")
+            degeneration = degeneration_block(sizes, gate, source, mid, level)
             sides[side + half] = Grid(f"{name.replace('.', '_')}_{side}{half}", "p", source, [pair, degeneration])
     return [sides["pa"], sides["na"], sides["nb"], sides["pb"]]
 
@@ -936,12 +948,16 @@ def allpass(prefix, inp, inn, outp, outn):
             "stage": [[stage_sinks], [stage_tails]] + stage_wells}
 
 
+def cluster_width(cluster):
+    return sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in cluster)
+
+
 def fill_rows(floor, clusters, width):
     """Clusters of pieces left to right in rows no wider than `width`. A cluster is never split,
     so the wells of one gm cell keep their common centroid."""
     row, used = [], 0.0
     for cluster in clusters:
-        size = sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in cluster)
+        size = cluster_width(cluster)
         if row and used + size > width:
             floor.row(row)
             row, used = [], 0.0
@@ -949,6 +965,21 @@ def fill_rows(floor, clusters, width):
         used += size
     if row:
         floor.row(row)
+
+
+def pack_rows(floor, clusters, width):
+    """Clusters whose order does not matter, widest first, each into the first row with room."""
+    rows = []
+    for cluster in sorted(clusters, key=cluster_width, reverse=True):
+        size = cluster_width(cluster)
+        row = next((row for row in rows if row[1] + size <= width), None)
+        if row is None:
+            row = [[], 0.0]
+            rows.append(row)
+        row[0].extend(cluster)
+        row[1] += size
+    for pieces, _ in rows:
+        floor.row(pieces)
 
 
 def lowpass_cell():
@@ -968,16 +999,19 @@ def core_cell():
     lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
     ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
     # the wide sink and tail grids first, under the Cd arrays, then the output stage and its wells
-    # together to keep the wide-band output nodes short, then the integrating nodes' wells
+    # together to keep the wide-band output nodes short, then the integrating nodes' wells packed
+    # into as few rows as the width allows
     clusters = [[piece] for piece in lp["nmos"] + ap["nmos"] + lp["pmos"] + ap["pmos"]]
-    clusters += ap["stage"] + ap["wells"] + lp["wells"]
+    clusters += ap["stage"]
+    wells = ap["wells"] + lp["wells"]
     arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
     (x0, y0), (x1, y1) = arrays[0].cell.bounding_box()
     step = snap(y1 - y0 + CAP_GAP)
     best = None
-    for width in range(250, 460, 10):
+    for width in range(250, 460, 2):
         floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
         fill_rows(floor, clusters, width)
+        pack_rows(floor, wells, width)
         floor.overlay(arrays[0], 10.0 - x0, CAP_Y - y0, "l0p", "l0n")
         floor.overlay(arrays[1], 10.0 - x0, CAP_Y - y0 + step, "ap1.corep", "ap1.coren")
         floor.build()
