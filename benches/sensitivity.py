@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from lagwell import bench  # noqa: E402
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 CELLS = ("lagwell_pu_array", "lagwell_nu_array", "lagwell_gm", "lagwell_gm_feedback",
          "lagwell_gm_output", "lagwell_cmfb", "lagwell_cmfb_output", "lagwell_ap")
 
@@ -26,10 +26,11 @@ AVT = {"p": 4.5e-3, "n": 7.0e-3}
 # draws behind one device, copies of the group in a section
 GROUPS = [
     ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 10, 16, 4),
-    ("gm2 tail arrays", ["xgm2.xtailp"], "p", 10, 16, 2),
+    ("gm2 tail arrays", [f"xgm2.xtailp{index}" for index in "1234"], "p", 10, 64, 2),
     ("gm1 input devices", ["xgm1a.XMinp"], "p", 100, 1, 4),
     ("gm2 input devices", ["xgm2.XMinp"], "p", 100, 1, 2),
-    ("gm1 degeneration halves", ["xgm1a.XMdegp"], "p", 9.875, 1, 8),
+    ("gm1 degeneration halves, own input", ["xgm1a.XMdegp"], "p", 9.875, 1, 4),
+    ("gm1 degeneration halves, opposite input", ["xgm1a.XMdegpx"], "p", 9.875, 1, 4),
     ("gm2 degeneration halves", [f"xgm2.XMdegp{level}{column}" for level in "123" for column in "abc"],
      "p", 9.875, 9, 4),
     ("core fixed sinks", ["xsinkp1"], "n", 10, 16, 4),
@@ -41,7 +42,9 @@ GROUPS = [
     ("gm3 input devices", ["xgm3.XMinp"], "p", 100, 1, 2),
     ("gm5 input devices", ["xgm5.XMinp"], "p", 100, 1, 2),
     ("gm4 input devices", ["xgm4.XMinp"], "p", 100, 1, 2),
-    ("gm3 to gm5 degeneration halves", ["xgm3.XMdegp"], "p", 40, 1, 12),
+    ("gm3 degeneration halves", ["xgm3.XMdegp"], "p", 40, 1, 4),
+    ("gm5 degeneration halves", ["xgm5.XMdegp"], "p", 40, 1, 4),
+    ("gm4 degeneration halves", ["xgm4.XMdegp"], "p", 40, 1, 4),
     ("output fixed sinks", ["XMosinkp"], "n", 1040, 1, 2),
     ("output controlled sinks", ["XMoctlp"], "n", 40, 1, 2),
     ("output CMFB sense devices", ["xocmfb.XMsensep"], "p", 20, 1, 4),
@@ -142,7 +145,8 @@ def main(folder):
     path = os.path.join(folder, "sensitivity.sp")
     with open(path, "w") as handle:
         handle.write(deck(GROUPS))
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+    # the project's .spiceinit loads the kit's compiled models
+    result = subprocess.run(["ngspice", "-b", path], cwd=bench.ROOT, capture_output=True, text=True,
                             timeout=1800)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "sensitivity.log"), "w") as handle:
