@@ -410,6 +410,7 @@ class Block:
                 raise ValueError(f"{gates} gates need {gates + 1} diffusion nets, got {nets}")
         self.width, self.length, self.gates = width, length, gates
         self.rows, self.dummies = rows, dummies
+        self.lift = 0.0
 
         # body ties across the block at most TIE_ROWS rows apart, for the latch-up rules LU.a and
         # LU.b, placed symmetrically so that interleaved arrays keep their common centroid
@@ -420,6 +421,14 @@ class Block:
             if k in ties:
                 self.layout.append(None)
             self.layout.append(row)
+
+    def height(self):
+        """Height of the drawn Activ, as Grid._block stacks the rows."""
+        pitch = snap(self.width + ROW_GAP)
+        y = pitch if self.dummies else 0.0
+        for row in self.layout:
+            y += TAP + 1.0 if row is None else pitch
+        return y + FLIP_GAP + self.width if self.dummies else y - pitch + self.width
 
 
 def offsets(count):
@@ -435,11 +444,15 @@ class Grid:
     strap for each net it holds, and every gate net a Metal2 trunk, all leaving at the top edge.
     `ports` lists (net, x, y) of their ends."""
 
-    def __init__(self, name, kind, body, blocks):
+    def __init__(self, name, kind, body, blocks, centre=False):
         self.name, self.kind, self.body = name, kind, body
         self.cell = gdstk.Cell(name)
         self.ports = []
         self.straps = {}
+        if centre:
+            tallest = max(block.height() for block in blocks)
+            for block in blocks:
+                block.lift = snap((tallest - block.height()) / 2)
         x = 0.0
         for block in blocks:
             gate_nets = list(dict.fromkeys(gate for gate, _ in block.rows))
@@ -465,7 +478,7 @@ class Grid:
 
         widest = max([left + active.activ_x] + [x for column in strap_x for x in column.values()])
         tie_x = snap(widest + STRAP_PITCH)
-        y = 0.0
+        y = block.lift
         segment = y
         if block.dummies:
             self._dummy(active, left, y, flipped=False)
@@ -845,6 +858,21 @@ def cmfb_sides(name, sizes, outp, outn, vcm, control):
     return grids
 
 
+def feedback_tails(gm):
+    """The eight PU arrays of a lagwell_gm_feedback cell's tails, two levels of two a side, as two
+    like blocks that each hold one array of every level and side. Placed on either side of the gm1
+    tails, they share the gm1 tails' centroid."""
+    blocks = []
+    for k in (1, 2):
+        blocks.append(mesh_block({
+            "A": ("pbias", "vdd", gm + ".tp", f"{gm}.tailp{k}"),
+            "B": ("pbias", "vdd", gm + ".tn", f"{gm}.tailn{k}"),
+            "C": ("pbias", gm + ".tp", gm + ".srcp", f"{gm}.tailp{k + 2}"),
+            "D": ("pbias", gm + ".tn", gm + ".srcn", f"{gm}.tailn{k + 2}"),
+        }))
+    return blocks
+
+
 def lowpass(prefix, inp, inn, outp, outn):
     """Rows of the lowpass section (lagwell_lp) from the bottom: Cd, the sinks and the CMFB
     diode, the tails, then the wells of both gm cells and the CMFB."""
@@ -864,13 +892,12 @@ def lowpass(prefix, inp, inn, outp, outn):
     tails = mesh_block({
         "A": ("pbias", "vdd", gm1 + ".srcp", gm1 + ".tailp"),
         "B": ("pbias", "vdd", gm1 + ".srcn", gm1 + ".tailn"),
-        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
-        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
     })
+    first, second = feedback_tails(gm2)
     cmfb_tails = Block(UNIT_W, UNIT_L, CMFB["tail"],
                        [("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailp")),
                         ("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailn"))])
-    pmos = Grid(prefix + "_tails", "p", "vdd", [tails, cmfb_tails])
+    pmos = Grid(prefix + "_tails", "p", "vdd", [first, tails, second, cmfb_tails], centre=True)
 
     wells = [gm_sides(gm1, GM, inp, inn, outp, outn),
              gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn),
@@ -909,15 +936,14 @@ def allpass(prefix, inp, inn, outp, outn):
                                    UNIT_W, UNIT_L, OUTPUT_CONTROL)
     stage_sinks = Grid(prefix + "_osinks", "n", "vss", [output_sinks, output_controls])
 
-    # core tails: gm1a, gm1b and gm2 in one common centroid, the dummies beside it
+    # core tails: gm1a and gm1b between the two halves of gm2's, the dummies beside them
     tails = mesh_block({
         "A": ("pbias", "vdd", gm1a + ".srcp", gm1a + ".tailp"),
         "B": ("pbias", "vdd", gm1a + ".srcn", gm1a + ".tailn"),
-        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
-        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
-        "E": ("pbias", "vdd", gm1b + ".srcp", gm1b + ".tailp"),
-        "F": ("pbias", "vdd", gm1b + ".srcn", gm1b + ".tailn"),
+        "C": ("pbias", "vdd", gm1b + ".srcp", gm1b + ".tailp"),
+        "D": ("pbias", "vdd", gm1b + ".srcn", gm1b + ".tailn"),
     })
+    first, second = feedback_tails(gm2)
     dummy_tails = mesh_block({
         "A": ("pbias", "vdd", dummya + ".srcp", dummya + ".tailp"),
         "B": ("pbias", "vdd", dummya + ".srcn", dummya + ".tailn"),
@@ -929,7 +955,7 @@ def allpass(prefix, inp, inn, outp, outn):
                        + [("pbias", ["vdd", cmfb + ".tailn"])] * CMFB["tail"]
                        + [("pbias", ["vdd", output_cmfb + ".tailp"])] * CMFB_OUTPUT["tail"]
                        + [("pbias", ["vdd", output_cmfb + ".tailn"])] * CMFB_OUTPUT["tail"])
-    core_tails = Grid(prefix + "_tails", "p", "vdd", [tails, dummy_tails, loop_tails])
+    core_tails = Grid(prefix + "_tails", "p", "vdd", [first, tails, second, dummy_tails, loop_tails], centre=True)
     stage_tails = Grid(prefix + "_otails", "p", "vdd", [finger_block(
         [("pbias", "vdd", stage + side, GM_OUTPUT["tail"]) for stage in (gm3, gm5, gm4) for side in (".srcp", ".srcn")],
         UNIT_W, UNIT_L, GM_OUTPUT["tail"] // 3)])
@@ -1001,7 +1027,7 @@ def core_cell():
     # the wide sink and tail grids first, under the Cd arrays, then the output stage and its wells
     # together to keep the wide-band output nodes short, then the integrating nodes' wells packed
     # into as few rows as the width allows
-    clusters = [[piece] for piece in lp["nmos"] + ap["nmos"] + lp["pmos"] + ap["pmos"]]
+    clusters = [[piece] for piece in ap["pmos"] + lp["nmos"] + lp["pmos"] + ap["nmos"]]
     clusters += ap["stage"]
     wells = ap["wells"] + lp["wells"]
     arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
