@@ -453,10 +453,17 @@ class Grid:
             tallest = max(block.height() for block in blocks)
             for block in blocks:
                 block.lift = snap((tallest - block.height()) / 2)
-        x = 0.0
-        for block in blocks:
+        x, lefts = 0.0, []
+        for index, block in enumerate(blocks):
             gate_nets = list(dict.fromkeys(gate for gate, _ in block.rows))
             x = snap(x + GATE_CLEAR + STRAP_PITCH * (len(gate_nets) - 1) + STRAP / 2 + 1.0)
+
+            # A centred grid opens with a matched group of three like-shaped blocks, the outer two
+            # alike. The third one sits as far from the middle one as the first, since the middle
+            # one's straps may end sooner.
+            if centre and index == 2:
+                x = max(x, snap(2 * lefts[1] - lefts[0]))
+            lefts.append(x)
             x = self._block(block, x, gate_nets) + BLOCK_GAP
         self._ring()
 

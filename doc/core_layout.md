@@ -8,8 +8,8 @@ cells, so a size change in a cell is a one-line edit there.
 ![Drawn core](core_layout.png)
 
 The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds, with the cells of the all-pass branch at commit 098cf6f. The core
-measures 380 um x 309 um, 0.118 mm2.
+build/core_gds/lagwell_core.gds, with the cells of the all-pass branch at commit 9b4c84d. The core
+measures 266 um x 489 um, 0.130 mm2.
 
 ## Floorplan
 
@@ -18,8 +18,7 @@ an n+ ring on their own NWell. The grids fill rows from the bottom up: the core 
 the output stage's sinks and tails, the output stage's wells, then the wells of the integrating
 nodes' gm cells and CMFB amplifiers. The output stage sits in adjacent rows to keep the wide-band
 output nodes short, and the wells of one gm cell always share a row. The integrating nodes' wells
-have no order to keep, so they are packed widest cell first into the first row with room, which
-fits them in three rows. Every net leaves a grid on a Metal2 strap at its top
+have no order to keep, so they are packed widest cell first into the first row with room. Every net leaves a grid on a Metal2 strap at its top
 edge and drops to a Metal3 track in the channel above the row. Nets met in more than one channel run
 on Metal4 spines, and the core's ports are labelled at the spines' upper ends. The script tries row
 widths from 250 um up and keeps the one with the smallest area.
@@ -31,7 +30,8 @@ TopMetal2 run to the spines of their nets, where a via stack comes down to Metal
 
 | Devices | Arrangement |
 |---|---|
-| unit meshes (PU tails, NU sinks) | four strings of four 1 um x 10 um fingers on shared diffusion, level nodes strapped on Metal2 across the strings, strings of all arrays in a grid interleaved ABCD DCBA ABCD DCBA, a dummy string at each end |
+| unit meshes (PU tails, NU sinks) | four strings of four 1 um x 10 um fingers on shared diffusion, level nodes strapped on Metal2 across the strings, strings of all arrays in a block interleaved ABCD DCBA ABCD DCBA, a dummy string at each end |
+| gm2 tails | eight PU arrays a cell in two like blocks, each holding one array of every level and side, placed on either side of the gm1 tails' block at equal pitch and centred in height with it, so gm1 and gm2 tails share one centroid |
 | output-stage tails and sinks | rows of 1 um fingers, devices interleaved by row in the order AB BA |
 | gm input pairs | each side split in two wells, placed p n n p, each holding half the input device and one degeneration half |
 | gm2 degeneration halves | each 3 x 3 mesh drawn as three strings of three 2.5 um x 3.95 um fingers on shared diffusion, one diffusion column per level node, strapped on Metal2 across the strings. Each mesh sits whole in one well, so the p n n p order gives the four meshes one centroid |
@@ -59,11 +59,11 @@ above, capacitance only, summed over build/extracted/lagwell_core.spice).
 
 | Node | Total wiring capacitance | Of which to the other side |
 |---|---|---|
-| l0p, l0n (lowpass Cd) | 576 fF, 575 fF | 154 fF |
-| all-pass core (corep, coren) | 626 fF, 644 fF | 185 fF |
-| l1p, l1n (all-pass output) | 199 fF, 212 fF | 27 fF |
+| l0p, l0n (lowpass Cd) | 591 fF, 607 fF | 192 fF |
+| all-pass core (corep, coren) | 647 fF, 645 fF | 179 fF |
+| l1p, l1n (all-pass output) | 232 fF, 247 fF | 52 fF |
 
 Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring. At
-about 500 nS a stage that node holds roughly 1.3 pF, so some 175 fF more would lower its pole by
-about 12 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
+about 500 nS a stage that node holds roughly 1.3 pF, so some 210 fF more would lower its pole by
+about 14 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
 decides.

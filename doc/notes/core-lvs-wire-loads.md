@@ -20,7 +20,7 @@ substrate capacitance (they mark it as still to be done), so the extracted core 
 Cwell_* must stay in the cells, or move to the chain's deck, when the extracted core goes back in.
 The drawn wells are also larger than the cells assume, because each gm side has two wells with
 their own guard rings. With the cells' 0.041 fF/um2 and 0.36 fF/um, the wells that layout/core_gds.py draws for the
-cells of the all-pass branch at 098cf6f give these figures for one side (layout, NWell measured in
+cells of the all-pass branch at 9b4c84d give these figures for one side (layout, NWell measured in
 the generated cells).
 
 | Cell | Drawn NWell a side | Estimate from the drawn well | Cwell in the cell |
