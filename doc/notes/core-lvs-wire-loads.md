@@ -4,7 +4,7 @@
 ("Circuits match uniquely"). The lvs check of `signoff run signoff/lagwell_core.toml` still fails,
 because the schematic holds ideal capacitors that no layout can draw: the estimated wire loads
 (Cw_*), the well capacitances (Cwell_*) and the Cd plate parasitics (Cpt_*, Cpb_*) of the lowpass,
-the all-pass and their subcells, 262 in all.
+the all-pass and their subcells, 290 in all with the cells of the all-pass branch at 9b4c84d.
 
 The drawn cells lose these estimated loads once the core's layout key is in signoff/lagwell.toml,
 since the extracted netlist then carries the real ones. Until the cells drop them, the match was
