@@ -26,7 +26,7 @@ AVT = {"p": 4.5e-3, "n": 7.0e-3}
 # draws behind one device, copies of the group in a section
 GROUPS = [
     ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 10, 16, 4),
-    ("gm2 tail arrays", [f"xgm2.xtailp{index}" for index in "1234"], "p", 10, 64, 2),
+    ("gm2 tail arrays", ["xgm2.xtailp"], "p", 10, 16, 2),
     ("gm1 input devices", ["xgm1a.XMinp"], "p", 100, 1, 4),
     ("gm2 input devices", ["xgm2.XMinp"], "p", 100, 1, 2),
     ("gm1 degeneration halves, own input", ["xgm1a.XMdegp"], "p", 9.875, 1, 4),

@@ -2,17 +2,8 @@
 .subckt lagwell_gm_feedback vdd vss inp inn outp outn pbias
 
 * tail sources
-* Each tail is four PU arrays, two in parallel at each of two levels, so it still carries one PU.
-* gm2's tails set the section gain alone against the four gm1 tails, and at 16 fingers they were
-* the largest term of the mismatch budget.
-xtailp1 tp pbias vdd vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailp2 tp pbias vdd vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailp3 srcp pbias tp vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailp4 srcp pbias tp vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailn1 tn pbias vdd vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailn2 tn pbias vdd vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailn3 srcn pbias tn vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
-xtailn4 srcn pbias tn vdd lagwell_pu_array $ 64 fingers for a 0.5 % current sigma (pL10_W1_J300p)
+xtailp srcp pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
+xtailn srcn pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
 
 * input pair
 XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)
@@ -79,6 +70,4 @@ Cw_pbias pbias vss 5f
 Cw_srcp srcp vss 2f
 Cw_srcn srcn vss 2f
 Cw_mid mid vss 2f
-Cw_tp tp vss 2f
-Cw_tn tn vss 2f
 .ends lagwell_gm_feedback

@@ -42,29 +42,32 @@ worst of the 10 mismatch samples and, in brackets, the nominal run.
 | row (bench) | limit | tt_27C_3v0 | ss_0C_2v5 | ff_70C_3v6 |
 |---|---|---|---|---|
 | pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.6 to 102.2 Hz | 97.2 to 102.7 Hz | 95.8 to 101.3 Hz |
-| impulse_l0 (impulse) | 5 % | 0.56 % (0.53) | 0.53 % (0.49) | 0.62 % (0.59) |
-| impulse_l1 (impulse) | 5 % | **13.7 %** (1.77) | **15.6 %** (1.84) | **11.8 %** (2.12) |
-| impulse_l2 (impulse) | 5 % | **33.1 %** (2.78) | **40.0 %** (3.01) | **26.7 %** (3.52) |
+| impulse_l0 (impulse) | 5 % | 0.46 % (0.45) | 0.43 % | 0.51 % |
+| impulse_l1 (impulse) | 5 % | 2.94 % (1.32) | 3.30 % | 2.68 % |
+| impulse_l2 (impulse) | 5 % | 3.59 % (1.86) | 3.54 % | 3.60 % |
+| l2_offset (impulse), sigma of the samples | 10 mV | 6.16 mV | | 6.14 mV |
 | weights (weights), sets 1 to 3 | 10 % | 1.28 % | 1.39 % | 1.22 % |
 | weights_wcm (weights), wcm -100 and +100 mV | 10 % | 1.29 % | 1.41 % | 1.23 % |
 | thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -51.8 dBc | -51.3 dBc | -53.9 dBc |
 | noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 127.4 uVrms | 121.9 uVrms | 138.0 uVrms |
 | power (power) | 2.2 uW | 1.22 uW | | |
-| cmfb_pm (cmfb), every loop | 50 deg | 87.7 deg | 87.7 deg | 87.6 deg |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.4 deg | 85.5 deg | 85.3 deg |
 | ramp (ramp), common-mode settling | 50 ms | 0.51 ms | 0.65 ms | 0.33 ms |
 | startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 | 1.024 | 1.028 |
 | startup_leak (startup) | 1 nA | below 1e-13 nA | below 1e-17 nA | 7.7e-10 nA |
 | function_typ (spikes), worst Laguerre output | 5 % | 2.72 % | 2.95 % | 3.46 % |
 | function (spikes), summed output | 10 % | 1.19 % | 1.42 % | 1.24 % |
-| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 1.006 | 1.008 | 1.009 |
-| wideband_pole (blocks), lowest | 50 kHz | 63.5 kHz | 57.6 kHz | 64.1 kHz |
+| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.995 | 0.996 | 0.994 |
+| wideband_pole (blocks), lowest | 50 kHz | 67.3 kHz | 63.4 kHz | 70.7 kHz |
 | model | 3 % | not built | not built | not built |
 
-Figures in bold miss their limit and stand in signoff/pending. The impulse rows fail under
-mismatch only, because the all-pass gain spreads far beyond its budget. The gm cell's 10 um2 tails
-are the expected cause, and the fix (tails as arrays of unit fingers) is the next piece of work
-(doc/notes, "All-pass gain spread under mismatch"). function_typ is judged at
-tt_27C_3v0 alone; the other corners' figures are given for reference.
+Figures in bold miss their limit and stand in signoff/pending. The impulse, l2_offset, cmfb_pm,
+allpass_gain and wideband_pole rows are from the rebuilt all-pass (three like output stages, the
+core in the channel). The other rows are from the first build and have not been rerun on it yet.
+The impulse rows' nominal runs were made at tt_27C_3v0 only. After the all-pass rebuild the section gain is a ratio of like stages, and
+its spread under mismatch is set by the gm cells' unit-finger tails and degeneration halves
+(doc/notes, "All-pass mismatch budget"). function_typ is judged at tt_27C_3v0 alone; the other
+corners' figures are given for reference.
 
 ## Running it
 
@@ -106,9 +109,14 @@ Their levels are from the power bench at tt_27C_3v0 (schematic).
 |---|---|---|
 | bias | cells/lagwell_bias.sp | beta multiplier, K = 8, with a start-up that switches off, 32 geometric rppd taps (ratio 1.02) and a 5-bit transmission-gate tree mux, vcm and wcm replicas |
 | gm cell | cells/lagwell_gm.sp | weak-inversion pMOS pair with triode degeneration, wells on the sources |
+| gm2 cell | cells/lagwell_gm_feedback.sp | the gm cell with each degeneration half a 3 x 3 mesh of the gm cell's own half, for the integrating node |
+| output stage | cells/lagwell_gm_output.sp | one of gm3, gm5 and gm4, about 500 nS a side |
+| unit arrays | cells/lagwell_pu_array.sp, cells/lagwell_nu_array.sp | one PU or NU of current from 16 fingers of 1 um x 10 um, four rows of four |
 | CMFB | cells/lagwell_cmfb.sp | one sense pair a side against vcm, drives the integrating-node sinks |
+| output CMFB | cells/lagwell_cmfb_output.sp | as the CMFB, with small sense gates, drives the all-pass output sinks |
 | lowpass | cells/lagwell_lp.sp | gm1 and gm2 into Cd = 12 pF, L0 = G/(1 + s/p) |
-| all-pass | cells/lagwell_ap.sp | lowpass core of gain 2 and an output stage gm3 = gm5 = gm4, (p - s)/(p + s) |
+| all-pass | cells/lagwell_ap.sp | lowpass core of gain 2 and an output stage gm3 = gm5 = gm4 (gm4 self-connected) on sinks under an output CMFB loop, (p - s)/(p + s) |
+| core | cells/lagwell_core.sp | the lowpass and the first all-pass, the part that is drawn |
 | Gilbert cell | cells/lagwell_gilbert.sp | pMOS weight pair with triode degeneration over a Laguerre quad |
 | summing load | cells/lagwell_sum.sp | diode loads with bleeders, pole above 50 kHz into 0.5 pF |
 | channel | cells/lagwell_channel.sp | instantiates the blocks above |
