@@ -4,7 +4,7 @@
 ("Circuits match uniquely"). The lvs check of `signoff run signoff/lagwell_core.toml` still fails,
 because the schematic holds ideal capacitors that no layout can draw: the estimated wire loads
 (Cw_*), the well capacitances (Cwell_*) and the Cd plate parasitics (Cpt_*, Cpb_*) of the lowpass,
-the all-pass and their subcells, 290 in all with the cells of the all-pass branch at 9b4c84d.
+the all-pass and their subcells, 262 in all.
 
 The drawn cells lose these estimated loads once the core's layout key is in signoff/lagwell.toml,
 since the extracted netlist then carries the real ones. Until the cells drop them, the match was
@@ -20,7 +20,7 @@ substrate capacitance (they mark it as still to be done), so the extracted core 
 Cwell_* must stay in the cells, or move to the chain's deck, when the extracted core goes back in.
 The drawn wells are also larger than the cells assume, because each gm side has two wells with
 their own guard rings. With the cells' 0.041 fF/um2 and 0.36 fF/um, the wells that layout/core_gds.py draws for the
-cells of the all-pass branch at 9b4c84d give these figures for one side (layout, NWell measured in
+cells of the all-pass branch at b1ea5d9 give these figures for one side (layout, NWell measured in
 the generated cells).
 
 | Cell | Drawn NWell a side | Estimate from the drawn well | Cwell in the cell |
