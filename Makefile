@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells core-gds datasheet
+.PHONY: all tables spikes typ test signoff cells sensitivity core-gds datasheet
 
 all: tables spikes
 
@@ -25,6 +25,9 @@ signoff:
 cells:
 	$(PYTHON) benches/cells/cmbreak.py build/cells
 	for deck in benches/cells/*_tb.sp; do echo "== $$deck"; ngspice -b $$deck | grep ' = '; done
+
+sensitivity:
+	$(PYTHON) benches/sensitivity.py build/sensitivity
 
 core-gds datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

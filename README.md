@@ -79,7 +79,8 @@ bash .ci/run      # CI: tables, pytest (make test), signoff run, pending list
 ```
 
 `make test` runs the pytest suite alone, `make tables` regenerates the gm/ID tables in tables/, and
-`make cells` runs each block's own bench in benches/cells/.
+`make cells` runs each block's own bench in benches/cells/ (about 1.5 minutes), and `make sensitivity`
+prints the all-pass mismatch budget from benches/sensitivity.py (about 7 minutes).
 
 The project needs `signoff`, the sign-off command of this workplace, which runs every bench of
 signoff/lagwell.toml at the three locked corners and holds each figure to the specification. Its
