@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-png datasheet
+.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted core-png datasheet
 
 all: tables spikes
 
@@ -35,6 +35,11 @@ crossings:
 core-gds:
 	$(PYTHON) layout/core_gds.py build/core_gds
 	$(PYTHON) layout/core_netlist.py build/core_gds/lagwell_core.sp
+
+# signoff's extraction with the drawn wells' capacitance added
+core-extracted: core-gds
+	signoff extract signoff/lagwell_core.toml
+	$(PYTHON) layout/core_extracted.py
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png

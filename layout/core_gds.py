@@ -429,6 +429,10 @@ def offsets(count):
     return [STRAP_PITCH * k for k in steps[:count]]
 
 
+# pMOS grids, each one NWell on its body net, for the well capacitance that extraction leaves out
+WELL_GRIDS = []
+
+
 class Grid:
     """Blocks of devices side by side in one guard ring: a p+ ring to the body (vss) around nMOS,
     or an n+ ring and NWell on the body net around pMOS. Every diffusion column carries a Metal2
@@ -542,6 +546,8 @@ class Grid:
         margin = WELL_MARGIN + 0.4 if self.kind == "p" else TGO_MARGIN
         rect(cell, "ThickGateOx", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
         self.ring_box = (x0, y0, x1, y1)
+        if self.kind == "p":
+            WELL_GRIDS.append(self)
 
         for x, join, flipped in getattr(self, "dummy_strips", []):
             if flipped:
