@@ -38,7 +38,7 @@ core-gds:
 
 # signoff's extraction with the drawn wells' capacitance added
 core-extracted: core-gds
-	signoff extract signoff/lagwell_core.toml
+	signoff extract layout/magic_extract.toml
 	$(PYTHON) layout/core_extracted.py
 
 core-png: core-gds

@@ -80,7 +80,7 @@ def main(argv=None):
     try:
         text = open(args.extracted).read()
     except OSError as error:
-        sys.exit(f"core_extracted: {error}; run signoff extract signoff/lagwell_core.toml first")
+        sys.exit(f"core_extracted: {error}; run make core-extracted")
     end = re.search(r"^\.ends\s+lagwell_core\b", text, re.M | re.I)
     if not end:
         sys.exit(f"core_extracted: {args.extracted} has no lagwell_core")
@@ -95,7 +95,7 @@ def main(argv=None):
         farads = AREA_FF_UM2 * area + EDGE_FF_UM * edge
         total += farads
         net = extracted_net(body, boxes, nets)
-        lines.append(f"Cwell{index} {net} vss {farads:.4g}f $ {len(boxes)} wells, {area:.0f} um2, {edge:.0f} um of edge")
+        lines.append(f"Cnwell{index} {net} vss {farads:.4g}f $ {len(boxes)} wells, {area:.0f} um2, {edge:.0f} um of edge")
     if not lines:
         sys.exit("core_extracted: no source-tied wells found in the drawn core")
 
