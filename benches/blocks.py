@@ -11,13 +11,22 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from lagwell import bench, measure  # noqa: E402
+from lagwell import bench  # noqa: E402
 
 
 def wideband_pole(freq, ratio):
-    normalised = ratio / ratio[np.argmin(np.abs(freq - 100.0))]
-    pole, _ = measure.fit_pole_ac(freq, normalised, low=100.0, high=1e6)
-    return pole
+    """The -3 dB frequency of RATIO against its value at 100 Hz. A one-pole fit up to 1 MHz read
+    the drawn core 20 % low, because above a few hundred kHz the core node carries the layout's
+    coupling from the section input and the ratio no longer isolates the output node."""
+    magnitude = np.abs(ratio / ratio[np.argmin(np.abs(freq - 100.0))])
+    above = np.nonzero((freq >= 100.0) & (magnitude < 1 / np.sqrt(2)))[0]
+    if above.size == 0:
+        raise bench.BenchError("the wide-band ratio never falls 3 dB")
+    i = above[0]
+    if freq[i - 1] < 100.0:
+        raise bench.BenchError("the wide-band ratio is 3 dB down at 100 Hz")
+    fraction = (magnitude[i - 1] - 1 / np.sqrt(2)) / (magnitude[i - 1] - magnitude[i])
+    return float(np.exp(np.log(freq[i - 1]) + fraction * np.log(freq[i] / freq[i - 1])))
 
 
 def core_probe(netlist, side):

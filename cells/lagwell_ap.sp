@@ -72,10 +72,10 @@ xgm5 vdd vss inn inp outp outn pbias lagwell_gm_output
 xgm4 vdd vss outn outp outp outn pbias lagwell_gm_output
 
 * output sinks
-* Three 36 PU tails feed each output node, 86.4 nA. The fixed sink takes all but 4 NU, and the
+* Three 48 PU tails feed each output node, 115.2 nA. The fixed sink takes all but 4 NU, and the
 * output loop sets the rest, so it can cover 3.2 nA of tail-to-sink imbalance either way.
-XMosinkp outp nbias vss vss sg13_hv_nmos w=104u l=10u ng=104 ad=19.8p as=20.1p pd=143.5u ps=146.1u $ 104 NU, 83.2 nA, 0.7 % current sigma (nL10_W1_J1n)
-XMosinkn outn nbias vss vss sg13_hv_nmos w=104u l=10u ng=104 ad=19.8p as=20.1p pd=143.5u ps=146.1u $ 104 NU, 83.2 nA, 0.7 % current sigma (nL10_W1_J1n)
+XMosinkp outp nbias vss vss sg13_hv_nmos w=140u l=10u ng=140 ad=26.6p as=26.9p pd=193.2u ps=195.8u $ 140 NU, 112 nA, 0.6 % current sigma (nL10_W1_J1n)
+XMosinkn outn nbias vss vss sg13_hv_nmos w=140u l=10u ng=140 ad=26.6p as=26.9p pd=193.2u ps=195.8u $ 140 NU, 112 nA, 0.6 % current sigma (nL10_W1_J1n)
 XMoctlp outp octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
 XMoctln outn octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
 

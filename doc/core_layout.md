@@ -8,8 +8,8 @@ cells, so a size change in a cell is a one-line edit there.
 ![Drawn core](core_layout.png)
 
 The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds, with the cells of the all-pass branch at commit b1ea5d9. The core
-measures 380 um x 309 um, 0.118 mm2.
+build/core_gds/lagwell_core.gds. The core measures 382 um x 316 um, 0.121 mm2 (the lvs check's
+figure lagwell_core.area_um2, on the output stage with 48 PU tails).
 
 ## Floorplan
 
@@ -54,16 +54,19 @@ on the core's LVS and wire loads).
 ## Extracted wiring
 
 The extracted netlist carries every net's wiring capacitance, the plates' parasitics included. For the
-nodes that set the poles it reads as below (`signoff extract signoff/lagwell_core.toml` on the layout
-above, capacitance only, summed over build/extracted/lagwell_core.spice).
+nodes that set the poles it reads as below (`make core-extracted`, Magic's extraction of the layout
+above through layout/magic_extract.toml, capacitance summed over build/extracted/lagwell_core.spice).
 
 | Node | Total wiring capacitance | Of which to the other side |
 |---|---|---|
-| l0p, l0n (lowpass Cd) | 576 fF, 575 fF | 154 fF |
+| l0p, l0n (lowpass Cd) | 577 fF, 576 fF | 154 fF |
 | all-pass core (corep, coren) | 626 fF, 644 fF | 185 fF |
-| l1p, l1n (all-pass output) | 199 fF, 212 fF | 27 fF |
+| l1p, l1n (all-pass output) | 208 fF, 224 fF | 27 fF |
 
-Note that the all-pass output node was sized for 60 kHz with about 30 fF of estimated wiring. At
-about 500 nS a stage that node holds roughly 1.3 pF, so some 175 fF more would lower its pole by
-about 12 %. This is an estimate, not a simulation; the wide-band pole row on the extracted core
-decides.
+The all-pass output node was first sized for 60 kHz with about 30 fF of estimated wiring, and the
+drawn core read 45 kHz. The output stages now carry 48 PU tails, and the extracted core reads
+64.7 kHz at ss_0C_2v5 (doc/notes, first all-pass output pole on the drawn core).
+
+The kit's extraction rules carry no NWell capacitance, so layout/core_extracted.py adds each
+source-tied well's junction capacitance to vss from its drawn area and edge (2135 fF over 26 well
+nets), and both configurations simulate that netlist.
