@@ -42,15 +42,15 @@ worst of the 10 mismatch samples and, in brackets, the nominal run.
 | row (bench) | limit | tt_27C_3v0 | ss_0C_2v5 | ff_70C_3v6 |
 |---|---|---|---|---|
 | pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.6 to 102.2 Hz | 97.2 to 102.7 Hz | 95.8 to 101.3 Hz |
-| impulse_l0 (impulse) | 5 % | 0.46 % (0.45) | 0.43 % | 0.51 % |
-| impulse_l1 (impulse) | 5 % | 2.94 % (1.32) | 3.30 % | 2.68 % |
-| impulse_l2 (impulse) | 5 % | 3.59 % (1.86) | 3.54 % | 3.60 % |
+| impulse_l0 (impulse) | 5 % | 0.46 % (0.45) | 0.43 % | 0.51 % (0.50) |
+| impulse_l1 (impulse) | 5 % | 2.94 % (1.32) | 3.30 % | 2.68 % (1.41) |
+| impulse_l2 (impulse) | 5 % | 3.59 % (1.86) | 3.54 % | 3.60 % (1.98) |
 | l2_offset (impulse), sigma of the samples | 10 mV | 6.16 mV | | 6.14 mV |
 | weights (weights), sets 1 to 3 | 10 % | 1.28 % | 1.39 % | 1.22 % |
 | weights_wcm (weights), wcm -100 and +100 mV | 10 % | 1.29 % | 1.41 % | 1.23 % |
-| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -51.8 dBc | -51.3 dBc | -53.9 dBc |
-| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 127.4 uVrms | 121.9 uVrms | 138.0 uVrms |
-| power (power) | 2.2 uW | 1.22 uW | | |
+| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -61.4 dBc | -63.0 dBc |
+| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 84.0 uVrms | 78.8 uVrms | 92.0 uVrms |
+| power (power) | 2.2 uW | 1.86 uW | | |
 | cmfb_pm (cmfb), five loops | 50 deg | 85.4 deg | 85.5 deg | 85.3 deg |
 | ramp (ramp), common-mode settling | 50 ms | 0.51 ms | 0.65 ms | 0.33 ms |
 | startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 | 1.024 | 1.028 |
@@ -61,10 +61,10 @@ worst of the 10 mismatch samples and, in brackets, the nominal run.
 | wideband_pole (blocks), lowest | 50 kHz | 67.3 kHz | 63.4 kHz | 70.7 kHz |
 | model | 3 % | not built | not built | not built |
 
-Figures in bold miss their limit and stand in signoff/pending. The impulse, l2_offset, cmfb_pm,
-allpass_gain and wideband_pole rows are from the rebuilt all-pass (three like output stages, the
-core in the channel). The other rows are from the first build and have not been rerun on it yet.
-The impulse rows' nominal runs were made at tt_27C_3v0 only. After the all-pass rebuild the section gain is a ratio of like stages, and
+Figures in bold miss their limit and stand in signoff/pending. The impulse, l2_offset, noise, thd,
+power, cmfb_pm, allpass_gain and wideband_pole rows are from the rebuilt all-pass (three like
+output stages, the core in the channel). The other rows are from the first build and have not been
+rerun on it yet. The impulse rows' nominal run at ss_0C_2v5 was not made. After the all-pass rebuild the section gain is a ratio of like stages, and
 its spread under mismatch is set by the gm cells' unit-finger tails and degeneration halves
 (doc/notes, "All-pass mismatch budget"). function_typ is judged at tt_27C_3v0 alone; the other
 corners' figures are given for reference.
