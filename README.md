@@ -45,7 +45,7 @@ worst of the 10 mismatch samples and, in brackets, the nominal run.
 | impulse_l0 (impulse) | 5 % | 0.46 % (0.45) | 0.43 % | 0.51 % (0.50) |
 | impulse_l1 (impulse) | 5 % | 2.94 % (1.32) | 3.30 % | 2.68 % (1.41) |
 | impulse_l2 (impulse) | 5 % | 3.59 % (1.86) | 3.54 % | 3.60 % (1.98) |
-| l2_offset (impulse), sigma of the samples | 10 mV | 6.16 mV | | 6.14 mV |
+| l2_offset (impulse), sigma of the samples | 10 mV | 6.16 mV | 6.17 mV | 6.14 mV |
 | weights (weights), sets 1 to 3 | 10 % | 1.28 % | 1.39 % | 1.22 % |
 | weights_wcm (weights), wcm -100 and +100 mV | 10 % | 1.29 % | 1.41 % | 1.23 % |
 | thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -61.4 dBc | -63.0 dBc |

@@ -18,7 +18,7 @@ from the schematic with 10 fixed-seed samples, and the run folder is given in br
 |---|---|---|---|---|---|
 | first build | diode load, single-finger tails | tt_27C_3v0 | 13.7 % | 33.1 % | 16 mV rms |
 | 1 | three like output stages, 16-finger core tails, 89 um2 gm2 halves | tt_27C_3v0 (imp3_tt10) | 2.94 % | 3.59 % | 6.16 mV |
-| 1 | same | ss_0C_2v5 (imp_ss10) | 3.30 % | 3.54 % | |
+| 1 | same | ss_0C_2v5 (imp_ss10, imp3_ss10) | 3.30 % | 3.54 % | 6.17 mV |
 | 1 | same | ff_70C_3v6 (imp3_ff10) | 2.68 % | 3.60 % | 6.14 mV |
 | 2 | gm2 tails as four 16-finger arrays, two in parallel at each of two levels | tt_27C_3v0 (imp2_tt10) | 2.83 % | 3.85 % | 7.52 mV |
 | 2 | same | ff_70C_3v6 (imp2_ff10) | 3.10 % | 4.71 % | 7.47 mV |

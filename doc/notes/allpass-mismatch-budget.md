@@ -67,5 +67,6 @@ the core (the four largest shares above).
 ## Output offset
 
 The same runs print each output's DC offset. Over 10 samples the L2 offset has a sigma of 6.16 mV
-at tt_27C_3v0 and 6.14 mV at ff_70C_3v6 (runs imp3_tt10 and imp3_ff10), against the budget of 10 mV
+at tt_27C_3v0, 6.17 mV at ss_0C_2v5 and 6.14 mV at ff_70C_3v6 (runs imp3_tt10, imp3_ss10 and
+imp3_ff10), against the budget of 10 mV
 rms (project row l2_offset).
