@@ -72,12 +72,12 @@ xgm5 vdd vss inn inp outp outn pbias lagwell_gm_output
 xgm4 vdd vss outn outp outp outn pbias lagwell_gm_output
 
 * output sinks
-* Three 48 PU tails feed each output node, 115.2 nA. The fixed sink takes all but 4 NU, and the
-* output loop sets the rest, so it can cover 3.2 nA of tail-to-sink imbalance either way.
-XMosinkp outp nbias vss vss sg13_hv_nmos w=140u l=10u ng=140 ad=26.6p as=26.9p pd=193.2u ps=195.8u $ 140 NU, 112 nA, 0.6 % current sigma (nL10_W1_J1n)
-XMosinkn outn nbias vss vss sg13_hv_nmos w=140u l=10u ng=140 ad=26.6p as=26.9p pd=193.2u ps=195.8u $ 140 NU, 112 nA, 0.6 % current sigma (nL10_W1_J1n)
-XMoctlp outp octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
-XMoctln outn octl vss vss sg13_hv_nmos w=4u l=10u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 NU on the output loop's diode, 3.2 nA at balance (nL10_W1_J1n)
+* Three 42 PU tails feed each output node, 100.8 nA. The fixed sink takes all but 6 NU, and the
+* output loop sets the rest, so it can cover 4.8 nA of tail-to-sink imbalance either way.
+XMosinkp outp nbias vss vss sg13_hv_nmos w=120u l=10u ng=120 ad=22.8p as=23.1p pd=165.6u ps=168.2u $ 120 NU, 96 nA, 0.6 % current sigma (nL10_W1_J1n)
+XMosinkn outn nbias vss vss sg13_hv_nmos w=120u l=10u ng=120 ad=22.8p as=23.1p pd=165.6u ps=168.2u $ 120 NU, 96 nA, 0.6 % current sigma (nL10_W1_J1n)
+XMoctlp outp octl vss vss sg13_hv_nmos w=6u l=10u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u $ 6 NU on the output loop's diode, 4.8 nA at balance (nL10_W1_J1n)
+XMoctln outn octl vss vss sg13_hv_nmos w=6u l=10u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u $ 6 NU on the output loop's diode, 4.8 nA at balance (nL10_W1_J1n)
 
 * output common-mode loop
 xocmfb vdd vss outp outn vcm octl pbias nbias lagwell_cmfb_output

@@ -14,7 +14,7 @@ XMsensen vss outn tailn tailn sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=
 XMrefn ctl vcm tailn tailn sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches its sense device (pL10_J1n)
 
 * control diode
-XMdiode ctl ctl vss vss sg13_hv_nmos w=3u l=10u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u $ three NU at 2.4 nA, mirrors 3:4 into each controlled sink (nL10_W1_J1n)
+XMdiode ctl ctl vss vss sg13_hv_nmos w=3u l=10u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u $ three NU at 2.4 nA, mirrors 3:6 into each controlled sink (nL10_W1_J1n)
 
 * well capacitance
 * Each sense pair shares one n-well on its tail node, about 10 um x 14 um with 48 um of edge

@@ -2,10 +2,11 @@
 .subckt lagwell_gm_output vdd vss inp inn outp outn pbias
 
 * tail sources
-* 48 fingers give about 670 nS a side with m = 0.5. 36 fingers were sized for 60 kHz with the
-* schematic's loads, but the drawn core's l1 wiring brought the first all-pass output to 45 kHz.
-XMtailp srcp pbias vdd vdd sg13_hv_pmos w=48u l=10u ng=48 ad=9.12p as=9.42p pd=66.2u ps=68.8u $ 48 PU, 38.4 nA, 0.6 % current sigma (pL10_W1_J1n)
-XMtailn srcn pbias vdd vdd sg13_hv_pmos w=48u l=10u ng=48 ad=9.12p as=9.42p pd=66.2u ps=68.8u $ 48 PU, 38.4 nA, 0.6 % current sigma (pL10_W1_J1n)
+* 42 fingers give about 590 nS a side with m = 0.5. 36 fingers were sized for 60 kHz with the
+* schematic's loads, but the drawn core's l1 wiring brought the first all-pass output to 45 kHz,
+* and 48 fingers took the channel past its 2.2 uW.
+XMtailp srcp pbias vdd vdd sg13_hv_pmos w=42u l=10u ng=42 ad=7.98p as=8.28p pd=58u ps=60.6u $ 42 PU, 33.6 nA, 0.6 % current sigma (pL10_W1_J1n)
+XMtailn srcn pbias vdd vdd sg13_hv_pmos w=42u l=10u ng=42 ad=7.98p as=8.28p pd=58u ps=60.6u $ 42 PU, 33.6 nA, 0.6 % current sigma (pL10_W1_J1n)
 
 * input pair
 XMinp outn inp srcp srcp sg13_hv_pmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u $ 100 um2, 1.4 nA/um weak inversion (pL5_J1n)

@@ -777,7 +777,7 @@ GM_FEEDBACK = {
     "mesh": 3,                              # levels and strings of each degeneration half
 }
 GM_OUTPUT = {
-    "tail": 48,                             # PU fingers a side (pL10_W1_J1n)
+    "tail": 42,                             # PU fingers a side (pL10_W1_J1n)
     "pair": (20.0, 5.0, 2),                 # pL5_J1n
     "degeneration": (10.0, 4.0, 1),         # pL5_J1n
 }
@@ -791,8 +791,8 @@ CMFB_OUTPUT = {
     "sense": (2.0, 10.0, 1),                # pL10_J1n
     "diode": 3,                             # NU fingers (nL10_W1_J1n)
 }
-OUTPUT_SINK = 140                           # NU fingers a side in the all-pass output sinks (nL10_W1_J1n)
-OUTPUT_CONTROL = 4                          # NU fingers a side on the output loop's diode (nL10_W1_J1n)
+OUTPUT_SINK = 120                           # NU fingers a side in the all-pass output sinks (nL10_W1_J1n)
+OUTPUT_CONTROL = 6                          # NU fingers a side on the output loop's diode (nL10_W1_J1n)
 CD_ROWS = ["DABABABD", "DBABABAD"]          # 1 pF units of one Cd, two 6 pF halves
 
 

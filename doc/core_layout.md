@@ -8,8 +8,8 @@ cells, so a size change in a cell is a one-line edit there.
 ![Drawn core](core_layout.png)
 
 The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds. The core measures 382 um x 316 um, 0.121 mm2 (the lvs check's
-figure lagwell_core.area_um2, on the output stage with 48 PU tails).
+build/core_gds/lagwell_core.gds. The core measures 380 um x 316 um, 0.120 mm2 (the lvs check's
+figure lagwell_core.area_um2, on the output stage with 42 PU tails).
 
 ## Floorplan
 
@@ -64,8 +64,8 @@ above through layout/magic_extract.toml, capacitance summed over build/extracted
 | l1p, l1n (all-pass output) | 208 fF, 224 fF | 27 fF |
 
 The all-pass output node was first sized for 60 kHz with about 30 fF of estimated wiring, and the
-drawn core read 45 kHz. The output stages now carry 48 PU tails, and the extracted core reads
-64.7 kHz at ss_0C_2v5 (doc/notes, first all-pass output pole on the drawn core).
+drawn core read 45 kHz. The output stages now carry 42 PU tails, and the extracted core reads
+62.3 kHz at tt_27C_3v0 (doc/notes, first all-pass output pole on the drawn core).
 
 The kit's extraction rules carry no NWell capacitance, so layout/core_extracted.py adds each
 source-tied well's junction capacitance to vss from its drawn area and edge (2135 fF over 26 well
