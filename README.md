@@ -7,12 +7,15 @@ multipliers scale L0, L1 and L2 by weights that arrive as differential voltages,
 currents meet in one summing load, which gives the estimate of the post-synaptic potential. A
 weak-inversion beta multiplier sets every transconductance from one trimmed rppd resistor, so gm/C,
 and with it the 100 Hz pole, holds from 0 to 70 C and from 2.5 to 3.6 V. Every device is a
-thick-oxide (sg13_hv) transistor, and the channel draws about 1.2 uW at 3.0 V.
+thick-oxide (sg13_hv) transistor, and the channel draws about 2.1 uW at 3.0 V.
 
 The architecture is the Laguerre expansion of Volterra kernels of Ghaderi ("A Biomimetic Approach
 to Non-Linear Signal Processing in Ultra Low Power Analog Circuits", sections 5.2 and 5.5), carried
 to SG13G2 at p = 2 pi 100 per second. Here the all-pass section's factor of 2 sits in its lowpass
-core, so its output stage is three equal transconductances with a bleeder on the diode load.
+core, so its output stage is three like degenerated transconductances: gm3 from the core, gm5 from
+the section input, and gm4, self-connected, as the load, over nMOS sinks under an output CMFB loop.
+The lowpass and the first all-pass form the core, which is drawn; the rest of the channel is
+simulated from its schematics.
 
 ```
             trim[4:0]
@@ -122,6 +125,20 @@ Their levels are from the power bench at tt_27C_3v0 (schematic).
 | summing load | cells/lagwell_sum.sp | diode loads with bleeders, pole above 50 kHz into 0.5 pF |
 | channel | cells/lagwell_channel.sp | instantiates the blocks above |
 
+## Drawn core
+
+The core (cells/lagwell_core.sp, the lowpass and the first all-pass with their CMFB loops and both
+12 pF Cd arrays) is drawn by layout/core_gds.py with gdstk, with explicit placement and common
+centroids for the Cd units, the unit arrays and the input pairs (doc/core_layout.md). `make
+core-gds` writes the GDS and the LVS netlist (the cells without their estimated loads, from
+layout/core_netlist.py) into build/core_gds/. `make core-extracted` runs Magic's extraction through
+layout/magic_extract.toml and adds the NWell capacitance that the kit's extraction rules leave out
+(layout/core_extracted.py); signoff/lagwell.toml and signoff/lagwell_core.toml simulate that
+netlist wherever the core is used. layout/kit_rules.py measures LU.b and the wide-line spacing on
+the GDS, and CI runs it after the build.
+
+![Drawn core](doc/core_layout.png)
+
 The summing load's port is its output pair, and the three Gilbert cells' currents meet on it. The
 architecture drew separate current ports (iop, ion), which a load wired as a diode does not need.
 
@@ -132,6 +149,6 @@ OpenROAD flow) do not apply.
 
 cells/ holds one block a file, benches/ the ngspice decks and command benches (benches/cells/ the
 blocks' own benches), lagwell/ the Python package (raw-file reader, ideal Laguerre functions, pole
-fit, NRMSE, THD, spike trains, gm/ID tables), tables/ the generated gm/ID tables, signoff/ the
-configuration, the locked limits and the pending list, tests/ the pytest suite with its cases, and
+fit, NRMSE, THD, spike trains, gm/ID tables), tables/ the generated gm/ID tables, layout/ the core's layout
+script and its checks, signoff/ the configurations, the locked limits and the pending list, tests/ the pytest suite with its cases, and
 doc/ the design review table and the design notes.
