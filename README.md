@@ -36,41 +36,51 @@ simulated from its schematics.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads and MIM plate
-parasitics), from `signoff sim signoff/lagwell.toml BENCH --corner CORNER` runs of the bench named
-in the row on this revision. The trim code is 16 except in the pole row, which chooses one code
-per process corner at 27 C and 3.0 V (16 at tt, 6 at ss, 27 at ff). The impulse rows give the
-worst of the 10 mismatch samples and, in brackets, the nominal run.
+The schematic column is from the two lines of work before they were merged and the core was drawn
+(`signoff sim signoff/lagwell.toml BENCH --corner CORNER` runs on the schematic, named in the design
+notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wideband_pole figures
+come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
+the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
+from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The extracted column is from this
+revision, with the drawn core extracted (layout/core_extracted.py) and 42 PU output stages: the
+pole and impulse rows from the CI run on a clean clone at commit a4ef68e, which was stopped before
+the end (signoff/pending, ci-time), and the blocks and power rows from `signoff sim` runs of those
+benches at each corner on the same commit. Each figure is the worst over the three locked corners;
+impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole
+rows, which choose one code per process corner at 27 C and 3.0 V. A dash marks a row not yet run
+on that netlist.
 
-| row (bench) | limit | tt_27C_3v0 | ss_0C_2v5 | ff_70C_3v6 |
-|---|---|---|---|---|
-| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.6 to 102.2 Hz | 97.2 to 102.7 Hz | 95.8 to 101.3 Hz |
-| impulse_l0 (impulse) | 5 % | 0.46 % (0.45) | 0.43 % | 0.51 % (0.50) |
-| impulse_l1 (impulse) | 5 % | 2.94 % (1.32) | 3.30 % | 2.68 % (1.41) |
-| impulse_l2 (impulse) | 5 % | 3.59 % (1.86) | 3.54 % | 3.60 % (1.98) |
-| l2_offset (impulse), sigma of the samples | 10 mV | 6.16 mV | 6.17 mV | 6.14 mV |
-| weights (weights), sets 1 to 3 | 10 % | 1.28 % | 1.39 % | 1.22 % |
-| weights_wcm (weights), wcm -100 and +100 mV | 10 % | 1.29 % | 1.41 % | 1.23 % |
-| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -61.4 dBc | -63.0 dBc |
-| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 84.0 uVrms | 78.8 uVrms | 92.0 uVrms |
-| power (power) | 2.2 uW | 1.86 uW | | |
-| cmfb_pm (cmfb), five loops | 50 deg | 85.4 deg | 85.5 deg | 85.3 deg |
-| ramp (ramp), common-mode settling | 50 ms | 0.51 ms | 0.65 ms | 0.33 ms |
-| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 | 1.024 | 1.028 |
-| startup_leak (startup) | 1 nA | below 1e-13 nA | below 1e-17 nA | 7.7e-10 nA |
-| function_typ (spikes), worst Laguerre output | 5 % | 2.72 % | 2.95 % | 3.46 % |
-| function (spikes), summed output | 10 % | 1.19 % | 1.42 % | 1.24 % |
-| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.995 | 0.996 | 0.994 |
-| wideband_pole (blocks), lowest | 50 kHz | 67.3 kHz | 63.4 kHz | 70.7 kHz |
-| model | 3 % | not built | not built | not built |
+| row (bench) | limit | schematic, before the merge | extracted core, this revision |
+|---|---|---|---|
+| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz (25 of 27 points) |
+| impulse_l0 (impulse) | 5 % | 0.51 % | 0.32 % |
+| impulse_l1 (impulse) | 5 % | 3.30 % | 4.50 % (ss_0C_2v5: 8 of 10 samples) |
+| impulse_l2 (impulse) | 5 % | 3.60 % | **5.42 %** (ss_0C_2v5, sample 6) |
+| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 6.05 mV |
+| weights and weights_wcm (weights) | 10 % | 1.24 % | - |
+| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | - |
+| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | - |
+| power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | - |
+| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | - |
+| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| startup_leak (startup) | 1 nA | 9.5e-10 nA | - |
+| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | - |
+| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | - |
+| function (spikes), summed output, tt_27C_3v0 | 10 % | 1.22 % | - |
+| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 |
+| wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz |
+| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | - |
+| model | 3 % | not built | not built |
 
-Figures in bold miss their limit and stand in signoff/pending. The impulse, l2_offset, noise, thd,
-power, cmfb_pm, allpass_gain and wideband_pole rows are from the rebuilt all-pass (three like
-output stages, the core in the channel). The other rows are from the first build and have not been
-rerun on it yet. The impulse rows' nominal run at ss_0C_2v5 was not made. After the all-pass rebuild the section gain is a ratio of like stages, and
-its spread under mismatch is set by the gm cells' unit-finger tails and degeneration halves
-(doc/notes, "All-pass mismatch budget"). function_typ is judged at tt_27C_3v0 alone; the other
-corners' figures are given for reference.
+Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
+row on the schematic,
+but the extracted core misses impulse_l2 in one mismatch sample at tt_27C_3v0 and ss_0C_2v5 (doc/notes,
+L2 under mismatch on the extracted core). The first all-pass output pole fell to 45 kHz on the
+drawn core with 36 PU output stages, so they now carry 42 PU (doc/notes, first all-pass output pole
+on the drawn core). function_typ and function are judged at tt_27C_3v0 alone.
 
 ## Running it
 
@@ -88,9 +98,11 @@ prints the all-pass mismatch budget from benches/sensitivity.py (about 7 minutes
 The project needs `signoff`, the sign-off command of this workplace, which runs every bench of
 signoff/lagwell.toml at the three locked corners and holds each figure to the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
-stands in signoff/pending, which CI prints. Two whole CI runs on 8 cores took 7 min 59 s and 10 min 3
-s (.ci/run on clean clones with an empty HOME, 2026-12-24), within the 30 minutes that review R16
-allows.
+stands in signoff/pending, which CI prints. Before the core was drawn, two whole CI runs on 8 cores
+took 7 min 59 s and 10 min 3 s (.ci/run on clean clones with an empty HOME, 2026-12-24). With the
+extracted core and the unit arrays, the CI run at commit a4ef68e had finished only the pole and
+impulse benches after 55 min, over the 30 minutes that review R16 allows, and was stopped
+(signoff/pending, ci-time).
 
 ## Ports
 
