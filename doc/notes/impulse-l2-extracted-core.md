@@ -14,12 +14,15 @@ Its mismatch samples read, as the worst of the samples that finished:
 The impulse_l2 row (5 %) fails at tt_27C_3v0 and ss_0C_2v5, both in sample 6, whose L1 is also the
 worst. On the schematic with 36 PU output stages the same seeds gave 3.59 % (tt), 3.54 % (ss) and
 3.60 % (ff) (run imp3_tt10 and the others of doc/notes, all-pass gain spread under mismatch). The
-samples' offsets agree with the schematic's to a few percent, so the draws are the same. What moved
-the worst sample by about 1.5 % has not been analysed yet. Candidates are the output stages'
-larger tails, whose gm3/gm5/gm4 ratio now sees the drawn core's l1 load and the extracted coupling
-between the sections, and the drawn wells, which are about twice the cells' estimates on every gm
-source. The sensitivity script (make sensitivity) runs on the schematic and should be repeated
-with the extracted core before the next attempt.
+schematic of this revision misses as well: `signoff sim signoff/lagwell.toml impulse --corner
+tt_27C_3v0 --samples 10 --schematic` at commit 8cf378e read L2 5.24 % in sample 5, with the other
+nine samples between 1.67 and 3.29 % and L1 at most 3.51 %. The extraction draws other samples (its
+devices come in another order), but in both runs one sample stands well above the rest. So the
+shift comes from the merged schematic, not from the drawn core: from the bias rework (its start-up
+and Gilbert tails share pbias and nbias with the sections) or from the 42 PU output stages, whose
+gm3, gm5 and gm4 tails carry more of the section gain's spread. The sensitivity script (make
+sensitivity) should be run on the merged schematic, with the bias's own devices as groups, before
+the next attempt.
 
 Recorded attempts at the impulse rows under mismatch: the three like output stages with 16-finger
 arrays (schematic, met), gm2's tails as four arrays (schematic, undone, doc/notes all-pass gain
