@@ -77,8 +77,9 @@ on that netlist.
 
 Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
 row on the schematic,
-but the extracted core misses impulse_l2 in one mismatch sample at tt_27C_3v0 and ss_0C_2v5 (doc/notes,
-L2 under mismatch on the extracted core). The first all-pass output pole fell to 45 kHz on the
+but the extracted core misses impulse_l2 in one mismatch sample at tt_27C_3v0 and ss_0C_2v5, and so does
+the merged schematic at tt_27C_3v0 (5.24 %), so the cause lies in the merge rather than in the layout
+(doc/notes, L2 under mismatch on the extracted core). The first all-pass output pole fell to 45 kHz on the
 drawn core with 36 PU output stages, so they now carry 42 PU (doc/notes, first all-pass output pole
 on the drawn core). function_typ and function are judged at tt_27C_3v0 alone.
 
