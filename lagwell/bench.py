@@ -39,19 +39,23 @@ def defined(text):
     return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
+def project_cells():
+    """Every subcircuit of the project's schematics in cells/, by lower-case name."""
+    cells = {}
+    for name in sorted(os.listdir(os.path.join(ROOT, "cells"))):
+        if name.endswith(".sp"):
+            text = read(os.path.join(ROOT, "cells", name))
+            for cell in sorted(defined(text)):
+                cells.setdefault(cell, subckt(text, cell))
+    return cells
+
+
 def missing_cells(netlist):
     """The project's schematic cells that NETLIST does not define, for a configuration that
-    judges only part of the channel (the drawn core) and needs the rest around it."""
-    have = defined(netlist)
-    blocks = []
-    for name in sorted(os.listdir(os.path.join(ROOT, "cells"))):
-        if not name.endswith(".sp") or name == "lagwell_channel.sp":
-            continue
-        text = read(os.path.join(ROOT, "cells", name))
-        for cell in defined(text) - have:
-            blocks.append(subckt(text, cell))
-            have.add(cell)
-    return "\n".join(blocks)
+    judges only part of the channel (the drawn core) and needs the rest around it. The channel
+    itself comes from channel_text()."""
+    have = defined(netlist) | {"lagwell_channel"}
+    return "\n".join(text for cell, text in project_cells().items() if cell not in have)
 
 
 def bench_include():

@@ -7,18 +7,11 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lagwell.bench import project_cells  # noqa: E402
+
 TOP = "lagwell_core"
-
-
-def subcircuits(folder):
-    cells = {}
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".sp"):
-            continue
-        text = open(os.path.join(folder, name)).read()
-        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
-            cells[match.group(1).lower()] = match.group(0)
-    return cells
 
 
 def used(body, cells):
@@ -50,14 +43,14 @@ def strip(body, renames):
         for old, new in renames.items():
             line = re.sub(rf"\b{old}\b", new, line)
         lines.append(line)
-    return "\n".join(lines)
+    return "\n".join(lines).strip()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default="build/core_gds/lagwell_core.sp")
     args = parser.parse_args(argv)
-    cells = subcircuits(os.path.join(ROOT, "cells"))
+    cells = project_cells()
     if TOP not in cells:
         sys.exit(f"core_netlist: cells/ has no {TOP}")
     order = []
