@@ -578,6 +578,14 @@ def mesh_block(letters, dummies=True):
     return Block(UNIT_W, UNIT_L, 4, rows, dummies=dummies)
 
 
+def tail_mesh(*cells):
+    """One PU tail array a side for each gm cell, lettered in order (A, B for the first cell's
+    srcp and srcn sides, C, D for the next) so the cells share one centroid."""
+    sides = [(cell, side) for cell in cells for side in "pn"]
+    return mesh_block({chr(ord("A") + k): ("pbias", "vdd", f"{cell}.src{side}", f"{cell}.tail{side}")
+                       for k, (cell, side) in enumerate(sides)})
+
+
 def finger_block(devices, width, length, fingers_per_row, dummies=False):
     """Multi-finger devices as rows of fingers with alternating source and drain. `devices`
     lists (gate, source, drain, fingers); devices with the same row count are interleaved by row
@@ -867,12 +875,7 @@ def lowpass(prefix, inp, inn, outp, outn):
     diode = Block(UNIT_W, UNIT_L, CMFB["diode"], [(control, pair_nets(CMFB["diode"], "vss", control))])
     nmos = Grid(prefix + "_sinks", "n", "vss", [sinks, diode])
 
-    tails = mesh_block({
-        "A": ("pbias", "vdd", gm1 + ".srcp", gm1 + ".tailp"),
-        "B": ("pbias", "vdd", gm1 + ".srcn", gm1 + ".tailn"),
-        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
-        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
-    })
+    tails = tail_mesh(gm1, gm2)
     cmfb_tails = Block(UNIT_W, UNIT_L, CMFB["tail"],
                        [("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailp")),
                         ("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailn"))])
@@ -916,20 +919,8 @@ def allpass(prefix, inp, inn, outp, outn):
     stage_sinks = Grid(prefix + "_osinks", "n", "vss", [output_sinks, output_controls])
 
     # core tails: gm1a, gm1b and gm2 in one common centroid, the dummies beside it
-    tails = mesh_block({
-        "A": ("pbias", "vdd", gm1a + ".srcp", gm1a + ".tailp"),
-        "B": ("pbias", "vdd", gm1a + ".srcn", gm1a + ".tailn"),
-        "C": ("pbias", "vdd", gm2 + ".srcp", gm2 + ".tailp"),
-        "D": ("pbias", "vdd", gm2 + ".srcn", gm2 + ".tailn"),
-        "E": ("pbias", "vdd", gm1b + ".srcp", gm1b + ".tailp"),
-        "F": ("pbias", "vdd", gm1b + ".srcn", gm1b + ".tailn"),
-    })
-    dummy_tails = mesh_block({
-        "A": ("pbias", "vdd", dummya + ".srcp", dummya + ".tailp"),
-        "B": ("pbias", "vdd", dummya + ".srcn", dummya + ".tailn"),
-        "C": ("pbias", "vdd", dummyb + ".srcp", dummyb + ".tailp"),
-        "D": ("pbias", "vdd", dummyb + ".srcn", dummyb + ".tailn"),
-    })
+    tails = tail_mesh(gm1a, gm2, gm1b)
+    dummy_tails = tail_mesh(dummya, dummyb)
     loop_tails = Block(UNIT_W, UNIT_L, 1,
                        [("pbias", ["vdd", cmfb + ".tailp"])] * CMFB["tail"]
                        + [("pbias", ["vdd", cmfb + ".tailn"])] * CMFB["tail"]
