@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted core-png datasheet
+.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet
 
 all: tables spikes
 
@@ -40,6 +40,10 @@ core-gds:
 core-extracted: core-gds
 	signoff extract layout/magic_extract.toml
 	$(PYTHON) layout/core_extracted.py
+
+# nodesets for the channel benches, from the schematic and the extracted core
+nodesets: core-extracted
+	$(PYTHON) -m lagwell.nodeset build/nodeset
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png

@@ -6,13 +6,13 @@ vquietp sp spc 0
 vquietn spc sn 0
 
 * knock-out
-* The core's gates are pulled to the rails for 1 ms at a steady supply. The 1e16 ohm open
-* switches leak below 0.4 fA.
+* The core's gates are pulled to the rails for 1 ms at a steady supply, through a conductance that
+* follows the knock pulse and is exactly zero outside it. An ideal switch stopped the transient with
+* a timestep too small at its release on the extracted core.
 .param knockout=5m
 vknock knock 0 pwl(0 0 {knockout} 0 {knockout+10u} 1 {knockout+1m} 1 {knockout+1.01m} 0)
-sknockp vdd xdut.pbias knock 0 knockswitch
-sknockn xdut.nbias 0 knock 0 knockswitch
-.model knockswitch sw vt=0.5 vh=0 ron=10k roff=1e16
+bknockp vdd xdut.pbias i=v(knock)*(v(vdd)-v(xdut.pbias))/10k
+bknockn xdut.nbias 0 i=v(knock)*v(xdut.nbias)/10k
 
 .options method=gear reltol=1e-4 trtol=1
 .control

@@ -59,7 +59,7 @@ def missing_cells(netlist):
 
 
 def bench_include():
-    return read(os.path.join(ROOT, "benches", "channel.inc"))
+    return read(os.path.join(ROOT, "benches", "channel.inc")).replace("$ROOT", ROOT)
 
 
 def subckt(text, name):
