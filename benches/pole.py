@@ -12,6 +12,7 @@ sys.path.insert(0, os.getcwd())
 from lagwell import bench, measure  # noqa: E402
 
 TARGET_HZ = 100.0
+TAP_RATIO = 1.02
 
 
 def l0_pole(env, code, temp, vdd, tag):
@@ -43,7 +44,10 @@ def l0_pole(env, code, temp, vdd, tag):
 
 
 def search(env):
-    """Binary search over the 5-bit code (higher code, lower pole), then the nearer bracketing code."""
+    """The code whose pole is nearest 100 Hz (higher code, lower pole) among the two that bracket it.
+
+    The string's taps step by 1.02, so the pole at code 16 puts the first guess within a code or two,
+    and the search walks from there one code at a time."""
     poles = {}
 
     def pole_at(code):
@@ -51,14 +55,22 @@ def search(env):
             poles[code] = l0_pole(env, code, 27, 3.0, f"search_{code:02d}")
         return poles[code]
 
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if pole_at(middle) > TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda code: abs(pole_at(code) - TARGET_HZ)), poles
+    guess = 16 + round(math.log(pole_at(16) / TARGET_HZ) / math.log(TAP_RATIO))
+    pole_at(min(max(guess, 0), 31))
+    while True:
+        above = [code for code in poles if poles[code] > TARGET_HZ]
+        below = [code for code in poles if poles[code] <= TARGET_HZ]
+        low = max(above) if above else None
+        high = min(below) if below else None
+        if low is not None and high is not None and high < low:
+            raise bench.BenchError(f"pole is not monotonic in the code: {sorted(poles.items())}")
+        if low is not None and high is not None and high - low == 1:
+            return min((low, high), key=lambda code: abs(poles[code] - TARGET_HZ)), poles
+        step = low + 1 if low is not None else high - 1
+        if not 0 <= step <= 31:
+            end = 31 if low is not None else 0
+            return end, poles
+        pole_at(step)
 
 
 def main():
