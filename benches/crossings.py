@@ -14,39 +14,41 @@ CONFIG = "benches/crossings.toml"
 OUT = os.path.join("build", "crossings")
 NOTE = os.path.join("doc", "notes", "crossings.md")
 
-# name, corner, --at settings, what it crosses
+# name, corner, temperature, supply, other --at settings, what it crosses
 CASES = [
-    ("ss_0C_3v6", "ss_0C_2v5", "vdd=3.6", "slow and cold at the high supply"),
-    ("ff_70C_2v5", "ff_70C_3v6", "vdd=2.5", "fast and hot at the low supply"),
-    ("tt_27C_3v0_rcwcs", "tt_27C_3v0_rcwcs", "", "typical MOS, slow resistors and capacitors"),
-    ("tt_27C_3v0_rcbcs", "tt_27C_3v0_rcbcs", "", "typical MOS, fast resistors and capacitors"),
-    ("ss_0C_2v5_rcbcs", "ss_0C_2v5_rcbcs", "", "slow MOS, fast resistors and capacitors"),
-    ("ff_70C_3v6_rcwcs", "ff_70C_3v6_rcwcs", "", "fast MOS, slow resistors and capacitors"),
-    ("sf_27C_3v0", "sf_27C_3v0", "", "slow nMOS, fast pMOS"),
-    ("fs_27C_3v0", "fs_27C_3v0", "", "fast nMOS, slow pMOS"),
-    ("tt_incm_low", "tt_27C_3v0", "incm=-0.2", "input common mode 200 mV below vcm"),
-    ("tt_incm_high", "tt_27C_3v0", "incm=0.2", "input common mode 200 mV above vcm"),
-    ("ss_incm_low", "ss_0C_2v5", "incm=-0.2", "input common mode 200 mV below vcm"),
-    ("ss_incm_high", "ss_0C_2v5", "incm=0.2", "input common mode 200 mV above vcm"),
-    ("ff_incm_low", "ff_70C_3v6", "incm=-0.2", "input common mode 200 mV below vcm"),
-    ("ff_incm_high", "ff_70C_3v6", "incm=0.2", "input common mode 200 mV above vcm"),
+    ("ss_0C_3v6", "ss_0C_2v5", 0, 3.6, "", "slow and cold at the high supply"),
+    ("ff_70C_2v5", "ff_70C_3v6", 70, 2.5, "", "fast and hot at the low supply"),
+    ("tt_27C_3v0_rcwcs", "tt_27C_3v0_rcwcs", 27, 3.0, "", "typical MOS, slow resistors and capacitors"),
+    ("tt_27C_3v0_rcbcs", "tt_27C_3v0_rcbcs", 27, 3.0, "", "typical MOS, fast resistors and capacitors"),
+    ("ss_0C_2v5_rcbcs", "ss_0C_2v5_rcbcs", 0, 2.5, "", "slow MOS, fast resistors and capacitors"),
+    ("ff_70C_3v6_rcwcs", "ff_70C_3v6_rcwcs", 70, 3.6, "", "fast MOS, slow resistors and capacitors"),
+    ("sf_27C_3v0", "sf_27C_3v0", 27, 3.0, "", "slow nMOS, fast pMOS"),
+    ("fs_27C_3v0", "fs_27C_3v0", 27, 3.0, "", "fast nMOS, slow pMOS"),
+    ("tt_incm_low", "tt_27C_3v0", 27, 3.0, "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("tt_incm_high", "tt_27C_3v0", 27, 3.0, "incm=0.2", "input common mode 200 mV above vcm"),
+    ("ss_incm_low", "ss_0C_2v5", 0, 2.5, "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("ss_incm_high", "ss_0C_2v5", 0, 2.5, "incm=0.2", "input common mode 200 mV above vcm"),
+    ("ff_incm_low", "ff_70C_3v6", 70, 3.6, "incm=-0.2", "input common mode 200 mV below vcm"),
+    ("ff_incm_high", "ff_70C_3v6", 70, 3.6, "incm=0.2", "input common mode 200 mV above vcm"),
 ]
 
 BENCHES = ["startup", "blocks", "cmfb", "pole", "multiplier", "impulse", "noise", "thd"]
 
 
-def command(bench, corner, at, out):
+def command(bench, corner, temp, vdd, at, out):
+    """One run at the case's own temperature and supply, with the weights' common mode on wcm, so
+    that rows with `at` lists (pole, multiplier) run once and not at every point of their list."""
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0", "-j", "1",
-             "--out", out]
+             "--out", out, "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--at", "wshift=0"]
     if at:
         words += ["--at", at]
     return words
 
 
 def run(case, bench):
-    name, corner, at, _ = case
+    name, corner, temp, vdd, at, _ = case
     out = os.path.join(OUT, f"{name}_{bench}")
-    words = command(bench, corner, at, out)
+    words = command(bench, corner, temp, vdd, at, out)
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     printed = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ")]
     rows = read_table(os.path.join(ROOT, out, "spec", "table.md"))
@@ -71,6 +73,8 @@ def read_table(path):
 
 
 def write_note(results):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [
         "# Crossings",
         "",
@@ -78,12 +82,14 @@ def write_note(results):
         "not cover, on the schematic, by `make crossings` (benches/crossings.py, which wrote this",
         "file). The corners are defined in benches/crossings.toml; input common-mode offsets use the",
         "bench parameter incm. Every figure below is signoff's own judgement of the row at that case.",
+        f"The runs were made at commit {commit}.",
         "",
     ]
     misses = []
     for case in CASES:
-        name, corner, at, about = case
-        lines += [f"## {name}", "", f"{about.capitalize()} (corner {corner}" + (f", {at})" if at else ")"),
+        name, corner, temp, vdd, at, about = case
+        point = f"{temp} C, {vdd} V" + (f", {at}" if at else "")
+        lines += [f"## {name}", "", f"{about.capitalize()} (corner {corner}, {point})",
                   "", "| bench | row | worst | limit | status |", "|---|---|---|---|---|"]
         commands = []
         for bench in BENCHES:
