@@ -1,6 +1,3 @@
-* nodesets on every net, for a good pivot order at the first factorisation (make nodesets)
-.include $ROOT/build/nodeset/channel.inc
-
 * channel under test with its bench sources
 xdut vdd 0 trim4 trim3 trim2 trim1 trim0 inp inn w0p w0n w1p w1n w2p w2n outp outn vcm wcm lagwell_channel
 

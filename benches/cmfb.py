@@ -29,6 +29,17 @@ LOOPS = [
 ]
 
 
+def cell_of(netlist, instances, depth):
+    """The cell of instance DEPTH along a path. Inside the drawn core's LVS netlist, which
+    --schematic runs use, the sections are renamed lagwell_core_lp and lagwell_core_ap."""
+    cell = CELLS[instances[depth]]
+    if depth > 0 and instances[0] == "xcore":
+        renamed = "lagwell_core_" + cell[len("lagwell_"):]
+        if renamed in bench.defined(netlist):
+            return renamed
+    return cell
+
+
 def broken_channel(netlist, path, amplifier, control):
     """Broken copies of every cell along PATH, the channel text that uses them, and the two probed nets."""
     instances = path.split(".")
@@ -37,15 +48,16 @@ def broken_channel(netlist, path, amplifier, control):
         lines = bench.flat_break(netlist, "lagwell_core", "lagwell_core_brk", net, f"{net}_brk")
         channel = bench.use_cell(bench.channel_text(), "xcore", "lagwell_core", "lagwell_core_brk")
         return "\n".join(lines), channel, (f"xcore.{net}_brk", f"xcore.{net}")
-    leaf = CELLS[instances[-1]]
+    cells = [cell_of(netlist, instances, depth) for depth in range(len(instances))]
+    leaf = cells[-1]
     lines = bench.cmfb_break(netlist, leaf, f"{leaf}_brk", "cmbrk", amplifier=amplifier,
                              control=control)
     lines.insert(-1, f"vbrk {control} cmbrk dc 0 ac 1")
     copies = ["\n".join(lines)]
-    for parent, child in zip(reversed(instances[:-1]), reversed(instances[1:])):
-        cell = CELLS[parent]
+    for depth in range(len(instances) - 2, -1, -1):
+        cell, child, child_cell = cells[depth], instances[depth + 1], cells[depth + 1]
         text = bench.subckt(netlist, cell)
-        text = bench.use_cell(text, child, CELLS[child], f"{CELLS[child]}_brk")
+        text = bench.use_cell(text, child, child_cell, f"{child_cell}_brk")
         copies.append(re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_brk", text, count=1,
                              flags=re.I))
     top = instances[0]

@@ -51,11 +51,30 @@ def run(case, bench):
     words = command(bench, corner, temp, vdd, at, out)
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     printed = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ")]
-    rows = read_table(os.path.join(ROOT, out, "spec", "table.md"))
-    if result.returncode != 0 or not rows:
-        last = (result.stdout.strip().splitlines() or ["no output"])[-1]
-        rows = [("(no row judged)", "", last, "", f"FAILED to run, exit {result.returncode}")]
-    return name, bench, shlex.join(words), printed, rows
+    with open(os.path.join(ROOT, out, "crossing.txt"), "w") as handle:
+        handle.write("\n".join([shlex.join(words), f"exit {result.returncode}", head()] + printed) + "\n")
+    return outcome(name, bench)
+
+
+def outcome(name, bench):
+    """The command, printed figures and judged rows of one run, from its folder."""
+    out = os.path.join(ROOT, OUT, f"{name}_{bench}")
+    with open(os.path.join(out, "crossing.txt")) as handle:
+        words, status, commit, *printed = handle.read().splitlines()
+    code = int(status.split()[1])
+    rows = read_table(os.path.join(out, "spec", "table.md"))
+    if code == 0 and not rows and printed:
+        # mismatch rows are not judged at --samples 0, so the nominal figures are reported as printed
+        figures = printed[0].split(": ", 1)[-1]
+        rows = [("figures as printed, rows judged on mismatch samples only", "", figures, "", "printed")]
+    elif code != 0 or not rows:
+        rows = [("(no row judged)", "", "", "", f"FAILED to run, exit {code}")]
+    return name, bench, f"{words}  # at {commit}", printed, rows
+
+
+def head():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown commit"
 
 
 def read_table(path):
@@ -73,16 +92,15 @@ def read_table(path):
 
 
 def write_note(results):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     lines = [
         "# Crossings",
         "",
         "Each block's shortest bench was run once at the corners that the three locked corners do",
         "not cover, on the schematic, by `make crossings` (benches/crossings.py, which wrote this",
         "file). The corners are defined in benches/crossings.toml; input common-mode offsets use the",
-        "bench parameter incm. Every figure below is signoff's own judgement of the row at that case.",
-        f"The runs were made at commit {commit}.",
+        "bench parameter incm. Every figure below is signoff's own judgement of the row at that case,",
+        "except the impulse bench's, whose rows are judged on mismatch samples only, so its nominal",
+        "figures are given as printed. Each command names the commit it ran at.",
         "",
     ]
     misses = []
@@ -100,7 +118,7 @@ def write_note(results):
             commands.append(words)
             for row_about, limit, worst, unit, status in rows:
                 lines.append(f"| {bench} | {row_about} | {worst} {unit} | {limit} | {status} |")
-                if not status.startswith("met"):
+                if not status.startswith(("met", "printed")):
                     misses.append(f"{name}, {bench}: {row_about} ({worst} {unit}, {status})")
         lines += ["", "Commands:", "", "```"] + commands + ["```", ""]
     lines += ["## Misses", ""]
@@ -117,11 +135,16 @@ def main():
     args = parser.parse_args()
     benches = args.bench or BENCHES
     jobs = [(case, bench) for case in CASES for bench in benches]
-    results = {}
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
-        for name, bench, words, printed, rows in pool.map(lambda job: run(*job), jobs):
-            results[(name, bench)] = (name, bench, words, printed, rows)
+        for name, bench, _, _, rows in pool.map(lambda job: run(*job), jobs):
             print(f"{name} {bench}: " + "; ".join(f"{r[2]} {r[3]} {r[4]}" for r in rows), flush=True)
+
+    # the note covers every case and bench run so far, so that a rerun of some benches keeps the rest
+    results = {}
+    for case in CASES:
+        for bench in BENCHES:
+            if os.path.exists(os.path.join(ROOT, OUT, f"{case[0]}_{bench}", "crossing.txt")):
+                results[(case[0], bench)] = outcome(case[0], bench)
     misses = write_note(results)
     print(f"{len(misses)} misses; table in {NOTE}")
 

@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 
 * one 50 mV, 100 us spike at 3 ms
 vspikep sp spc pwl(0 0 3m 0 3.01m 25m 3.1m 25m 3.11m 0)

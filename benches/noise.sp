@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 vinp sp spc dc 0 ac 0.5
 vinn spc sn dc 0 ac 0.5
 

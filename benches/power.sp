@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 vquietp sp spc 0
 vquietn spc sn 0
 

@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 .include $ROOT/benches/spike_train_200ms.inc
 .param w0=40m w1=20m w2=10m
 

@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 vsinep sp spc sin(0 5m 50)
 vsinen spc sn sin(0 5m 50)
 

@@ -2,6 +2,7 @@
 vsup vdd 0 {vdd}
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/channel.inc
 .include $ROOT/benches/spike_train_100ms.inc
 .param wset=1
 .param w0={wset == 3 ? 10m : 40m}

@@ -59,7 +59,9 @@ def missing_cells(netlist):
 
 
 def bench_include():
-    return read(os.path.join(ROOT, "benches", "channel.inc")).replace("$ROOT", ROOT)
+    """The channel benches' sources, and the nodesets of make nodesets (lagwell/nodeset.py)."""
+    sources = read(os.path.join(ROOT, "benches", "channel.inc"))
+    return sources + f".include {os.path.join(ROOT, 'build', 'nodeset', 'channel.inc')}\n"
 
 
 def subckt(text, name):

@@ -46,7 +46,7 @@ def cell_files(core):
 
 def bench_sources():
     with open(os.path.join(ROOT, "benches", "channel.inc")) as handle:
-        return "".join(line for line in handle if "build/nodeset" not in line)
+        return handle.read()
 
 
 def deck(core):

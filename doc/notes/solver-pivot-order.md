@@ -20,7 +20,11 @@ net's diagonal at the first factorisation.
 
 Fix: `make nodesets` (lagwell/nodeset.py) solves the channel once at tt, 27 C and 3.0 V on the
 schematic and on the extracted core, and writes build/nodeset/channel.inc with a nodeset for every
-net of both. benches/channel.inc includes it, so every channel bench starts from it. A nodeset
+net of both. Every channel bench at a steady supply includes it (impulse, spikes, weights, thd,
+noise, power, and the pole, blocks and cmfb commands through lagwell.bench). The startup and ramp
+benches do not, because they start from a zero supply, where most nets float and a nodeset leaves
+them charged: with it the startup bench stopped with "timestep too small" at xdut.nbias in three
+crossing runs. A nodeset
 only starts the Newton iteration, so it changes no figure, and a net that a netlist lacks is
 ignored. With it, the pole bench at tt_27C_3v0, 0 C and 2.5 V took 100 s (679 s in the CI run),
 and its five search runs converged without gmin stepping. Two impulse samples at ss_0C_2v5 took
