@@ -126,4 +126,6 @@ def main(out):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1].startswith("-")):
+        raise SystemExit("usage: python3 -m lagwell.nodeset [FOLDER]")
     main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "nodeset"))
