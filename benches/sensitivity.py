@@ -2,8 +2,10 @@
 
 Each group's gates are moved by the group's own Vt sigma (the kit's mismatch figure over the square
 root of the group's gate area) through a series source, one group at a time, and the section gain
-is read at 10 Hz, at tt, 27 C and 3.0 V. The section sits on bench bias currents and drives a copy
-of itself, as in the cell bench. Run: python3 benches/sensitivity.py [folder]."""
+is read at 10 Hz. The section sits on a bench copy of the bias cell's pMOS diode, mirror and nMOS
+diode, and drives a copy of itself, as in the cell bench. The same runs read the output loop's
+controlled sink, so the table also gives each group's share of the output nodes' tail-to-sink
+imbalance against the loop's range. Run: python3 benches/sensitivity.py [folder] [corner]."""
 
 import math
 import os
@@ -16,14 +18,19 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from lagwell import bench  # noqa: E402
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+CORNERS = {
+    "tt_27C_3v0": ("mos_tt", "res_typ", "cap_typ", 27, 3.0),
+    "ss_0C_2v5": ("mos_ss", "res_wcs", "cap_wcs", 0, 2.5),
+    "ff_70C_3v6": ("mos_ff", "res_bcs", "cap_bcs", 70, 3.6),
+}
 CELLS = ("lagwell_pu_array", "lagwell_nu_array", "lagwell_gm", "lagwell_gm_feedback",
          "lagwell_gm_output", "lagwell_cmfb", "lagwell_cmfb_output", "lagwell_ap")
 
 # kit mismatch, V um
 AVT = {"p": 4.5e-3, "n": 7.0e-3}
 
-# name, devices as (instance path inside lagwell_ap), kind, gate area of one draw in um2,
-# draws behind one device, copies of the group in a section
+# name, devices as (instance path inside lagwell_ap, or bench. for the bench bias), kind, gate
+# area of one draw in um2, draws behind one device, copies of the group in a section
 GROUPS = [
     ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 10, 16, 4),
     ("gm2 tail arrays", ["xgm2.xtailp"], "p", 10, 16, 2),
@@ -36,27 +43,32 @@ GROUPS = [
     ("core fixed sinks", ["xsinkp1"], "n", 10, 16, 4),
     ("core controlled sinks", ["xctlp"], "n", 10, 16, 2),
     ("core CMFB sense devices", ["xcmfb.XMsensep"], "p", 50, 1, 4),
-    ("gm3 tails", ["xgm3.XMtailp"], "p", 360, 1, 2),
-    ("gm5 tails", ["xgm5.XMtailp"], "p", 360, 1, 2),
-    ("gm4 tails", ["xgm4.XMtailp"], "p", 360, 1, 2),
+    ("gm3 tails", ["xgm3.XMtailp"], "p", 420, 1, 2),
+    ("gm5 tails", ["xgm5.XMtailp"], "p", 420, 1, 2),
+    ("gm4 tails", ["xgm4.XMtailp"], "p", 420, 1, 2),
     ("gm3 input devices", ["xgm3.XMinp"], "p", 100, 1, 2),
     ("gm5 input devices", ["xgm5.XMinp"], "p", 100, 1, 2),
     ("gm4 input devices", ["xgm4.XMinp"], "p", 100, 1, 2),
     ("gm3 degeneration halves", ["xgm3.XMdegp"], "p", 40, 1, 4),
     ("gm5 degeneration halves", ["xgm5.XMdegp"], "p", 40, 1, 4),
     ("gm4 degeneration halves", ["xgm4.XMdegp"], "p", 40, 1, 4),
-    ("output fixed sinks", ["XMosinkp"], "n", 1040, 1, 2),
-    ("output controlled sinks", ["XMoctlp"], "n", 40, 1, 2),
+    ("output fixed sinks", ["XMosinkp"], "n", 1200, 1, 2),
+    ("output controlled sinks", ["XMoctlp"], "n", 60, 1, 2),
     ("output CMFB sense devices", ["xocmfb.XMsensep"], "p", 20, 1, 4),
+    ("bias pMOS diode", ["bench.XMpref"], "p", 500, 1, 1),
+    ("bias pMOS mirror", ["bench.XMpmirror"], "p", 500, 1, 1),
+    ("bias nMOS diode", ["bench.XMnref"], "n", 500, 1, 1),
 ]
 
-BENCH = """* bench bias, as in the cell bench
-.param iunit={0.8n*(27+273.15)/300.15}
-Vdd vdd 0 3.0
+BENCH = """* bench bias
+* The nMOS diode is fed by a pMOS mirror as in the bias cell, so the sections see its PU to NU
+* ratio and the mismatch of the three devices that set it.
+.param iunit={0.8n*(temp_c+273.15)/300.15}
+Vdd vdd 0 {vsup}
 Iref pbias 0 {50*iunit}
-XMpref pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u
-Irefn vdd nbias {50*iunit}
-XMnref nbias nbias 0 0 sg13_hv_nmos w=50u l=10u ng=50 ad=25p as=25p pd=101u ps=101u
+XMpref pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
+XMpmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
+XMnref nbias nbias 0 0 sg13_hv_nmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
 Icm vdd vcm {14*iunit}
 XMncm vcm vcm 0 0 sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
 
@@ -101,13 +113,18 @@ def rename(text, cell, name):
     return re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{name}", text, count=1, flags=re.I)
 
 
-def deck(groups):
+def deck(groups, corner):
+    process, res, cap, temp, vsup = CORNERS[corner]
     cells = {name: bench.subckt(bench.read(os.path.join(bench.ROOT, "cells", f"{name}.sp")), name)
              for name in CELLS}
     section = rename(cells["lagwell_ap"], "lagwell_ap", "lagwell_ap_sens")
+    top = BENCH
     copies = {}
     for number, (_, paths, *_) in enumerate(groups):
         for path in paths:
+            if path.startswith("bench."):
+                top = shift_gate(top, path.split(".")[1], number)
+                continue
             if "." not in path:
                 section = shift_gate(section, path, number)
                 continue
@@ -121,54 +138,76 @@ def deck(groups):
                 copies[copy] = rename(copies.get(child) or cells[child], child, copy)
             copies[copy] = shift_gate(copies[copy], device, number)
     lines = ["* all-pass gain sensitivity",
-             f".lib {MODELS}/cornerMOShv.lib mos_tt",
-             f".lib {MODELS}/cornerRES.lib res_typ",
-             f".lib {MODELS}/cornerCAP.lib cap_typ",
-             ".temp 27",
+             f".lib {MODELS}/cornerMOShv.lib {process}",
+             f".lib {MODELS}/cornerRES.lib {res}",
+             f".lib {MODELS}/cornerCAP.lib {cap}",
+             f".temp {temp}",
+             f".param temp_c={temp} vsup={vsup}",
              ".options reltol=1e-4",
              ".param " + " ".join(f"shift{number}=0" for number in range(len(groups)))]
-    lines += list(cells.values()) + list(copies.values()) + [section, BENCH]
-    control = [".control", "set num_threads=1", "op", "ac lin 1 10 10",
-               "let gain = mag(v(outp)-v(outn))", "echo nominal gain = $&gain"]
+    lines += list(cells.values()) + list(copies.values()) + [section, top]
+    # ac starts a new plot, so the output loop's diode current is printed before it
+    def measure(label):
+        return ["op", f"echo {label} sink = $&@n.xap.xocmfb.xmdiode.nsg13_hv_nmos[ids]", "ac lin 1 10 10",
+                "let gain = mag(v(outp)-v(outn))", f"echo {label} gain = $&gain"]
+    control = [".control", "set num_threads=1", "op",
+               "echo unit = $&@n.xmnref.nsg13_hv_nmos[ids]",
+               "echo range = $&@n.xap.xocmfb.xmtailp.nsg13_hv_pmos[ids] $&@n.xap.xocmfb.xmtailn.nsg13_hv_pmos[ids]"]
+    control += measure("nominal")
     for number, (name, _, kind, area, draws, _) in enumerate(groups):
         for sign in (1, -1):
-            control += [f"alterparam shift{number}={sign * sigma(kind, area, draws):.6g}", "reset",
-                        "op", "ac lin 1 10 10", "let gain = mag(v(outp)-v(outn))",
-                        f"echo group{number} {'+' if sign > 0 else '-'} gain = $&gain"]
+            control += [f"alterparam shift{number}={sign * sigma(kind, area, draws):.6g}", "reset"]
+            control += measure(f"group{number} {'+' if sign > 0 else '-'}")
         control.append(f"alterparam shift{number}=0")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def main(folder):
+def main(folder, corner):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "sensitivity.sp")
     with open(path, "w") as handle:
-        handle.write(deck(GROUPS))
+        handle.write(deck(GROUPS, corner))
     # the project's .spiceinit loads the kit's compiled models
     result = subprocess.run(["ngspice", "-b", path], cwd=bench.ROOT, capture_output=True, text=True,
                             timeout=1800)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "sensitivity.log"), "w") as handle:
         handle.write(log)
-    gains = dict(re.findall(r"^(nominal|group\d+ [+-]) gain = (\S+)", log, re.M))
-    if result.returncode != 0 or len(gains) != 1 + 2 * len(GROUPS):
+    gains = {key: float(value) for key, value in re.findall(r"^(nominal|group\d+ [+-]) gain = (\S+)", log, re.M)}
+    sinks = {key: float(value) for key, value in re.findall(r"^(nominal|group\d+ [+-]) sink = (\S+)", log, re.M)}
+    unit = re.search(r"^unit = (\S+)", log, re.M)
+    tails = re.search(r"^range = (\S+) (\S+)", log, re.M)
+    if result.returncode != 0 or len(gains) != 1 + 2 * len(GROUPS) or len(sinks) != len(gains) \
+            or not unit or not tails:
         raise bench.BenchError(f"ngspice failed on {path}, see sensitivity.log")
-    nominal = float(gains["nominal"])
-    print(f"nominal gain at 10 Hz: {nominal:.5f}")
-    print("| group | sigma (mV) | gain per sigma (%) | second order (%) | copies | budget (%) |")
-    print("|---|---|---|---|---|---|")
+    nominal = gains["nominal"]
+    # The output loop's diode of 3 NU takes at most both of its tails and mirrors 3:6 into each
+    # controlled sink, so each sink can carry from zero to twice the tails' current.
+    unit = float(unit.group(1)) / 50 / 2
+    reach = float(tails.group(1)) + float(tails.group(2))
+    print(f"{corner}: nominal gain at 10 Hz {nominal:.5f}")
+    print("| group | sigma (mV) | gain per sigma (%) | second order (%) | copies | budget (%) "
+          "| controlled sink per sigma (NU) |")
+    print("|---|---|---|---|---|---|---|")
     total = 0.0
+    imbalance = 0.0
     for number, (name, _, kind, area, draws, copies) in enumerate(GROUPS):
-        plus, minus = float(gains[f"group{number} +"]), float(gains[f"group{number} -"])
+        plus, minus = gains[f"group{number} +"], gains[f"group{number} -"]
         slope = 100 * (plus - minus) / 2 / nominal
         curve = 100 * ((plus + minus) / 2 - nominal) / nominal
         share = abs(slope) * math.sqrt(copies)
         total += share ** 2
+        sink = (sinks[f"group{number} +"] - sinks[f"group{number} -"]) / 2 / unit
+        imbalance += copies * sink ** 2
         print(f"| {name} | {1e3 * sigma(kind, area, draws):.3g} | {slope:.3g} | {curve:.2g} | "
-              f"{copies} | {share:.3g} |")
-    print(f"| root-sum-square | | | | | {math.sqrt(total):.3g} |")
+              f"{copies} | {share:.3g} | {sink:.3g} |")
+    print(f"| root-sum-square | | | | | {math.sqrt(total):.3g} | {math.sqrt(imbalance):.3g} |")
+    balance = sinks["nominal"] / unit
+    print(f"output loop: controlled sink {balance:.3g} NU at nominal, range 0 to {reach / unit:.3g} NU, "
+          f"3 sigma imbalance {3 * math.sqrt(imbalance):.3g} NU")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(bench.ROOT, "build", "sensitivity"))
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(bench.ROOT, "build", "sensitivity"),
+         sys.argv[2] if len(sys.argv) > 2 else "tt_27C_3v0")
