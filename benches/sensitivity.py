@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lagwell import bench  # noqa: E402
+from lagwell import bench, raw  # noqa: E402
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 CORNERS = {
@@ -32,8 +32,8 @@ AVT = {"p": 4.5e-3, "n": 7.0e-3}
 # name, devices as (instance path inside lagwell_ap, or bench. for the bench bias), kind, gate
 # area of one draw in um2, draws behind one device, copies of the group in a section
 GROUPS = [
-    ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 10, 16, 4),
-    ("gm2 tail arrays", ["xgm2.xtailp"], "p", 10, 16, 2),
+    ("gm1 tail arrays", ["xgm1a.xtailp"], "p", 80, 8, 4),
+    ("gm2 tail arrays", ["xgm2.xtailp"], "p", 80, 8, 2),
     ("gm1 input devices", ["xgm1a.XMinp"], "p", 100, 1, 4),
     ("gm2 input devices", ["xgm2.XMinp"], "p", 100, 1, 2),
     ("gm1 degeneration halves, own input", ["xgm1a.XMdegp"], "p", 9.875, 1, 4),
@@ -43,9 +43,9 @@ GROUPS = [
     ("core fixed sinks", ["xsinkp1"], "n", 10, 16, 4),
     ("core controlled sinks", ["xctlp"], "n", 10, 16, 2),
     ("core CMFB sense devices", ["xcmfb.XMsensep"], "p", 50, 1, 4),
-    ("gm3 tails", ["xgm3.XMtailp"], "p", 420, 1, 2),
-    ("gm5 tails", ["xgm5.XMtailp"], "p", 420, 1, 2),
-    ("gm4 tails", ["xgm4.XMtailp"], "p", 420, 1, 2),
+    ("gm3 tails", ["xgm3.XMtailp_top", "xgm3.XMtailp"], "p", 840, 2, 2),
+    ("gm5 tails", ["xgm5.XMtailp_top", "xgm5.XMtailp"], "p", 840, 2, 2),
+    ("gm4 tails", ["xgm4.XMtailp_top", "xgm4.XMtailp"], "p", 840, 2, 2),
     ("gm3 input devices", ["xgm3.XMinp"], "p", 100, 1, 2),
     ("gm5 input devices", ["xgm5.XMinp"], "p", 100, 1, 2),
     ("gm4 input devices", ["xgm4.XMinp"], "p", 100, 1, 2),
@@ -163,11 +163,34 @@ def deck(groups, corner):
     return "\n".join(lines + control) + "\n"
 
 
+def nodesets(folder, text):
+    """Nodesets from a first operating point of TEXT, for the sparse solver's pivot order. Without
+    them the ss_0C_2v5 operating points ran for minutes each."""
+    path = os.path.join(folder, "nodeset.sp")
+    target = os.path.abspath(os.path.join(folder, "nodeset.raw"))
+    if os.path.exists(target):
+        os.remove(target)
+    control = text.index(".control")
+    with open(path, "w") as handle:
+        handle.write(text[:control] + f".control\nset num_threads=1\nop\nwrite {target} all\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path], cwd=bench.ROOT, capture_output=True, text=True,
+                            timeout=1800)
+    if result.returncode != 0 or not os.path.exists(target):
+        raise bench.BenchError(f"ngspice failed on {path}")
+    lines = []
+    for name, value in raw.read_raw(target).items():
+        net = name[2:-1] if name.startswith("v(") and name.endswith(")") else ""
+        if net and "#" not in net and not net.startswith("n."):
+            lines.append(f".nodeset v({net})={float(value[0]):.5g}")
+    return text[:control] + "\n".join(lines) + "\n" + text[control:]
+
+
 def main(folder, corner):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "sensitivity.sp")
+    text = nodesets(folder, deck(GROUPS, corner))
     with open(path, "w") as handle:
-        handle.write(deck(GROUPS, corner))
+        handle.write(text)
     # the project's .spiceinit loads the kit's compiled models
     result = subprocess.run(["ngspice", "-b", path], cwd=bench.ROOT, capture_output=True, text=True,
                             timeout=1800)
