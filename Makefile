@@ -26,8 +26,9 @@ cells:
 	$(PYTHON) benches/cells/cmbreak.py build/cells
 	for deck in benches/cells/*_tb.sp; do echo "== $$deck"; ngspice -b $$deck | grep ' = '; done
 
+CORNER ?= $(TYP)
 sensitivity:
-	$(PYTHON) benches/sensitivity.py build/sensitivity
+	$(PYTHON) benches/sensitivity.py build/sensitivity/$(CORNER) $(CORNER)
 
 crossings:
 	$(PYTHON) benches/crossings.py -j 4

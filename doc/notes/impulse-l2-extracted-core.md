@@ -20,10 +20,12 @@ nine samples between 1.67 and 3.29 % and L1 at most 3.51 %. The extraction draws
 devices come in another order), but in both runs one sample stands well above the rest. So the
 shift comes from the merged schematic, not from the drawn core: from the bias rework (its start-up
 and Gilbert tails share pbias and nbias with the sections) or from the 42 PU output stages, whose
-gm3, gm5 and gm4 tails carry more of the section gain's spread. The sensitivity script (make
-sensitivity) should be run on the merged schematic, with the bias's own devices as groups, before
-the next attempt.
+gm3, gm5 and gm4 tails carry more of the section gain's spread. The sensitivity run on the
+merged schematic, with the bias's own devices as groups, cleared both (note: L2 under mismatch,
+the outlying sample). The section-gain sigma is unchanged, and the new draws put two sections of
+the same sign into one sample.
 
 Recorded attempts at the impulse rows under mismatch: the three like output stages with 16-finger
 arrays (schematic, met), gm2's tails as four arrays (schematic, undone, doc/notes all-pass gain
-spread under mismatch), and this run on the drawn core (extracted, L2 missed).
+spread under mismatch), and this run on the drawn core (extracted, L2 missed). Attempts 3 and 4,
+larger tails in every gm cell, are in the note on the outlying sample.
