@@ -101,8 +101,8 @@ attempt its own draws.
 | 4 | same | | ff_70C_3v6 (imp_ff10_a2) | 1.53 % | 2.42 % | 3.46 mV |
 
 Attempt 3 met the rows and the 3.5 % aim at tt_27C_3v0, but read 3.82 % at ss_0C_2v5 in sample
-6. Attempt 4 meets the aim at all three corners. Its nominal run reads L1 at 1.25 % and L2 at 1.67 % at
-tt_27C_3v0 (imp_tt0_a2, against 1.27 and 1.77 % for attempt 3 in imp_tt0_a1). The other rows that
+6. Attempt 4 meets the aim at all three corners. Its nominal run reads L1 at 1.25 % and L2 at
+1.67 % at tt_27C_3v0 (imp_tt0_a2, against 1.27 and 1.77 % for attempt 3 in imp_tt0_a1). The other rows that
 the change can move, on the schematic:
 
 | row | attempt 4 | run |
@@ -110,12 +110,12 @@ the change can move, on the schematic:
 | allpass_gain, tt_27C_3v0 and ss_0C_2v5 | 1.000 to 1.001 | blocks_tt_a2, blocks_ss_a2 |
 | wideband_pole, lowest, ss_0C_2v5 | 72.9 kHz (merged schematic 72.6 kHz) | blocks_ss_a2, blocks_ss_base |
 | power, tt_27C_3v0 | 2.10 uW | power_tt_a2 |
-| cmfb_pm, five loops, three corners | 85.3 deg lowest (merged schematic 85.3 deg) | cmfb_tt_27C_3v0_a2, cmfb_ss_0C_2v5_a2, cmfb_ff_70C_3v6_a2 |
+| cmfb_pm, five loops, three corners | 85.3 deg lowest (all-pass rework 85.3 deg) | cmfb_tt_27C_3v0_a2, cmfb_ss_0C_2v5_a2, cmfb_ff_70C_3v6_a2 |
 
 The cmfb bench cannot find the lowpass inside the core's LVS netlist, whose subcells carry the
-core's own names, so its runs took the core from cells/ with its estimated loads. The merged
-schematic's 85.3 deg is the all-pass rework's figure. The L2 offset sigma of 10 samples moves with each draw set (4.74, 7.00 and 3.43 mV at
-tt_27C_3v0 in the three runs), and it stays inside its 10 mV.
+core's own names, so its runs took the core from cells/ with its estimated loads. The L2 offset
+sigma of 10 samples moves with each draw set (4.74, 7.00 and 3.43 mV at tt_27C_3v0 in the three
+runs), and it stays inside its 10 mV.
 
 ## What the drawn core has to follow
 
