@@ -72,6 +72,57 @@ def extracted_net(body, polygons, nets):
     return hits[0]
 
 
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def merge_fingers(text):
+    """Parallel fingers of one size between the same nets, as one device of that many fingers.
+
+    Magic gives each drawn finger its own device, so the 8-finger levels of the tail meshes come out
+    as eight devices where the schematic has one w=8u ng=8. Merged, the netlist has the schematic's
+    devices, and each takes one mismatch draw over its whole gate area, as in the schematic."""
+    lines = text.splitlines()
+    groups = {}
+    order = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "xX" or len(words) < 6 or "=" in words[5]:
+            continue
+        drain, gate, source, body, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if set(values) != {"ad", "pd", "as", "ps", "w", "l", "pre_layout"}:
+            raise SystemExit(f"core_extracted: device line not understood: {line}")
+        key = (model, values["w"], values["l"], gate, body, frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = []
+            order.append((index, key))
+        groups[key].append((index, drain, source, values))
+
+    keep = {}
+    for index, key in order:
+        fingers = groups[key]
+        first_drain = fingers[0][1]
+        sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for _, drain, _, values in fingers:
+            same = drain == first_drain
+            sums["ad"] += si(values["ad" if same else "as"])
+            sums["as"] += si(values["as" if same else "ad"])
+            sums["pd"] += si(values["pd" if same else "ps"])
+            sums["ps"] += si(values["ps" if same else "pd"])
+        _, drain, source, values = fingers[0]
+        model, width, length, gate, body, _ = key
+        count = len(fingers)
+        name = lines[index].split()[0]
+        keep[index] = (f"{name} {drain} {gate} {source} {body} {model} ad={sums['ad']:.4g} pd={sums['pd']:.4g} "
+                       f"as={sums['as']:.4g} ps={sums['ps']:.4g} w={si(width) * count:.4g} l={length} "
+                       f"ng={count} pre_layout={values['pre_layout']}")
+    merged = {index for fingers in groups.values() for index, _, _, _ in fingers}
+    out = [keep.get(index, line) for index, line in enumerate(lines) if index in keep or index not in merged]
+    return "\n".join(out) + "\n", len(merged), len(keep)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", nargs="?", default="build/extracted/lagwell_core.spice")
@@ -85,6 +136,8 @@ def main(argv=None):
     if not end:
         sys.exit(f"core_extracted: {args.extracted} has no lagwell_core")
     nets = set(re.findall(r"\S+", text[:end.start()]))
+    text, fingers, devices = merge_fingers(text)
+    end = re.search(r"^\.ends\s+lagwell_core\b", text, re.M | re.I)
 
     floor = core_gds.core_cell()
     lines = []
@@ -100,13 +153,14 @@ def main(argv=None):
         sys.exit("core_extracted: no source-tied wells found in the drawn core")
 
     header = ("* lagwell_core for simulation, written by layout/core_extracted.py: signoff's extraction of\n"
-              "* build/core_gds/lagwell_core.gds, plus each source-tied NWell's junction capacitance to vss from\n"
-              "* its drawn area and edge, because the kit's extraction rules carry none\n")
+              "* build/core_gds/lagwell_core.gds, with parallel fingers merged into multi-finger devices, plus\n"
+              "* each source-tied NWell's junction capacitance to vss from its drawn area and edge, because the\n"
+              "* kit's extraction rules carry none\n")
     body = text[:end.start()] + "* NWell to substrate, from the drawn wells\n" + "\n".join(lines) + "\n" + text[end.start():]
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     with open(args.output, "w") as handle:
         handle.write(header + body)
-    print(f"{args.output}: {len(lines)} well nets, {total:.0f} fF")
+    print(f"{args.output}: {fingers} fingers as {devices} devices, {len(lines)} well nets, {total:.0f} fF")
 
 
 if __name__ == "__main__":
