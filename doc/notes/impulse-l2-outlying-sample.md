@@ -112,31 +112,26 @@ the change can move, on the schematic:
 | power, tt_27C_3v0 | 2.10 uW | power_tt_a2 |
 | cmfb_pm, five loops, three corners | 85.3 deg lowest (all-pass rework 85.3 deg) | cmfb_tt_27C_3v0_a2, cmfb_ss_0C_2v5_a2, cmfb_ff_70C_3v6_a2 |
 
-The cmfb bench cannot find the lowpass inside the core's LVS netlist, whose subcells carry the
-core's own names, so its runs took the core from cells/ with its estimated loads. The L2 offset
+At the time of these runs the cmfb bench could not find the lowpass inside the core's LVS netlist,
+whose subcells carry the core's own names, so its runs took the core from cells/ with its
+estimated loads. The bench now reads the renamed sections. The L2 offset
 sigma of 10 samples moves with each draw set (4.74, 7.00 and 3.43 mV at tt_27C_3v0 in the three
 runs), and it stays inside its 10 mV.
 
-## What the drawn core has to follow
+## What was drawn
 
-Attempt 4 changes devices inside lagwell_core, so layout/core_gds.py and the extraction have to
-follow before the extracted rows mean anything for it. The core's LVS no longer matches until then.
+Attempt 3 is the one built. Its cells are in cells/, and layout/core_gds.py draws them (8 x 8 PU
+tail meshes and two-level output-stage tails, doc/notes on the core layout with the tails at four
+times the gate area). The core grew from 0.120 to 0.200 mm2. On the schematic it meets the 5 % rows
+with about 1.2 points of margin, but misses the 3.5 % aim at ss_0C_2v5 (3.82 %). On the extracted
+core, with its parallel fingers merged into the schematic's devices, the impulse bench over the
+three corners and 10 samples each read L0 at 0.33 %, L1 at 2.40 % and L2 at 2.91 % at worst
+(ss_0C_2v5, sample 4), and an L2 offset sigma of 6.36 mV (`signoff sim signoff/lagwell.toml
+impulse -j 4` at commit 94f2b4d). Those are other draws again, and they meet the aim.
 
-| cell | device | was | is |
-|---|---|---|---|
-| lagwell_pu_array (every gm cell's tails: the lowpass's gm1 and gm2, the first all-pass's gm1a, gm1b, gm2 and both dummies, 14 arrays in the core) | the array | 16 fingers of 1 um x 10 um, four parallel at each of four levels | 256 fingers of 1 um x 10 um, one 16-finger device (w=16u ng=16) at each of 16 levels in series |
-| lagwell_gm_output (gm3, gm5 and gm4 of the first all-pass, 6 tails) | XMtailp, XMtailn | w=42u l=10u ng=42 | two levels in series, XMtailp_top over XMtailp and XMtailn_top over XMtailn, each w=84u l=10u ng=84, with the new nodes tailp and tailn |
-| lagwell_gm_feedback (gm2 of the lowpass and the first all-pass) | XMinp, XMinn | w=10u l=10u ng=1 | two levels in series, XMinp_source under XMinp and XMinn_source under XMinn, each w=20u l=10u ng=2, bulk on the pair's source, new nodes inp_level and inn_level |
-
-Nothing else in the core changes. The gate area grows a lot. The 14 arrays go from 2,240 to
-35,840 um2, the 6 output tails from 2,520 to 10,080 um2 and the 4 stacked gm2 inputs from 400 to
-1,600 um2, which adds about 42,000 um2 against the 16,000 um2 of the two Cd arrays. The
-dummies' tails carry no signal, so a dummy cell with 16-finger tails would save 10,000 um2 of that, at the price
-of one more cell. Attempt 3 alone costs 14,300 um2 and misses the aim at ss_0C_2v5.
-
-The channel's current does not change, since every stack keeps its W/L, but the simulation
-is slower. A PU at L = 10 um needs n levels of n fingers, so 256 fingers means a string of 16
-levels with 15 inner nodes. On a machine shared with other runs, the 10-sample impulse run at one
-thread took 12 minutes at tt_27C_3v0 and 12 minutes at ss_0C_2v5 for attempt 3, and 16 and 27
-minutes for attempt 4, against 12 thread-minutes at tt_27C_3v0 for the merged schematic. The CI
-time already misses its 30 minutes (signoff/pending, ci-time), so that item grows.
+Attempt 4 was not taken into the layout. Its 256-finger arrays (16 levels of one w=16u ng=16
+device) and two-level gm2 inputs would add about 42,000 um2 of gate area against attempt 3's
+14,300 um2, so the core would pass 0.25 mm2. Its 10-sample impulse runs took 16 minutes at
+tt_27C_3v0 and 27 at ss_0C_2v5 on one thread, against 12 and 12 for attempt 3, and the CI time
+already misses its 30 minutes (signoff/pending, ci-time). It stays on record as the way to the aim,
+if the area and the run time can be spent.
