@@ -2,6 +2,7 @@
 .include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/zero.inc
 vquietp sp spc 0
 vquietn spc sn 0
 

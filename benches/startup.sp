@@ -2,17 +2,18 @@
 .include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
+.include $ROOT/build/nodeset/zero.inc
 vquietp sp spc 0
 vquietn spc sn 0
 
 * knock-out
-* The core's gates are pulled to the rails for 1 ms at a steady supply, through a conductance that
-* follows the knock pulse and is exactly zero outside it. An ideal switch stopped the transient with
-* a timestep too small at its release on the extracted core.
+* The core's gates are pulled to the rails for 1 ms at a steady supply, through 1 Mohm that fades in
+* and out over 50 us with the knock pulse and is exactly zero outside it. Ideal switches, and 10 kOhm
+* switched in 10 us, stopped the transient with a timestep too small at nbias.
 .param knockout=5m
-vknock knock 0 pwl(0 0 {knockout} 0 {knockout+10u} 1 {knockout+1m} 1 {knockout+1.01m} 0)
-bknockp vdd xdut.pbias i=v(knock)*(v(vdd)-v(xdut.pbias))/10k
-bknockn xdut.nbias 0 i=v(knock)*v(xdut.nbias)/10k
+vknock knock 0 pwl(0 0 {knockout} 0 {knockout+50u} 1 {knockout+0.95m} 1 {knockout+1m} 0)
+bknockp vdd xdut.pbias i=v(knock)*(v(vdd)-v(xdut.pbias))/1meg
+bknockn xdut.nbias 0 i=v(knock)*v(xdut.nbias)/1meg
 
 .options method=gear reltol=1e-4 trtol=1
 .control
