@@ -16,3 +16,7 @@ area search settled on a core 278 um wide and 718 um high. The two grids that gr
 all-pass core's tails and the output stage's tails, now share the lowest row, and the wells pack
 into the room the last fixed row leaves. That gives 492 um x 406 um, 0.200 mm2 (layout, lvs check's
 area figure).
+
+The larger tails were undone afterwards, because the bias no longer started after a supply ramp at
+ss_0C_2v5 with them (note on the larger tail arrays and the start-up). layout/core_gds.py is back
+at the 4 x 4 meshes and one-device output tails.

@@ -118,16 +118,16 @@ estimated loads. The bench now reads the renamed sections. The L2 offset
 sigma of 10 samples moves with each draw set (4.74, 7.00 and 3.43 mV at tt_27C_3v0 in the three
 runs), and it stays inside its 10 mV.
 
-## What was drawn
+## What was drawn, and undone
 
-Attempt 3 is the one built. Its cells are in cells/, and layout/core_gds.py draws them (8 x 8 PU
-tail meshes and two-level output-stage tails, doc/notes on the core layout with the tails at four
-times the gate area). The core grew from 0.120 to 0.200 mm2. On the schematic it meets the 5 % rows
-with about 1.2 points of margin, but misses the 3.5 % aim at ss_0C_2v5 (3.82 %). On the extracted
-core, with its parallel fingers merged into the schematic's devices, the impulse bench over the
-three corners and 10 samples each read L0 at 0.33 %, L1 at 2.40 % and L2 at 2.91 % at worst
-(ss_0C_2v5, sample 4), and an L2 offset sigma of 6.36 mV (`signoff sim signoff/lagwell.toml
-impulse -j 4` at commit 94f2b4d). Those are other draws again, and they meet the aim.
+Attempt 3 was drawn (8 x 8 PU tail meshes and two-level output-stage tails, note on the core layout
+with the tails at four times the gate area), and the core grew from 0.120 to 0.200 mm2. On the
+extracted core, with its parallel fingers merged into the schematic's devices, the impulse bench
+over the three corners and 10 samples each read L0 at 0.33 %, L1 at 2.40 % and L2 at 2.91 % at
+worst (ss_0C_2v5, sample 4), and an L2 offset sigma of 6.36 mV (`signoff sim signoff/lagwell.toml
+impulse -j 4` at commit 94f2b4d). But the bias no longer started after a supply ramp at
+ss_0C_2v5 (note on the larger tail arrays and the start-up), so the change was undone, and the
+core is again the one of commit a906fd0.
 
 Attempt 4 was not taken into the layout. Its 256-finger arrays (16 levels of one w=16u ng=16
 device) and two-level gm2 inputs would add about 42,000 um2 of gate area against attempt 3's
