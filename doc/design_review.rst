@@ -73,7 +73,8 @@ First review
        common mode error.
      - minor
      - The degeneration gates are the pair's own inputs, and benches drive the input at vcm.
-     - crossing runs at 200 mV input common-mode offset, not run yet (signoff/pending)
+     - crossing runs at 200 mV input common-mode offset either side of vcm at three corners
+       (doc/notes, crossings)
    * - R10
      - The impulse budget left out the core gm1/gm2 ratio.
      - minor
@@ -109,7 +110,10 @@ First review
    * - R16
      - The locked rows were estimated at 170 CPU-minutes.
      - minor
-     - 100 ms weights train and one channel transient timed first.
+     - 100 ms weights train and one channel transient timed first. The extracted core then made
+       every run several times slower, which nodesets on every net, merged extracted fingers and a
+       40 us step limit on the weights train took back (doc/notes, operating points and the
+       solver's pivot order; extracted core, one device a finger).
      - CI time recorded in the README
    * - R17
      - The same error reads 4.9 % against rms and 0.65 % against peak-to-peak.

@@ -129,6 +129,11 @@ impulse -j 4` at commit 94f2b4d). But the bias no longer started after a supply 
 ss_0C_2v5 (note on the larger tail arrays and the start-up), so the change was undone, and the
 core is again the one of commit a906fd0.
 
+With the change undone and the extracted fingers merged, the impulse bench read L2 at 5.04 % in
+sample 1 at ss_0C_2v5, 4.91 % at tt_27C_3v0 and 3.86 % at ff_70C_3v6, with L1 at most 2.38 %
+and an L2 offset sigma of 3.83 mV (`signoff sim signoff/lagwell.toml impulse -j 4`, run imp_r at
+commit fa2fdf8, extracted core). impulse_l2 stands in signoff/pending.
+
 Attempt 4 was not taken into the layout. Its 256-finger arrays (16 levels of one w=16u ng=16
 device) and two-level gm2 inputs would add about 42,000 um2 of gate area against attempt 3's
 14,300 um2, so the core would pass 0.25 mm2. Its 10-sample impulse runs took 16 minutes at
