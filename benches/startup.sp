@@ -36,9 +36,11 @@ let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_slow.raw vr isu
 
 * 100 ms ramp
+* A 50 us step limit stopped this run with a timestep too small at nbias at ss_0C_2v5 when the
+* start-up had no cut-off device, so the planted fault went uncaught.
 alterparam tramp=100m
 reset
-tran 10u 105m 0 50u
+tran 10u 105m 0 20u
 let vr = v(xdut.xbias.ksource)
 let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_ramp100.raw vr isu

@@ -41,47 +41,45 @@ The schematic column is from the two lines of work before they were merged and t
 notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wideband_pole figures
 come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
 the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
-from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The extracted column is from this
-revision, with the drawn core extracted (layout/core_extracted.py) and 42 PU output stages: the
-pole and impulse rows from the CI run on a clean clone at commit a4ef68e, which was stopped before
-the end (signoff/pending, ci-time), and the blocks and power rows from `signoff sim` runs of those
-benches at each corner on the same commit. Each figure is the worst over the three locked corners;
-impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole
-rows, which choose one code per process corner at 27 C and 3.0 V. A dash marks a row not yet run
-on that netlist.
+from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The
+extracted column is from the CI run on a clean clone at commit 0b48994 (`signoff run
+signoff/lagwell.toml`), with the drawn core extracted by Magic, its parallel fingers merged and its
+wells added (layout/core_extracted.py). Each figure is the worst over the three locked corners;
+impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole rows,
+which choose one code per process corner at 27 C and 3.0 V.
 
-| row (bench) | limit | schematic, before the merge | extracted core, this revision |
+| row (bench) | limit | schematic, before the merge | extracted core, commit 0b48994 |
 |---|---|---|---|
-| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz (25 of 27 points) |
-| impulse_l0 (impulse) | 5 % | 0.51 % | 0.32 % |
-| impulse_l1 (impulse) | 5 % | 3.30 % | 4.50 % (ss_0C_2v5: 8 of 10 samples) |
-| impulse_l2 (impulse) | 5 % | 3.60 % | **5.42 %** (ss_0C_2v5, sample 6) |
-| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 6.05 mV |
-| weights and weights_wcm (weights) | 10 % | 1.24 % | - |
-| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | - |
-| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | - |
+| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
+| impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % |
+| impulse_l1 (impulse) | 5 % | 3.30 % | 2.38 % |
+| impulse_l2 (impulse) | 5 % | 3.60 % | **5.04 %** (ss_0C_2v5, sample 1) |
+| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 3.83 mV |
+| weights and weights_wcm (weights) | 10 % | 1.24 % | 1.25 % |
+| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -60.9 dBc |
+| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | 90.9 uVrms |
 | power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW |
-| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | - |
-| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | - |
-| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | - |
-| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | - |
-| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | - |
-| startup_leak (startup) | 1 nA | 9.5e-10 nA | - |
-| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | - |
-| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | - |
-| function (spikes), summed output, tt_27C_3v0 | 10 % | 1.22 % | - |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | 78.3 deg |
+| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | 3.61 ms |
+| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
+| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
+| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
+| startup_leak (startup) | 1 nA | 9.5e-10 nA | 9.5e-10 nA |
+| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | 0.781 to 0.810 |
+| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | 1.49 % |
+| function (spikes), summed output | 10 % | 1.22 % | 0.92 % |
 | allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 |
 | wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz |
 | core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | - |
 | model | 3 % | not built | not built |
 
 Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
-row on the schematic,
-but the extracted core misses impulse_l2 in one mismatch sample at tt_27C_3v0 and ss_0C_2v5, and so does
-the merged schematic at tt_27C_3v0 (5.24 %), so the cause lies in the merge rather than in the layout
-(doc/notes, L2 under mismatch on the extracted core). The first all-pass output pole fell to 45 kHz on the
-drawn core with 36 PU output stages, so they now carry 42 PU (doc/notes, first all-pass output pole
-on the drawn core). function_typ and function are judged at tt_27C_3v0 alone.
+row on the schematic with one set of mismatch draws, but the merged design misses impulse_l2 by a
+hair in one sample of each of two corners. Larger tails met it on the extracted core (2.91 %), but
+kept the bias from starting after a supply ramp at ss_0C_2v5, so they were undone (doc/notes, L2
+under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone. The core_pole
+row was not reached in that CI run, which stopped after the first configuration failed on its
+faults (see below).
 
 ## Running it
 
@@ -100,10 +98,13 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 signoff/lagwell.toml at the three locked corners and holds each figure to the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss
 stands in signoff/pending, which CI prints. Before the core was drawn, two whole CI runs on 8 cores
-took 7 min 59 s and 10 min 3 s (.ci/run on clean clones with an empty HOME, 2026-12-24). With the
-extracted core and the unit arrays, the CI run at commit a4ef68e had finished only the pole and
-impulse benches after 55 min, over the 30 minutes that review R16 allows, and was stopped
-(signoff/pending, ci-time).
+took 7 min 59 s and 10 min 3 s (.ci/run on clean clones with an empty HOME, 2026-12-24). The first
+runs with the extracted core did not finish in two hours. Nodesets on every net, merged extracted
+fingers and a shorter weights run brought the spec check of signoff/lagwell.toml to 21.7 minutes
+in the CI run at commit 0b48994 (8 cores, with two more runs of the crossings beside it), which
+then failed on the planted bias faults, whose slow-corner start-up run stopped with a timestep too
+small. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
+extraction.
 
 ## Ports
 

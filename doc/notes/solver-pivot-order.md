@@ -37,3 +37,9 @@ memory". Setting pivrel to 1e-5 or 1e-2 left the fill-in at 92000.
 The startup bench's knock-out used ideal switches, which stopped the transient with "timestep too
 small" at their release on the extracted core at tt_27C_3v0. They are now conductances that follow
 the knock pulse, exactly zero outside it.
+
+In the CI run at commit 0b48994 the planted bias faults went uncaught: with the start-up's cut-off
+device left out, the startup bench's 100 ms ramp at ss_0C_2v5 stopped with "timestep too small" at
+nbias at 82.7 ms, and a run that gives no value is no catch. A 20 us step limit on that ramp, in
+place of 50 us, lets the faulted run finish (bias ratio 4.46, start-up current 3 uA), and the
+clean bench still reads 1.024 to 1.028 at the three corners.
