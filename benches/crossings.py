@@ -32,6 +32,9 @@ CASES = [
     ("ff_incm_high", "ff_70C_3v6", 70, 3.6, "incm=0.2", "input common mode 200 mV above vcm"),
 ]
 
+# benches that drive no channel input, so the input common-mode cases leave incm off
+NO_INPUT = {"multiplier"}
+
 BENCHES = ["startup", "blocks", "cmfb", "pole", "multiplier", "impulse", "noise", "thd"]
 
 
@@ -40,7 +43,7 @@ def command(bench, corner, temp, vdd, at, out):
     that rows with `at` lists (pole, multiplier) run once and not at every point of their list."""
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0", "-j", "1",
              "--out", out, "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--at", "wshift=0"]
-    if at:
+    if at and bench not in NO_INPUT:
         words += ["--at", at]
     return words
 
