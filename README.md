@@ -42,13 +42,13 @@ notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wid
 come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
 the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
 from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The
-extracted column is from the CI run on a clean clone at commit 0b48994 (`signoff run
-signoff/lagwell.toml`), with the drawn core extracted by Magic, its parallel fingers merged and its
+extracted column is from the CI run on a clean clone at commit a4cf2c8 (`signoff run` of both
+configurations; the run at 0b48994 read the same figures), with the drawn core extracted by Magic, its parallel fingers merged and its
 wells added (layout/core_extracted.py). Each figure is the worst over the three locked corners;
 impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole rows,
 which choose one code per process corner at 27 C and 3.0 V.
 
-| row (bench) | limit | schematic, before the merge | extracted core, commit 0b48994 |
+| row (bench) | limit | schematic, before the merge | extracted core, commit a4cf2c8 |
 |---|---|---|---|
 | pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
 | impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % |
@@ -70,16 +70,14 @@ which choose one code per process corner at 27 C and 3.0 V.
 | function (spikes), summed output | 10 % | 1.22 % | 0.92 % |
 | allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 |
 | wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz |
-| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | - |
+| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
 | model | 3 % | not built | not built |
 
 Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
 row on the schematic with one set of mismatch draws, but the merged design misses impulse_l2 by a
 hair in one sample of each of two corners. Larger tails met it on the extracted core (2.91 %), but
 kept the bias from starting after a supply ramp at ss_0C_2v5, so they were undone (doc/notes, L2
-under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone. The core_pole
-row was not reached in that CI run, which stopped after the first configuration failed on its
-faults (see below).
+under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone.
 
 ## Running it
 
@@ -100,10 +98,10 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 stands in signoff/pending, which CI prints. Before the core was drawn, two whole CI runs on 8 cores
 took 7 min 59 s and 10 min 3 s (.ci/run on clean clones with an empty HOME, 2026-12-24). The first
 runs with the extracted core did not finish in two hours. Nodesets on every net, merged extracted
-fingers and a shorter weights run brought the spec check of signoff/lagwell.toml to 21.7 minutes
-in the CI run at commit 0b48994 (8 cores, with two more runs of the crossings beside it), which
-then failed on the planted bias faults, whose slow-corner start-up run stopped with a timestep too
-small. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
+fingers and a shorter weights run brought the whole CI at commit a4cf2c8 to 34 min 56 s on 8
+cores (.ci/run on a clean clone with an empty HOME, 2026-12-25), with crossing runs taking two to
+three more cores beside it. That is still over the 30 minutes of review R16 (signoff/pending,
+ci-time). `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
 extraction.
 
 ## Ports
