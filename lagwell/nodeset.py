@@ -13,7 +13,7 @@ import os
 import subprocess
 import sys
 
-from . import raw
+from . import bench, raw
 from .tables import pdk_models
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,8 +45,7 @@ def cell_files(core):
 
 
 def bench_sources():
-    with open(os.path.join(ROOT, "benches", "channel.inc")) as handle:
-        return handle.read()
+    return bench.read(os.path.join(ROOT, "benches", "channel.inc"))
 
 
 def deck(core):
