@@ -80,9 +80,11 @@ def si(text):
 def merge_fingers(text):
     """Parallel fingers of one size between the same nets, as one device of that many fingers.
 
-    Magic gives each drawn finger its own device, so the 8-finger levels of the tail meshes come out
-    as eight devices where the schematic has one w=8u ng=8. Merged, the netlist has the schematic's
-    devices, and each takes one mismatch draw over its whole gate area, as in the schematic."""
+    Magic gives each drawn finger its own device, 1149 in the core, which made every channel bench
+    several times slower. Merged, the output stages and sinks are the schematic's multi-finger
+    devices, and each mesh level's four fingers become one ng=4 device, where the schematic keeps
+    four. Each merged device takes one mismatch draw over its whole gate area, which gives the
+    level's current the same spread as separate draws."""
     lines = text.splitlines()
     groups = {}
     order = []
