@@ -36,11 +36,12 @@ let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_slow.raw vr isu
 
 * 100 ms ramp
-* A 50 us step limit stopped this run with a timestep too small at nbias at ss_0C_2v5 when the
-* start-up had no cut-off device, so the planted fault went uncaught.
+* Step limit 10 us, because the bias takes over near 2.2 V at ss_0C_2v5 and longer steps lose that
+* edge. A 20 us limit stopped there with a timestep too small at nbias when the input common mode
+* sat 200 mV below vcm, and 50 us when the start-up had no cut-off device.
 alterparam tramp=100m
 reset
-tran 10u 105m 0 20u
+tran 10u 105m 0 10u
 let vr = v(xdut.xbias.ksource)
 let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
 write startup_ramp100.raw vr isu
