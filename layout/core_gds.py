@@ -2,6 +2,7 @@
 """Layout of the Lagwell core (lowpass and first all-pass) on IHP SG13G2, drawn with gdstk."""
 
 import argparse
+import datetime
 import math
 import os
 import sys
@@ -1036,7 +1037,8 @@ def write(cell, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     path = os.path.join(folder, cell.name + ".gds")
-    library.write_gds(path)
+    # fixed timestamp, so the same script gives the same file and sign-off reports' hashes hold
+    library.write_gds(path, timestamp=datetime.datetime.fromtimestamp(0, datetime.timezone.utc))
     return path
 
 
