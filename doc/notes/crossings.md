@@ -31,7 +31,7 @@ Slow and cold at the high supply (corner ss_0C_2v5, 0 C, 3.6 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_0C_3v6_startup --at temp=0 --at vdd=3.6 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_0C_3v6_startup --at temp=0 --at vdd=3.6 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_0C_3v6_blocks --at temp=0 --at vdd=3.6 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_0C_3v6_cmfb --at temp=0 --at vdd=3.6 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_0C_3v6_pole --at temp=0 --at vdd=3.6 --at wshift=0  # at fa2fdf8
@@ -65,7 +65,7 @@ Fast and hot at the low supply (corner ff_70C_3v6, 70 C, 2.5 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_70C_2v5_startup --at temp=70 --at vdd=2.5 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_70C_2v5_startup --at temp=70 --at vdd=2.5 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_70C_2v5_blocks --at temp=70 --at vdd=2.5 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_70C_2v5_cmfb --at temp=70 --at vdd=2.5 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_70C_2v5_pole --at temp=70 --at vdd=2.5 --at wshift=0  # at fa2fdf8
@@ -99,7 +99,7 @@ Typical mos, slow resistors and capacitors (corner tt_27C_3v0_rcwcs, 27 C, 3.0 V
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner tt_27C_3v0_rcwcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcwcs_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner tt_27C_3v0_rcwcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcwcs_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner tt_27C_3v0_rcwcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcwcs_blocks --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner tt_27C_3v0_rcwcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcwcs_cmfb --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner tt_27C_3v0_rcwcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcwcs_pole --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
@@ -133,7 +133,7 @@ Typical mos, fast resistors and capacitors (corner tt_27C_3v0_rcbcs, 27 C, 3.0 V
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner tt_27C_3v0_rcbcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcbcs_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner tt_27C_3v0_rcbcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcbcs_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner tt_27C_3v0_rcbcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcbcs_blocks --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner tt_27C_3v0_rcbcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcbcs_cmfb --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner tt_27C_3v0_rcbcs --schematic --samples 0 -j 1 --out build/crossings/tt_27C_3v0_rcbcs_pole --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
@@ -167,7 +167,7 @@ Slow mos, fast resistors and capacitors (corner ss_0C_2v5_rcbcs, 0 C, 2.5 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ss_0C_2v5_rcbcs --schematic --samples 0 -j 1 --out build/crossings/ss_0C_2v5_rcbcs_startup --at temp=0 --at vdd=2.5 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ss_0C_2v5_rcbcs --schematic --samples 0 -j 1 --out build/crossings/ss_0C_2v5_rcbcs_startup --at temp=0 --at vdd=2.5 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ss_0C_2v5_rcbcs --schematic --samples 0 -j 1 --out build/crossings/ss_0C_2v5_rcbcs_blocks --at temp=0 --at vdd=2.5 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ss_0C_2v5_rcbcs --schematic --samples 0 -j 1 --out build/crossings/ss_0C_2v5_rcbcs_cmfb --at temp=0 --at vdd=2.5 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ss_0C_2v5_rcbcs --schematic --samples 0 -j 1 --out build/crossings/ss_0C_2v5_rcbcs_pole --at temp=0 --at vdd=2.5 --at wshift=0  # at fa2fdf8
@@ -201,7 +201,7 @@ Fast mos, slow resistors and capacitors (corner ff_70C_3v6_rcwcs, 70 C, 3.6 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ff_70C_3v6_rcwcs --schematic --samples 0 -j 1 --out build/crossings/ff_70C_3v6_rcwcs_startup --at temp=70 --at vdd=3.6 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ff_70C_3v6_rcwcs --schematic --samples 0 -j 1 --out build/crossings/ff_70C_3v6_rcwcs_startup --at temp=70 --at vdd=3.6 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ff_70C_3v6_rcwcs --schematic --samples 0 -j 1 --out build/crossings/ff_70C_3v6_rcwcs_blocks --at temp=70 --at vdd=3.6 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ff_70C_3v6_rcwcs --schematic --samples 0 -j 1 --out build/crossings/ff_70C_3v6_rcwcs_cmfb --at temp=70 --at vdd=3.6 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ff_70C_3v6_rcwcs --schematic --samples 0 -j 1 --out build/crossings/ff_70C_3v6_rcwcs_pole --at temp=70 --at vdd=3.6 --at wshift=0  # at fa2fdf8
@@ -235,7 +235,7 @@ Slow nmos, fast pmos (corner sf_27C_3v0, 27 C, 3.0 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner sf_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/sf_27C_3v0_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner sf_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/sf_27C_3v0_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner sf_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/sf_27C_3v0_blocks --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner sf_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/sf_27C_3v0_cmfb --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner sf_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/sf_27C_3v0_pole --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
@@ -269,7 +269,7 @@ Fast nmos, slow pmos (corner fs_27C_3v0, 27 C, 3.0 V)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner fs_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/fs_27C_3v0_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 33b9335
+signoff sim benches/crossings.toml startup --corner fs_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/fs_27C_3v0_startup --at temp=27 --at vdd=3.0 --at wshift=0  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner fs_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/fs_27C_3v0_blocks --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner fs_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/fs_27C_3v0_cmfb --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner fs_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/fs_27C_3v0_pole --at temp=27 --at vdd=3.0 --at wshift=0  # at fa2fdf8
@@ -303,7 +303,7 @@ Input common mode 200 mv below vcm (corner tt_27C_3v0, 27 C, 3.0 V, incm=-0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_low_startup --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=-0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_low_startup --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=-0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_low_blocks --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_low_cmfb --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_low_pole --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=-0.2  # at fa2fdf8
@@ -337,7 +337,7 @@ Input common mode 200 mv above vcm (corner tt_27C_3v0, 27 C, 3.0 V, incm=0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_high_startup --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_high_startup --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_high_blocks --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_high_cmfb --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner tt_27C_3v0 --schematic --samples 0 -j 1 --out build/crossings/tt_incm_high_pole --at temp=27 --at vdd=3.0 --at wshift=0 --at incm=0.2  # at fa2fdf8
@@ -353,7 +353,10 @@ Input common mode 200 mv below vcm (corner ss_0C_2v5, 0 C, 2.5 V, incm=-0.2)
 
 | bench | row | worst | limit | status |
 |---|---|---|---|---|
-| startup | (no row judged) |   |  | FAILED to run, exit 1 |
+| startup | bias core current after a supply ramp divided by UT ln K over the resistance measured in the same run | 1.024  | at least 0.7, at most 1.3 | met on the schematic |
+| startup | start-up injection into the core after each supply ramp (100 us, 10 ms, 100 ms) and after the knock-out | 7.415e-18 nA | at most 1 | met on the schematic |
+| startup | bias core current over UT ln K / R, read 9 to 10 ms after the core's gates were released from 1 ms pulled to the rails at a steady supply | 1.024  | at least 0.7, at most 1.3 | met on the schematic |
+| startup | bias core current over UT ln K / R, read 4 to 5 ms after the end of a 100 ms supply ramp | 1.024  | at least 0.7, at most 1.3 | met on the schematic |
 | blocks | gain of each all-pass section at 10 Hz | 0.9957  | at least 0.98, at most 1.02 | met on the schematic |
 | blocks | pole of each all-pass output and of the summing output with its real load | 72.62 kHz | at least 50 | met on the schematic |
 | cmfb | phase margin of every common-mode feedback loop, one value printed for each loop | 65.15 deg | at least 50 | met on the schematic |
@@ -368,7 +371,7 @@ Input common mode 200 mv below vcm (corner ss_0C_2v5, 0 C, 2.5 V, incm=-0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_low_startup --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=-0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_low_startup --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=-0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_low_blocks --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_low_cmfb --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_low_pole --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=-0.2  # at fa2fdf8
@@ -402,7 +405,7 @@ Input common mode 200 mv above vcm (corner ss_0C_2v5, 0 C, 2.5 V, incm=0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_high_startup --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_high_startup --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_high_blocks --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_high_cmfb --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ss_0C_2v5 --schematic --samples 0 -j 1 --out build/crossings/ss_incm_high_pole --at temp=0 --at vdd=2.5 --at wshift=0 --at incm=0.2  # at fa2fdf8
@@ -436,7 +439,7 @@ Input common mode 200 mv below vcm (corner ff_70C_3v6, 70 C, 3.6 V, incm=-0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_low_startup --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=-0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_low_startup --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=-0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_low_blocks --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_low_cmfb --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=-0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_low_pole --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=-0.2  # at fa2fdf8
@@ -470,7 +473,7 @@ Input common mode 200 mv above vcm (corner ff_70C_3v6, 70 C, 3.6 V, incm=0.2)
 Commands:
 
 ```
-signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_high_startup --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=0.2  # at 33b9335
+signoff sim benches/crossings.toml startup --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_high_startup --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=0.2  # at 8939dce
 signoff sim benches/crossings.toml blocks --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_high_blocks --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml cmfb --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_high_cmfb --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=0.2  # at fa2fdf8
 signoff sim benches/crossings.toml pole --corner ff_70C_3v6 --schematic --samples 0 -j 1 --out build/crossings/ff_incm_high_pole --at temp=70 --at vdd=3.6 --at wshift=0 --at incm=0.2  # at fa2fdf8
@@ -482,4 +485,4 @@ signoff sim benches/crossings.toml thd --corner ff_70C_3v6 --schematic --samples
 
 ## Misses
 
-- ss_incm_low, startup: (no row judged) ( , FAILED to run, exit 1)
+None.
