@@ -42,13 +42,13 @@ notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wid
 come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
 the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
 from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The
-extracted column is from the CI run on a clean clone at commit a4cf2c8 (`signoff run` of both
-configurations; the run at 0b48994 read the same figures), with the drawn core extracted by Magic, its parallel fingers merged and its
+extracted column is from the CI run on a clean clone at commit 84a9f46 (`signoff run` of both
+configurations; the runs at 0b48994 and a4cf2c8 read the same figures), with the drawn core extracted by Magic, its parallel fingers merged and its
 wells added (layout/core_extracted.py). Each figure is the worst over the three locked corners;
 impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole rows,
 which choose one code per process corner at 27 C and 3.0 V.
 
-| row (bench) | limit | schematic, before the merge | extracted core, commit a4cf2c8 |
+| row (bench) | limit | schematic, before the merge | extracted core, commit 84a9f46 |
 |---|---|---|---|
 | pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
 | impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % |
@@ -99,9 +99,9 @@ stands in signoff/pending, which CI prints. Before the core was drawn, two whole
 took 7 min 59 s and 10 min 3 s (.ci/run on clean clones with an empty HOME, 2026-12-24). The first
 runs with the extracted core did not finish in two hours. Nodesets on every net, merged extracted
 fingers and a shorter weights run brought the whole CI at commit a4cf2c8 to 34 min 56 s on 8
-cores (.ci/run on a clean clone with an empty HOME, 2026-12-25), with crossing runs taking two to
-three more cores beside it. That is still over the 30 minutes of review R16 (signoff/pending,
-ci-time). `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
+cores, with crossing runs taking two to three more cores beside it, and at commit 84a9f46 to 29 min
+45 s, with two other simulations beside it (.ci/run on clean clones with an empty HOME, 2026-12-25).
+The spec check of signoff/lagwell.toml took 16.8 min of that. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
 extraction.
 
 ## Ports

@@ -138,5 +138,5 @@ Attempt 4 was not taken into the layout. Its 256-finger arrays (16 levels of one
 device) and two-level gm2 inputs would add about 42,000 um2 of gate area against attempt 3's
 14,300 um2, so the core would pass 0.25 mm2. Its 10-sample impulse runs took 16 minutes at
 tt_27C_3v0 and 27 at ss_0C_2v5 on one thread, against 12 and 12 for attempt 3, and the CI time
-already misses its 30 minutes (signoff/pending, ci-time). It stays on record as the way to the aim,
+was then 35 minutes against its 30 (29 min 45 s at commit 84a9f46, README). It stays on record as the way to the aim,
 if the area and the run time can be spent.
