@@ -19,6 +19,7 @@ SECTIONS = ("lowpass", "allpass1", "allpass2", "multipliers", "summing")
 
 # state vector: lowpass, first core, L1, second core, L2, summing output
 INPUT = -1
+REFREEZE = 1e-4
 L0, L1, L2, OUT = 0, 2, 4, 5
 
 
@@ -364,12 +365,15 @@ class Channel:
         else:
             raise ValueError("the channel has no operating point at the first input sample")
 
-        # exact update of the frozen system, reused while no conductance moves
+        # exact update of the frozen system
+        # The update is kept while every conductance stays within REFREEZE of its frozen value, because
+        # a matrix exponential at every step made a 10 s record take an hour.
         states = np.empty((len(vin), size))
         states[0] = x
         frozen = None
         for index, currents in enumerate(forcing, start=1):
-            if frozen is None or not np.array_equal(_conductance(g, limit, offset, x[sources]), frozen):
+            if frozen is None or np.any(np.abs(_conductance(g, limit, offset, x[sources]) - frozen)
+                                        > REFREEZE * np.abs(frozen)):
                 frozen, matrix, bias = system(x)
                 transition = linalg.expm(matrix * step)
                 integral = np.linalg.solve(matrix, transition - np.eye(size))

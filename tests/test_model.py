@@ -342,3 +342,26 @@ def test_worst_refuses_a_nan_figure():
     channel = Channel.from_parameters(typical())
     with pytest.raises(ValueError, match="figure is nan"):
         worst([channel], lambda _: math.nan)
+
+
+
+def test_nonlinear_lowpass_follows_its_equation():
+    """L0 for a large 50 Hz sine against Cd dL0/dt = f1(vin) - f2(L0) integrated by solve_ivp, so a
+    frozen update that stops following the tanh stages shows."""
+    from scipy import integrate
+
+    channel = Channel.from_parameters(quiet(typical()))
+    lowpass = channel.lowpass
+    time = 10e-6 * np.arange(8001)
+    vin = 0.08 * np.sin(2 * math.pi * 50 * time)
+    model = channel.respond_input(time, vin, noise=False).l0
+
+    def slope(t, v):
+        drive = 0.08 * np.sin(2 * math.pi * 50 * t)
+        return (lowpass.gm1.current(drive) - lowpass.gm2.current(v)) / lowpass.cd
+
+    start = model[:1]
+    exact = integrate.solve_ivp(slope, (0, time[-1]), start, t_eval=time, rtol=1e-10, atol=1e-12).y[0]
+    assert measure.nrmse(model, exact) < 0.1
+    linear = Channel.from_parameters(quiet(ideal(typical()))).respond_input(time, vin, noise=False).l0
+    assert measure.nrmse(linear, exact) > 1.0
