@@ -12,6 +12,11 @@ vinn spc sn dc 0 ac 0.5
 .control
 set num_threads=1
 noise v(xdut.l2p, xdut.l2n) vinp dec 50 1 1k
+
+* spectrum for the datasheet
+setplot noise1
+write noise.raw onoise_spectrum
+
 setplot noise2
 let uv = onoise_total * 1e6
 echo "l2_noise_uvrms = $&uv"
