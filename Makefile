@@ -49,5 +49,6 @@ nodesets: core-extracted
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png
 
+# from the sign-off runs in build/signoff and the model's files in build/model
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+	$(PYTHON) -m lagwell.datasheet
