@@ -1,6 +1,6 @@
 # Typed-in test configuration for tests/test_datasheet.py: the channel with one project row.
 
-include = "signoff/lagwell.limits.toml"
+include = "signoff/channel_limits.toml"
 
 [[spec]]
 name = "multiplier_gain"
