@@ -407,7 +407,7 @@ def result_rows(run):
         else:
             raise DatasheetError(f"{run.folder}/spec/values.csv has no values for the row {name}")
         rows.append({
-            "name": name, "row": row, "bench": bench, "locked": row["locked"], "stretch": bool(row.get("stretch")),
+            "name": name, "row": row, "locked": row["locked"],
             "status": status, "figure": figure, "item": item, "source": f"{source} ({run.tag})",
             "corners": {corner: [v["value"] for v in values if v["corner"] == corner and v["value"] is not None]
                         for corner in CORNERS},
