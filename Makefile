@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet
+.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model
 
 all: tables spikes
 
@@ -45,6 +45,11 @@ core-extracted: core-gds
 # nodesets for the channel benches, from the schematic and the extracted core
 nodesets: core-extracted
 	$(PYTHON) -m lagwell.nodeset build/nodeset
+
+# the model's parameter sets at the 27 grid points, from the schematics, JOBS runs at a time
+JOBS ?= 4
+model:
+	$(PYTHON) -m lagwell.characterise build/model -j $(JOBS)
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png

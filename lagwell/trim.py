@@ -1,0 +1,66 @@
+"""Trim search on the channel's L0 pole, shared by the pole and model benches."""
+
+import math
+
+from . import bench, measure
+
+TARGET_HZ = 100.0
+TAP_RATIO = 1.02
+
+
+def l0_pole(env, code, temp, vdd, tag):
+    lines = [
+        f"* pole, code {code}, {temp} C, {vdd} V",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        bench.missing_cells(bench.read(env["netlist"])),
+        bench.channel_text(),
+        "vsup vdd 0 {vdd}",
+        bench.bench_include(),
+        "vacp sp spc dc 0 ac 0.5",
+        "vacn spc sn dc 0 ac 0.5",
+        ".control",
+        "set num_threads=1",
+        f"alterparam vdd={vdd}",
+        f"alterparam code={code}",
+        "reset",
+        f"option temp={temp}",
+        "ac dec 20 10 1k",
+        "let h = (v(xdut.l0p) - v(xdut.l0n)) / (v(sp) - v(sn))",
+        f"write {tag}.raw h",
+        ".endc",
+        ".end",
+    ]
+    data = bench.run_deck(env["dir"], tag, lines, ["frequency", "h"])
+    pole, _ = measure.fit_pole_ac(data["frequency"], data["h"])
+    return pole
+
+
+def search(env):
+    """The code whose pole is nearest 100 Hz (higher code, lower pole) among the two that bracket it.
+
+    The string's taps step by 1.02, so the pole at code 16 puts the first guess within a code or two,
+    and the search walks from there one code at a time."""
+    poles = {}
+
+    def pole_at(code):
+        if code not in poles:
+            poles[code] = l0_pole(env, code, 27, 3.0, f"search_{code:02d}")
+        return poles[code]
+
+    guess = 16 + round(math.log(pole_at(16) / TARGET_HZ) / math.log(TAP_RATIO))
+    pole_at(min(max(guess, 0), 31))
+    while True:
+        above = [code for code in poles if poles[code] > TARGET_HZ]
+        below = [code for code in poles if poles[code] <= TARGET_HZ]
+        low = max(above) if above else None
+        high = min(below) if below else None
+        if low is not None and high is not None and high < low:
+            raise bench.BenchError(f"pole is not monotonic in the code: {sorted(poles.items())}")
+        if low is not None and high is not None and high - low == 1:
+            return min((low, high), key=lambda code: abs(poles[code] - TARGET_HZ)), poles
+        step = low + 1 if low is not None else high - 1
+        if not 0 <= step <= 31:
+            end = 31 if low is not None else 0
+            return end, poles
+        pole_at(step)
