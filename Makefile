@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model
+.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model model-records
 
 all: tables spikes
 
@@ -50,6 +50,10 @@ nodesets: core-extracted
 JOBS ?= 4
 model:
 	$(PYTHON) -m lagwell.characterise build/model -j $(JOBS)
+
+# the model's long records at the three corners (10 s spike train, THD of L2 against level, L2 noise)
+model-records:
+	$(PYTHON) -m lagwell.records build/model
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png

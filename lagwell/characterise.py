@@ -596,9 +596,11 @@ def agreement_table(agreement):
     return "\n".join(lines) + "\n"
 
 
-def characterise(header, netlist, code, temp, vdd, folder, process, label=None):
+def characterise(header, netlist, code, temp, vdd, folder, process, label=None, strict=True):
     """Run the decks in FOLDER and return the parameter set of the interface. HEADER holds the kit's
-    libraries, NETLIST the cells (a flat lagwell_core is the extracted core)."""
+    libraries, NETLIST the cells (a flat lagwell_core is the extracted core). A stage whose sweep
+    disagrees with its g in the channel by more than AGREEMENT_TOLERANCE fails when STRICT; the
+    worst disagreement is kept in the set as stage_g_err_pct either way."""
     point = Point(header, netlist, code, temp, vdd, folder)
     if label is None:
         label = "extracted" if bench.is_flat(point.text, "lagwell_core", "xap1") else "schematic"
@@ -611,11 +613,12 @@ def characterise(header, netlist, code, temp, vdd, folder, process, label=None):
     with open(os.path.join(point.folder, "g_agreement.txt"), "w") as handle:
         handle.write(agreement_table(agreement))
     name, channel, sweep = max(agreement, key=lambda row: abs(row[2] / row[1] - 1))
-    if abs(sweep / channel - 1) > AGREEMENT_TOLERANCE:
+    if strict and abs(sweep / channel - 1) > AGREEMENT_TOLERANCE:
         raise FitError(f"{name}: the sweep's g is {100 * (sweep / channel - 1):+.1f} % off the channel's")
 
     result = {"generator": "lagwell.characterise", "process": process, "temp": float(temp), "vdd": float(vdd),
-              "code": int(code), "netlist": label}
+              "code": int(code), "netlist": label, "stage_g_err_pct": 100 * abs(sweep / channel - 1),
+              "stage_g_worst": name}
     result.update(sections)
     result["runs"] = point.folder
     return result

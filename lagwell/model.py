@@ -276,6 +276,10 @@ class Channel:
 
         blended = {key: _blend([parameters[key] for parameters in sets], weights) for key in SECTIONS}
         blended.update(process=process, temp=float(temp), vdd=float(vdd), sources=paths)
+        for key in ("code", "netlist"):
+            values = {parameters.get(key) for parameters in sets}
+            if len(values) == 1:
+                blended[key] = values.pop()
         return cls(blended, f"{process} at {temp} C and {vdd} V")
 
     def pole_hz(self):
