@@ -261,7 +261,8 @@ def read_records(path):
     records = {"typed_in": typed, "netlist": require(data, "netlist", path, str),
                "spike_rate_hz": _number(require(data, "spike_rate_hz", path), f"{path} spike_rate_hz"),
                "duration_s": _number(require(data, "duration_s", path), f"{path} duration_s"),
-               "seed": require(data, "seed", path, int), "corners": {}}
+               "seed": require(data, "seed", path, int), "corners": {},
+               "commit": data.get("commit") if typed else require(data, "commit", path, str)}
     for corner in CORNERS:
         entry = require(corners, corner, path, dict)
         where = f"{path} {corner}"
@@ -841,7 +842,8 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
     vcm, wcm = printed(power_log, "vcm_v"), printed(power_log, "wcm_v")
     multiplier = multiplier_points(channel)
     typed = records["typed_in"] or any(p["typed_in"] for p in parameters.values())
-    model_label = TYPED_IN if typed else MODEL
+    model_label = TYPED_IN if typed else (f"{MODEL}, make model and make model-records at {records['commit']}, "
+                                          f"parameters from the {records['netlist']}")
 
     os.makedirs(out_dir, exist_ok=True)
     impulse_png, impulse_where = plot_impulse(channel, out_dir)
