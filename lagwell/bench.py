@@ -26,6 +26,17 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench from signoff") from None
 
 
+def commit():
+    """HEAD of the project, marked when the cells, benches, package or layout differ from it."""
+    def git(*words):
+        return subprocess.run(["git", "-C", ROOT, *words], capture_output=True, text=True, check=True).stdout.strip()
+
+    head = git("rev-parse", "--short=7", "HEAD")
+    if git("status", "--porcelain", "--", "cells", "benches", "lagwell", "layout"):
+        head += " with uncommitted changes"
+    return head
+
+
 def read(path):
     with open(path) as handle:
         return handle.read()

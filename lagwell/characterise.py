@@ -698,6 +698,7 @@ def main(argv=None):
     out = os.path.abspath(args.folder)
     runs = os.path.join(out, "run")
     start = time.time()
+    made_at = bench.commit()
     ensure_nodesets(out)
 
     def search(process):
@@ -710,6 +711,7 @@ def main(argv=None):
         env = prepare(os.path.join(runs, name), process, temp, vdd)
         params = characterise(env["header"], env["netlist"], code, temp, vdd, env["dir"], process,
                               "schematic")
+        params["commit"] = made_at
         path = os.path.join(out, f"{name}.json")
         with open(path, "w") as handle:
             json.dump(params, handle, indent=2)

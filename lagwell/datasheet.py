@@ -15,6 +15,7 @@ import tomllib
 import numpy as np
 
 from . import measure, plots, raw
+from .model import Channel
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt_27C_3v0", "ss_0C_2v5", "ff_70C_3v6")
@@ -190,17 +191,6 @@ def _number(value, where, positive=False, non_negative=False):
     return float(value)
 
 
-def _stage(stage, where):
-    return {"g": _number(require(stage, "g", where), f"{where} g", positive=True),
-            "limit": _number(require(stage, "limit", where), f"{where} limit", positive=True),
-            "offset": _number(require(stage, "offset", where), f"{where} offset")}
-
-
-def _noise(noise, where):
-    return {key: _number(require(noise, key, where), f"{where} {key}", non_negative=True)
-            for key in ("white", "flicker")}
-
-
 def _origin(data, path, generator):
     if isinstance(data, dict) and "typed_in" in data:
         return True
@@ -210,47 +200,21 @@ def _origin(data, path, generator):
 
 
 def read_parameters(directory):
-    """The model's parameter files at the three corners."""
+    """The model's parameter files at the three corners, checked by the model's own reader."""
     parameters = {}
     for corner in CORNERS:
         path = os.path.join(directory, f"{corner}.json")
         data = read_json(path, "model parameters")
         typed = _origin(data, path, "lagwell.characterise")
-        process, temp, vdd = corner_point(corner)
-        if data.get("process") != process or _number(require(data, "temp", path), f"{path} temp") != temp \
-                or _number(require(data, "vdd", path), f"{path} vdd") != vdd:
+        try:
+            channel = Channel.from_parameters(path)
+        except ValueError as error:
+            raise DatasheetError(f"{path} is garbled: {error}") from None
+        if channel.name != corner:
             raise DatasheetError(f"{path} is not the point {corner}")
-        entry = {"typed_in": typed, "code": require(data, "code", path, int),
-                 "netlist": require(data, "netlist", path, str)}
-        lowpass = require(data, "lowpass", path, dict)
-        entry["lowpass"] = {
-            "cd": _number(require(lowpass, "cd", path), f"{path} lowpass cd", positive=True),
-            "stages": {name: _stage(require(require(lowpass, "stages", path), name, path), f"{path} lowpass {name}")
-                       for name in ("gm1", "gm2")},
-            "noise": _noise(require(lowpass, "noise", path), f"{path} lowpass noise")}
-        for section in ("allpass1", "allpass2"):
-            block = require(data, section, path, dict)
-            stages = require(block, "stages", path, dict)
-            entry[section] = {
-                "cd": _number(require(block, "cd", path), f"{path} {section} cd", positive=True),
-                "co": _number(require(block, "co", path), f"{path} {section} co", positive=True),
-                "stages": {name: _stage(require(stages, name, path), f"{path} {section} {name}")
-                           for name in ("gm1", "gm2", "gm3", "gm4", "gm5")},
-                "noise": _noise(require(block, "noise", path), f"{path} {section} noise"),
-                "output_noise": _noise(require(block, "output_noise", path), f"{path} {section} output_noise")}
-        multipliers = require(data, "multipliers", path, list)
-        if len(multipliers) != 3:
-            raise DatasheetError(f"{path} is garbled: {len(multipliers)} multipliers, 3 expected")
-        entry["multipliers"] = [
-            {"gain": _number(require(m, "gain", path), f"{path} multiplier {k} gain"),
-             "l_limit": _number(require(m, "l_limit", path), f"{path} multiplier {k} l_limit", positive=True),
-             "l_offset": _number(require(m, "l_offset", path), f"{path} multiplier {k} l_offset"),
-             "w_limit": _number(require(m, "w_limit", path), f"{path} multiplier {k} w_limit", positive=True)}
-            for k, m in enumerate(multipliers)]
-        summing = require(data, "summing", path, dict)
-        entry["summing"] = {key: _number(require(summing, key, path), f"{path} summing {key}", positive=True)
-                            for key in ("gs", "cs")}
-        parameters[corner] = entry
+        require(data, "code", path, int)
+        require(data, "netlist", path, str)
+        parameters[corner] = dict(data, typed_in=typed)
     return parameters
 
 
@@ -842,8 +806,13 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
     vcm, wcm = printed(power_log, "vcm_v"), printed(power_log, "wcm_v")
     multiplier = multiplier_points(channel)
     typed = records["typed_in"] or any(p["typed_in"] for p in parameters.values())
-    model_label = TYPED_IN if typed else (f"{MODEL}, make model and make model-records at {records['commit']}, "
-                                          f"parameters from the {records['netlist']}")
+    made = {p.get("commit") for p in parameters.values()}
+    if not typed and (len(made) != 1 or None in made):
+        raise DatasheetError("the model's parameter files do not name one commit; run make model again")
+    made = made.pop()
+    runs = (f"make model and make model-records at {made}" if made == records["commit"]
+            else f"make model at {made} and make model-records at {records['commit']}")
+    model_label = TYPED_IN if typed else f"{MODEL}, {runs}, parameters from the {records['netlist']}"
 
     os.makedirs(out_dir, exist_ok=True)
     impulse_png, impulse_where = plot_impulse(channel, out_dir)

@@ -5,7 +5,6 @@ import concurrent.futures
 import json
 import math
 import os
-import subprocess
 import sys
 
 # one BLAS thread a process, because threads made the model's 6 x 6 steps five times slower
@@ -16,7 +15,7 @@ import numpy as np  # noqa: E402
 from scipy import signal  # noqa: E402
 
 from . import measure, spikes  # noqa: E402
-from .bench import ROOT  # noqa: E402
+from .bench import commit  # noqa: E402
 from .model import Channel  # noqa: E402
 
 CORNERS = (("tt_27C_3v0", "tt", 27, 3.0), ("ss_0C_2v5", "ss", 0, 2.5), ("ff_70C_3v6", "ff", 70, 3.6))
@@ -74,17 +73,6 @@ def corner_records(corner, directory):
         "noise_l2_uvrms": noise_uvrms(channel),
     }
     return name, records, channel.parameters.get("netlist", "unknown")
-
-
-def commit():
-    """HEAD of the project, marked when the cells, benches or package differ from it."""
-    def git(*words):
-        return subprocess.run(["git", "-C", ROOT, *words], capture_output=True, text=True, check=True).stdout.strip()
-
-    head = git("rev-parse", "--short=7", "HEAD")
-    if git("status", "--porcelain", "--", "cells", "benches", "lagwell", "layout"):
-        head += " with uncommitted changes"
-    return head
 
 
 def main():

@@ -231,9 +231,9 @@ def test_garbled_impulse_raw_fails(tree):
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("g", 0.0, "not positive"),
-    ("g", -7.5e-9, "not positive"),
-    ("limit", "wide", "not a finite number"),
+    ("g", 0.0, "must be positive"),
+    ("g", -7.5e-9, "must be positive"),
+    ("limit", "wide", "not a number"),
 ])
 def test_garbled_parameters_fail(tree, key, value, message):
     path = tree / "build" / "model" / "ff_70C_3v6.json"
