@@ -84,8 +84,11 @@ under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone
 On a fresh machine with the kit under $PDK_ROOT, ngspice 45 and signoff on the path:
 
 ```
-make typ          # whole channel at typical: fitted pole and error of L0, L1 and L2
-bash .ci/run      # CI: tables, pytest (make test), signoff run, pending list
+make typ            # whole channel at typical: fitted pole and error of L0, L1 and L2
+bash .ci/run        # CI: tables, pytest (make test), signoff run, pending list
+make model          # the model's parameter sets at 27 points, from the schematics (about 8 minutes, JOBS=6)
+make model-records  # the model's long records at the three corners (about 1 minute)
+make datasheet      # doc/datasheet.md from the last signoff run and the model's records
 ```
 
 `make test` runs the pytest suite alone, `make tables` regenerates the gm/ID tables in tables/, and
@@ -157,10 +160,34 @@ architecture drew separate current ports (iop, ion), which a load wired as a dio
 Lagwell has no clocked logic, so the sign-off's logic checks (self-checking bench, reset test,
 OpenROAD flow) do not apply.
 
+## Model
+
+lagwell/model.py is the channel's behavioural model. Each section has a transconductance, a tanh
+limit and an offset for every stage, a capacitance for each node and a noise density, and the
+multipliers and summing output have their gains and limits. All of them come from block simulations
+at the corner (lagwell/characterise.py), and each pole is stepped exactly, so long records take
+seconds.
+
+```python
+from lagwell.model import Channel
+from lagwell.spikes import spike_times
+
+ch = Channel.at_corner("ss", vdd=2.5, temp=0)
+y = ch.respond(spike_times(1, 2.0), weights=(0.04, 0.02, 0.01))   # y.time, y.l0, y.l1, y.l2, y.out
+```
+
+`make model` writes the parameter sets into build/model/ for tt, ss and ff at 0, 27 and 70 C and
+2.5, 3.0 and 3.6 V, each with the trim code chosen at 27 C and 3.0 V, and `Channel.at_corner`
+interpolates between them. It refuses a missing or stale set. In CI the model bench
+(benches/model.py) characterises the channel with the extracted core at each corner and compares the
+model's L0 pole with the channel's. The model's THD is 10 to 12 dB above the transistors', because a
+tanh keeps the cubic term that the split degeneration cancels (doc/notes, model THD).
+
 ## Layout of the project
 
 cells/ holds one block a file, benches/ the ngspice decks and command benches (benches/cells/ the
 blocks' own benches), lagwell/ the Python package (raw-file reader, ideal Laguerre functions, pole
-fit, NRMSE, THD, spike trains, gm/ID tables), tables/ the generated gm/ID tables, layout/ the core's layout
+fit, NRMSE, THD, spike trains, gm/ID tables, trim search, block characterisation, the model, its
+records and the datasheet generator), tables/ the generated gm/ID tables, layout/ the core's layout
 script and its checks, signoff/ the configurations, the locked limits and the pending list, tests/ the pytest suite with its cases, and
-doc/ the design review table and the design notes.
+doc/ the datasheet, the design review table and the design notes.
