@@ -699,7 +699,7 @@ def parameter_tables(parameters):
     return "\n".join(stage_lines), "\n".join(node_lines), "\n".join(multiplier_lines)
 
 
-def records_tables(records, noise_values, noise_row):
+def records_tables(records, noise_values, noise_row, thd_values):
     snr = ["| corner | trim code | L0 (dB) | L1 (dB) | L2 (dB) | summed output (dB) |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         entry = records["corners"][corner]
@@ -713,6 +713,9 @@ def records_tables(records, noise_values, noise_row):
             found = [value for peak, value in records["corners"][corner]["thd_l2"] if peak == level]
             cells.append(f"{fmt(found[0], 3)} dBc" if found else "-")
         thd.append(f"| {fmt(level)} | " + " | ".join(cells) + " |")
+    transistors = [corner_cell(thd_values.get(corner, [])) for corner in CORNERS]
+    thd.append("| 10, transistors (thd row) | "
+               + " | ".join(cell if cell == "-" else f"{cell} dBc" for cell in transistors) + " |")
     noise = ["| corner | model (uVrms) | transistors, noise row (uVrms) | limit |", "|---|---|---|---|"]
     for corner in CORNERS:
         noise.append(f"| {corner} | {fmt(records['corners'][corner]['noise_l2_uvrms'], 3)} | "
@@ -809,7 +812,7 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
     made = {p.get("commit") for p in parameters.values()}
     if not typed and (len(made) != 1 or None in made):
         raise DatasheetError("the model's parameter files do not name one commit; run make model again")
-    made = made.pop()
+    made = made.pop() if len(made) == 1 else None
     runs = (f"make model and make model-records at {made}" if made == records["commit"]
             else f"make model at {made} and make model-records at {records['commit']}")
     model_label = TYPED_IN if typed else f"{MODEL}, {runs}, parameters from the {records['netlist']}"
@@ -852,11 +855,11 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
             f"{run.report['verdict']} | {run.commit}, {run.commit_phrase} |")
     typed_note = " (typed-in test values)" if typed else ""
     origin = "" if typed else f", block simulations of the {parameters['tt_27C_3v0']['netlist']} at each corner"
-    add(f"| model parameters | {os.path.relpath(model_dir, root)}/CORNER.json{typed_note}{origin} | "
-        f"read at {channel.commit} |")
-    add(f"| model records | {os.path.relpath(records_path, root)}{typed_note}, {fmt(records['duration_s'])} s "
-        f"spike trains at {fmt(records['spike_rate_hz'])} spikes per second, seed {records['seed']} | "
-        f"read at {channel.commit} |\n")
+    add(f"| model parameters | make model, {os.path.relpath(model_dir, root)}/CORNER.json{typed_note}{origin} | "
+        f"{made or 'not recorded'} |")
+    add(f"| model records | make model-records, {os.path.relpath(records_path, root)}{typed_note}, "
+        f"{fmt(records['duration_s'])} s spike trains at {fmt(records['spike_rate_hz'])} spikes per second, "
+        f"seed {records['seed']} | {records['commit'] or 'not recorded'} |\n")
 
     add("## Operating conditions\n")
     add("The channel runs from the implant's rectified rail. Every row below holds at the three corners "
@@ -952,12 +955,17 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
     add(nodes + "\n")
     add(f"Multipliers, as gain, Laguerre-side limit and offset, and weight-side limit ({model_label}):\n")
     add(multipliers + "\n")
-    snr, thd, noise = records_tables(records, named["noise"]["corners"], named["noise"]["row"])
+    snr, thd, noise = records_tables(records, named["noise"]["corners"], named["noise"]["row"],
+                                     named["thd"]["corners"] if "thd" in named else {})
     add(f"SNR of the long spike trains ({model_label}, {fmt(records['duration_s'])} s at "
         f"{fmt(records['spike_rate_hz'])} spikes per second, seed {records['seed']}):\n")
     add(snr + "\n")
-    add(f"THD of L2 against the input level ({model_label}):\n")
+    add(f"THD of L2 against the input level ({model_label}), with the thd row's figure on transistors in "
+        f"the last line ({EXTRACTED_CORE}, {channel.tag}):\n")
     add(thd + "\n")
+    add("The model's stages are tanh curves, which keep the cubic term that the gm cells' split degeneration "
+        "cancels, so the model reads more distortion than the transistors. Its THD is not used for the THD "
+        "row (doc/notes, model THD above the transistors').\n")
     add(f"L2 noise from 1 Hz to 1 kHz in the records ({model_label}), beside the noise row's figure "
         f"({EXTRACTED_CORE}, {channel.tag}):\n")
     add(noise + "\n")
