@@ -36,48 +36,59 @@ simulated from its schematics.
 
 ## Results
 
+The datasheet (doc/datasheet.md, made by `make datasheet`) gives every row at every corner with its
+margin, the mismatch spread, the pole over temperature and supply, the model's parameters and
+records, and the changes from the published design.
+
 The schematic column is from the two lines of work before they were merged and the core was drawn
 (`signoff sim signoff/lagwell.toml BENCH --corner CORNER` runs on the schematic, named in the design
 notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wideband_pole figures
 come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
 the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
 from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The
-extracted column is from the CI run on a clean clone at commit 84a9f46 (`signoff run` of both
-configurations; the runs at 0b48994 and a4cf2c8 read the same figures), with the drawn core extracted by Magic, its parallel fingers merged and its
-wells added (layout/core_extracted.py). Each figure is the worst over the three locked corners;
-impulse rows are the worst of the 10 mismatch samples. The trim code is 16 except in the pole rows,
-which choose one code per process corner at 27 C and 3.0 V.
+extracted column is from the CI run on a clean clone at commit abe71c5 (`signoff run` of both
+configurations; the runs at a4cf2c8 and 84a9f46 read the same figures), with the drawn core
+extracted by Magic, its parallel fingers merged and its wells added (layout/core_extracted.py). The
+model column is from the model's parameter sets (make model at db87f51, block simulations of the
+schematic) and its long records (make model-records at abe71c5). Each figure is the worst over the
+three locked corners; impulse rows are the worst of the 10 mismatch samples. The trim code is 16
+except in the pole and model rows, which choose one code per process corner at 27 C and 3.0 V.
 
-| row (bench) | limit | schematic, before the merge | extracted core, commit 84a9f46 |
-|---|---|---|---|
-| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
-| impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % |
-| impulse_l1 (impulse) | 5 % | 3.30 % | 2.38 % |
-| impulse_l2 (impulse) | 5 % | 3.60 % | **5.04 %** (ss_0C_2v5, sample 1) |
-| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 3.83 mV |
-| weights and weights_wcm (weights) | 10 % | 1.24 % | 1.25 % |
-| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -60.9 dBc |
-| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | 90.9 uVrms |
-| power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW |
-| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | 78.3 deg |
-| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | 3.61 ms |
-| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
-| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
-| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 |
-| startup_leak (startup) | 1 nA | 9.5e-10 nA | 9.5e-10 nA |
-| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | 0.781 to 0.810 |
-| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | 1.49 % |
-| function (spikes), summed output | 10 % | 1.22 % | 0.92 % |
-| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 |
-| wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz |
-| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | 96.0 to 102.6 Hz |
-| model | 3 % | not built | not built |
+| row (bench) | limit | schematic, before the merge | extracted core, commit abe71c5 | model |
+|---|---|---|---|---|
+| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz | 96.6 to 103.1 Hz, L0 pole of the 27 parameter sets |
+| impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % | - |
+| impulse_l1 (impulse) | 5 % | 3.30 % | 2.38 % | - |
+| impulse_l2 (impulse) | 5 % | 3.60 % | **5.04 %** (ss_0C_2v5, sample 1) | - |
+| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 3.83 mV | - |
+| weights and weights_wcm (weights) | 10 % | 1.24 % | 1.25 % | - |
+| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -60.9 dBc | -48.5 dBc (tanh stages, see Model) |
+| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | 90.9 uVrms | 93.5 uVrms, 10 s record |
+| power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW | - |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | 78.3 deg | - |
+| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | 3.61 ms | - |
+| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
+| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
+| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
+| startup_leak (startup) | 1 nA | 9.5e-10 nA | 9.5e-10 nA | - |
+| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | 0.781 to 0.810 | - |
+| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | 1.49 % | - |
+| function (spikes), summed output | 10 % | 1.22 % | 0.92 % | - |
+| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 | - |
+| wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz | - |
+| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | 96.0 to 102.6 Hz | - |
+| model (model), model's L0 pole against the channel's | 3 % | - | 0.19 % | - |
+| model_stage_g (model), stage sweeps against the channel | 5 % | - | 2.94 % | - |
 
 Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
 row on the schematic with one set of mismatch draws, but the merged design misses impulse_l2 by a
 hair in one sample of each of two corners. Larger tails met it on the extracted core (2.91 %), but
 kept the bias from starting after a supply ramp at ss_0C_2v5, so they were undone (doc/notes, L2
 under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone.
+
+The model's long records over a 10 s spike train (50 spikes per second, weights of 40, 20 and 10 mV)
+give an SNR of 22.0 to 23.6 dB at L0, 8.0 to 9.8 dB at L2 and 17.4 to 18.9 dB at the summed output
+over the three corners (make model-records at abe71c5).
 
 ## Running it
 
@@ -104,7 +115,8 @@ runs with the extracted core did not finish in two hours. Nodesets on every net,
 fingers and a shorter weights run brought the whole CI at commit a4cf2c8 to 34 min 56 s on 8
 cores, with crossing runs taking two to three more cores beside it, and at commit 84a9f46 to 29 min
 45 s, with two other simulations beside it (.ci/run on clean clones with an empty HOME, 2026-12-25).
-The spec check of signoff/lagwell.toml took 16.8 min of that. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
+With the model bench and a fourth planted fault, the whole CI at commit abe71c5 took 29 min 9 s, of
+which the spec check of signoff/lagwell.toml took 16.7 min. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
 extraction.
 
 ## Ports
@@ -180,7 +192,7 @@ y = ch.respond(spike_times(1, 2.0), weights=(0.04, 0.02, 0.01))   # y.time, y.l0
 2.5, 3.0 and 3.6 V, each with the trim code chosen at 27 C and 3.0 V, and `Channel.at_corner`
 interpolates between them. It refuses a missing or stale set. In CI the model bench
 (benches/model.py) characterises the channel with the extracted core at each corner and compares the
-model's L0 pole with the channel's. The model's THD is 10 to 12 dB above the transistors', because a
+model's L0 pole with the channel's. The model's THD is 8 to 13 dB above the transistors', because a
 tanh keeps the cubic term that the split degeneration cancels (doc/notes, model THD).
 
 ## Layout of the project
