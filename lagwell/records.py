@@ -38,7 +38,10 @@ def snr_db(channel, times):
         error = getattr(noisy, name) - wanted
         wanted = wanted - wanted.mean()
         error = error - error.mean()
-        result[name] = 10 * math.log10(np.sum(wanted ** 2) / np.sum(error ** 2))
+        power = np.sum(error ** 2)
+        if not np.isfinite(power) or power <= 0 or not np.all(np.isfinite(wanted)):
+            raise ValueError(f"snr_db: {name} has no noise or a non-finite record")
+        result[name] = 10 * math.log10(np.sum(wanted ** 2) / power)
     return result
 
 

@@ -36,7 +36,7 @@ simulated from its schematics.
 
 ## Results
 
-The datasheet (doc/datasheet.md, made by `make datasheet`) gives every row at every corner with its
+The [datasheet](doc/datasheet.md) (made by `make datasheet`) gives every row at every corner with its
 margin, the mismatch spread, the pole over temperature and supply, the model's parameters and
 records, and the changes from the published design.
 
