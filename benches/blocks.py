@@ -29,12 +29,6 @@ def wideband_pole(freq, ratio):
     return float(np.exp(np.log(freq[i - 1]) + fraction * np.log(freq[i] / freq[i - 1])))
 
 
-def core_probe(netlist, side):
-    if bench.is_flat(netlist, "lagwell_core", "xap1"):
-        return f"v(xdut.xcore.xap1_core{side})"
-    return f"v(xdut.xcore.xap1.core{side})"
-
-
 def main():
     env = bench.environment()
     netlist = bench.read(env["netlist"])
@@ -55,7 +49,7 @@ def main():
         "let l0 = v(xdut.l0p) - v(xdut.l0n)",
         "let l1 = v(xdut.l1p) - v(xdut.l1n)",
         "let l2 = v(xdut.l2p) - v(xdut.l2n)",
-        f"let core1 = {core_probe(netlist, 'p')} - {core_probe(netlist, 'n')}",
+        "let core1 = v({}) - v({})".format(*bench.ap1_core_nets(netlist)),
         "let core2 = v(xdut.xap2.corep) - v(xdut.xap2.coren)",
         "let out = v(outp) - v(outn)",
         "write blocks.raw l0 l1 l2 core1 core2 out",

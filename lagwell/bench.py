@@ -5,8 +5,12 @@ import re
 import subprocess
 
 from . import raw
+from .tables import pdk_models
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# resistors, capacitors and HBTs at the extreme that goes with the transistors, as in the lock's corners
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
 class BenchError(RuntimeError):
@@ -35,6 +39,39 @@ def commit():
     if git("status", "--porcelain", "--", "cells", "benches", "lagwell", "layout"):
         head += " with uncommitted changes"
     return head
+
+
+def kit_header(process, temp, vdd):
+    """The kit's corner libraries, temperature and supply, in the form of signoff's header."""
+    models = os.path.join(pdk_models(), "models")
+    passive = PASSIVES[process]
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passive}",
+        f".lib {models}/cornerCAP.lib cap_{passive}",
+        f".lib {models}/cornerHBT.lib hbt_{passive}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1 reltol=1e-4",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+
+
+def write_spiceinit(folder):
+    """One thread, and the kit's compiled device models, for ngspice runs outside signoff."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi '{pdk_models()}/osdi/psp103.osdi'\n"
+                     f"osdi '{pdk_models()}/osdi/r3_cmc.osdi'\n")
+
+
+def ap1_core_nets(netlist):
+    """The first all-pass core's net pair in the channel. The drawn core's extracted netlist is flat,
+    so the net is xap1_corep there."""
+    if is_flat(netlist, "lagwell_core", "xap1"):
+        return "xdut.xcore.xap1_corep", "xdut.xcore.xap1_coren"
+    return "xdut.xcore.xap1.corep", "xdut.xcore.xap1.coren"
 
 
 def read(path):

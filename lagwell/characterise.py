@@ -12,7 +12,7 @@ import numpy as np
 from scipy import optimize
 
 from . import bench, nodeset, raw, trim
-from .tables import pdk_models
+from .model import PROCESSES, SUPPLIES, TEMPS, corner_name
 
 # integrating nodes and wide-band nodes, in signal order
 NODES = ("l0", "core1", "l1", "core2", "l2", "out")
@@ -217,15 +217,10 @@ def own_noise(voltage, transfer):
 # decks
 
 def probes(netlist):
-    """Each node's net pair in the channel. The drawn core's extracted netlist is flat, so its first
-    all-pass core is xap1_corep there."""
-    if bench.is_flat(netlist, "lagwell_core", "xap1"):
-        core1 = ("xdut.xcore.xap1_corep", "xdut.xcore.xap1_coren")
-    else:
-        core1 = ("xdut.xcore.xap1.corep", "xdut.xcore.xap1.coren")
+    """Each node's net pair in the channel."""
     return {
         "l0": ("xdut.l0p", "xdut.l0n"),
-        "core1": core1,
+        "core1": bench.ap1_core_nets(netlist),
         "l1": ("xdut.l1p", "xdut.l1n"),
         "core2": ("xdut.xap2.corep", "xdut.xap2.coren"),
         "l2": ("xdut.l2p", "xdut.l2n"),
@@ -626,45 +621,20 @@ def characterise(header, netlist, code, temp, vdd, folder, process, label=None, 
 
 # make model
 
-PROCESSES = ("tt", "ss", "ff")
-TEMPS = (0, 27, 70)
-SUPPLIES = (2.5, 3.0, 3.6)
-PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
-
-
-def point_name(process, temp, vdd):
-    return f"{process}_{temp:g}C_{vdd:.1f}".replace(".", "v")
-
-
 def prepare(folder, process, temp, vdd):
     """A run folder with the kit's corner libraries as a header, the project's schematics as the
     netlist and the kit's OSDI models; returns the environment of lagwell.trim."""
     os.makedirs(folder, exist_ok=True)
-    models = os.path.join(pdk_models(), "models")
-    passive = PASSIVES[process]
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
-        handle.write("\n".join([
-            f"* {process}, {temp:g} C, {vdd:g} V, written by python3 -m lagwell.characterise",
-            f".lib {models}/cornerMOSlv.lib mos_{process}",
-            f".lib {models}/cornerMOShv.lib mos_{process}",
-            f".lib {models}/cornerRES.lib res_{passive}",
-            f".lib {models}/cornerCAP.lib cap_{passive}",
-            f".lib {models}/cornerHBT.lib hbt_{passive}",
-            f".lib {models}/cornerDIO.lib dio_{process}",
-            f".include {models}/sg13g2_bondpad.lib",
-            ".option seed=1 reltol=1e-4",
-            f".temp {temp:g}",
-            f".param vdd={vdd:g}",
-        ]) + "\n")
+        handle.write("\n".join([f"* {process}, {temp:g} C, {vdd:g} V, written by python3 -m lagwell.characterise",
+                                *bench.kit_header(process, temp, vdd)]) + "\n")
     netlist = os.path.join(folder, "cells.spice")
     cells = {cell: text for cell, text in bench.project_cells().items() if cell != "lagwell_channel"}
     with open(netlist, "w") as handle:
         handle.write("* the project's schematics, written by python3 -m lagwell.characterise\n")
         handle.write("\n".join(cells.values()))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi '{pdk_models()}/osdi/psp103.osdi'\n"
-                     f"osdi '{pdk_models()}/osdi/r3_cmc.osdi'\n")
+    bench.write_spiceinit(folder)
     return {"dir": folder, "header": header, "netlist": netlist, "temp": float(temp), "vdd": float(vdd)}
 
 
@@ -703,7 +673,7 @@ def main(argv=None):
 
     def point(job):
         process, temp, vdd, code = job
-        name = point_name(process, temp, vdd)
+        name = corner_name(process, temp, vdd)
         env = prepare(os.path.join(runs, name), process, temp, vdd)
         params = characterise(env["header"], env["netlist"], code, temp, vdd, env["dir"], process,
                               "schematic")
@@ -731,7 +701,7 @@ def main(argv=None):
             try:
                 print(f"wrote {future.result()}")
             except Exception as error:  # every failed run is listed, and the exit is non-zero
-                failures.append(f"{point_name(*job[:3])}: {error}")
+                failures.append(f"{corner_name(*job[:3])}: {error}")
     print(f"make model: {time.time() - start:.0f} s")
     if failures:
         print("make model failed:\n  " + "\n  ".join(failures), file=sys.stderr)

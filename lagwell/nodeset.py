@@ -14,24 +14,10 @@ import subprocess
 import sys
 
 from . import bench, raw
-from .tables import pdk_models
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXTRACTED = os.path.join(ROOT, "build", "core_gds", "lagwell_core_extracted.spice")
 
-# the typical corner of the lock, as signoff's header gives it
-HEADER = [
-    ".lib {models}/cornerMOSlv.lib mos_tt",
-    ".lib {models}/cornerMOShv.lib mos_tt",
-    ".lib {models}/cornerRES.lib res_typ",
-    ".lib {models}/cornerCAP.lib cap_typ",
-    ".lib {models}/cornerHBT.lib hbt_typ",
-    ".lib {models}/cornerDIO.lib dio_tt",
-    ".include {models}/sg13g2_bondpad.lib",
-    ".option reltol=1e-4",
-    ".temp 27",
-    ".param vdd=3.0",
-]
 
 # channel ports that the benches drive through resistors, and so can take a nodeset
 PORTS = {"inp", "inn", "outp", "outn", "vcm", "wcm", "w0p", "w0n", "w1p", "w1n", "w2p", "w2n"}
@@ -49,9 +35,8 @@ def bench_sources():
 
 
 def deck(core):
-    models = os.path.join(pdk_models(), "models")
     lines = ["* channel operating point for the benches' nodesets"]
-    lines += [line.format(models=models) for line in HEADER]
+    lines += bench.kit_header("tt", 27, 3.0)
     lines += [f".include {path}" for path in cell_files(core)]
     lines += [
         "vsup vdd 0 {vdd}",
@@ -70,9 +55,7 @@ def deck(core):
 
 def start(folder, core):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi '{pdk_models()}/osdi/psp103.osdi'\n"
-                     f"osdi '{pdk_models()}/osdi/r3_cmc.osdi'\n")
+    bench.write_spiceinit(folder)
     with open(os.path.join(folder, "op.sp"), "w") as handle:
         handle.write(deck(core))
     log = open(os.path.join(folder, "op.log"), "w")

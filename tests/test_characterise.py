@@ -270,9 +270,9 @@ def test_sweep_plan_ramps_in_and_samples_each_grid_point_once():
 
 
 def test_point_names_follow_the_interface():
-    assert ch.point_name("ss", 0, 2.5) == "ss_0C_2v5"
-    assert ch.point_name("tt", 27, 3.0) == "tt_27C_3v0"
-    assert ch.point_name("ff", 70, 3.6) == "ff_70C_3v6"
+    assert ch.corner_name("ss", 0, 2.5) == "ss_0C_2v5"
+    assert ch.corner_name("tt", 27, 3.0) == "tt_27C_3v0"
+    assert ch.corner_name("ff", 70, 3.6) == "ff_70C_3v6"
 
 
 def test_injection_reads_the_admittance(ngspice_case):

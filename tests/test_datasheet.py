@@ -230,42 +230,38 @@ def test_garbled_impulse_raw_fails(tree):
         datasheet.build(str(tree))
 
 
+
+def edit(path, change):
+    """Rewrite a JSON record after CHANGE(data)."""
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
 @pytest.mark.parametrize("key, value, message", [
     ("g", 0.0, "must be positive"),
     ("g", -7.5e-9, "must be positive"),
     ("limit", "wide", "not a number"),
 ])
 def test_garbled_parameters_fail(tree, key, value, message):
-    path = tree / "build" / "model" / "ff_70C_3v6.json"
-    data = json.loads(path.read_text())
-    data["lowpass"]["stages"]["gm2"][key] = value
-    path.write_text(json.dumps(data))
+    edit(tree / "build" / "model" / "ff_70C_3v6.json",
+         lambda data: data["lowpass"]["stages"]["gm2"].update({key: value}))
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.build(str(tree))
 
 
 def test_parameters_of_another_point_fail(tree):
-    path = tree / "build" / "model" / "tt_27C_3v0.json"
-    data = json.loads(path.read_text())
-    data["vdd"] = 3.6
-    path.write_text(json.dumps(data))
+    edit(tree / "build" / "model" / "tt_27C_3v0.json", lambda data: data.update(vdd=3.6))
     with pytest.raises(datasheet.DatasheetError, match="not the point tt_27C_3v0"):
         datasheet.build(str(tree))
 
 
 def test_records_without_a_corner_fail(tree):
-    path = tree / "build" / "model" / "records.json"
-    data = json.loads(path.read_text())
-    del data["corners"]["ss_0C_2v5"]
-    path.write_text(json.dumps(data))
+    edit(tree / "build" / "model" / "records.json", lambda data: data["corners"].pop("ss_0C_2v5"))
     with pytest.raises(datasheet.DatasheetError, match="no 'ss_0C_2v5'"):
         datasheet.build(str(tree))
 
 
 def test_model_files_from_another_generator_fail(tree):
-    path = tree / "build" / "model" / "records.json"
-    data = json.loads(path.read_text())
-    del data["typed_in"]
-    path.write_text(json.dumps(data))
+    edit(tree / "build" / "model" / "records.json", lambda data: data.pop("typed_in"))
     with pytest.raises(datasheet.DatasheetError, match="not written by lagwell.records"):
         datasheet.build(str(tree))
