@@ -7,7 +7,7 @@ and 1.5 s on one). lagwell/records.py now sets one BLAS thread a process before 
 model keeps a step's update while every stage's conductance stays within 1e-4 of the value it was
 frozen at. A 10 s record then takes well under a minute.
 
-The first version of that test compared each conductance with its frozen value by their ratio. A
+The first version of that check compared each conductance with its frozen value by their ratio. A
 multiplier whose weight is zero has zero conductance, the ratio was 0/0, and a comparison with NaN
 is never true, so the update was never rebuilt and the whole chain stayed linear at its first
 operating point. The typed-in test parameters read -65 dBc of THD at L2 for 10 mV, against -42 dBc
