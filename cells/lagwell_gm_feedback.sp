@@ -2,8 +2,8 @@
 .subckt lagwell_gm_feedback vdd vss inp inn outp outn pbias
 
 * tail sources
-xtailp srcp pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
-xtailn srcn pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 16 fingers for a 1.1 % current sigma (pL10_W1_J300p)
+xtailp srcp pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 64 fingers for a 0.5 % current sigma (pL10_W1_J100p)
+xtailn srcn pbias vdd vdd lagwell_pu_array $ one PU, 0.8 nA, 64 fingers for a 0.5 % current sigma (pL10_W1_J100p)
 
 * input pair
 XMinp outn inp srcp srcp sg13_hv_pmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u $ 100 um2 for flicker, 80 pA/um weak inversion (pL10_J100p)

@@ -1,25 +1,16 @@
-* lagwell_pu_array: one PU of current from 16 unit fingers, 4 in parallel at each of 4 levels
+* lagwell_pu_array: one PU of current from 64 unit fingers, 8 in parallel at each of 8 levels
 .subckt lagwell_pu_array d g s b
 
-* Every finger is its own instance, so each takes its own mismatch draw. The four strings share their
-* level nodes r1 to r3, because separate strings made the channel's matrix factor 40 times slower.
-* End diffusions are z1 = 0.34 um long, shared ones z2 = 0.38 um, split between the two fingers.
-XMa1 r1 g s b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMa2 r2 g r1 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMa3 r3 g r2 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMa4 d g r3 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMb1 r1 g s b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMb2 r2 g r1 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMb3 r3 g r2 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMb4 d g r3 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMc1 r1 g s b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMc2 r2 g r1 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMc3 r3 g r2 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMc4 d g r3 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMd1 r1 g s b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMd2 r2 g r1 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMd3 r3 g r2 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
-XMd4 d g r3 b sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.19p pd=2.68u ps=1.38u $ 16 fingers quarter the unit's Vt sigma, 0.2 nA a string (pL10_W1_J300p)
+* Each level is one 8-finger device. The kit draws a device's Vt offset over its whole gate area,
+* so a level matches eight separate fingers and the array's Vt sigma is an eighth of one finger's.
+XMrow1 r1 g s b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow2 r2 g r1 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow3 r3 g r2 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow4 r4 g r3 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow5 r5 g r4 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow6 r6 g r5 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow7 r7 g r6 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
+XMrow8 d g r7 b sg13_hv_pmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ eight 1 um fingers, 0.1 nA each (pL10_W1_J100p)
 
 * wire loads, to the well
 * The level nodes are shared diffusion and a short strap.

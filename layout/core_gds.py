@@ -448,9 +448,15 @@ class Grid:
         x = 0.0
         for block in blocks:
             gate_nets = list(dict.fromkeys(gate for gate, _ in block.rows))
-            x = snap(x + GATE_CLEAR + STRAP_PITCH * (len(gate_nets) - 1) + STRAP / 2 + 1.0)
+            x = snap(x + GATE_CLEAR + self._spread(block) + STRAP_PITCH * (len(gate_nets) - 1) + STRAP / 2 + 1.0)
             x = self._block(block, x, gate_nets) + BLOCK_GAP
         self._ring()
+
+    @staticmethod
+    def _spread(block):
+        """How far the straps of the first diffusion column reach left of it."""
+        count = len(dict.fromkeys(nets[0] for _, nets in block.rows))
+        return -min(offsets(count))
 
     def _reach(self, net, x, y):
         key = (net, snap(x))
@@ -465,7 +471,7 @@ class Grid:
         column_nets = [list(dict.fromkeys(nets[c] for _, nets in block.rows)) for c in range(len(columns))]
         strap_x = [{net: snap(columns[c] + off) for net, off in zip(column_nets[c], offsets(len(column_nets[c])))}
                    for c in range(len(columns))]
-        gate_x = {net: snap(left - GATE_CLEAR - STRAP_PITCH * k) for k, net in enumerate(gate_nets)}
+        gate_x = {net: snap(left - GATE_CLEAR - self._spread(block) - STRAP_PITCH * k) for k, net in enumerate(gate_nets)}
         pitch = snap(w + ROW_GAP)
 
         widest = max([left + active.activ_x] + [x for column in strap_x for x in column.values()])
@@ -566,17 +572,24 @@ class Grid:
         self.outline = (x0 - 1.0, y0 - 1.0, x1 + 1.0, exit_y)
 
 
-def mesh_block(letters, dummies=True):
-    """Unit arrays of four strings of four 1 um x 10 um fingers, strings of each array joined at
-    their level nodes. `letters` maps a letter to (gate, source, drain, level prefix); strings are
-    interleaved in the order ABCD DCBA ABCD DCBA, so every array has the same centroid."""
+def mesh_block(letters, levels, dummies=True):
+    """Unit arrays of `levels` strings of `levels` series 1 um x 10 um fingers, the strings of each
+    array joined at their level nodes. `letters` maps a letter to (gate, source, drain, level
+    prefix); strings are interleaved in the order ABCD DCBA ABCD DCBA and so on, so every array has
+    the same centroid."""
+    if levels % 2:
+        raise ValueError(f"{levels} strings do not pair up in the interleave")
     order = list(letters)
-    pattern = (order + order[::-1]) * 2
+    pattern = (order + order[::-1]) * (levels // 2)
     rows = []
     for letter in pattern:
         gate, source, drain, prefix = letters[letter]
-        rows.append((gate, [source, prefix + ".r1", prefix + ".r2", prefix + ".r3", drain]))
-    return Block(UNIT_W, UNIT_L, 4, rows, dummies=dummies)
+        rows.append((gate, [source] + [f"{prefix}.r{k}" for k in range(1, levels)] + [drain]))
+    return Block(UNIT_W, UNIT_L, levels, rows, dummies=dummies)
+
+
+def sink_mesh(letters):
+    return mesh_block(letters, NU_LEVELS)
 
 
 def tail_mesh(*cells):
@@ -584,7 +597,7 @@ def tail_mesh(*cells):
     srcp and srcn sides, C, D for the next) so the cells share one centroid."""
     sides = [(cell, side) for cell in cells for side in "pn"]
     return mesh_block({chr(ord("A") + k): ("pbias", "vdd", f"{cell}.src{side}", f"{cell}.tail{side}")
-                       for k, (cell, side) in enumerate(sides)})
+                       for k, (cell, side) in enumerate(sides)}, PU_LEVELS)
 
 
 def finger_block(devices, width, length, fingers_per_row, dummies=False):
@@ -606,6 +619,20 @@ def finger_block(devices, width, length, fingers_per_row, dummies=False):
         for group in groups:
             rows += group
     return Block(width, length, fingers_per_row, rows, dummies=dummies)
+
+
+def output_tails(stages):
+    """The output stages' tails, each side a stack of levels from vdd to its source, in one
+    interleaved block. A lower level's source columns carry the stage's source and its drain
+    columns the tail node above, so no diffusion column holds more than seven nets."""
+    fingers, levels = GM_OUTPUT["tail"], GM_OUTPUT["tail_levels"]
+    devices = []
+    for stage in stages:
+        for side in "pn":
+            nodes = ["vdd"] + [f"{stage}.tail{side}{k}" for k in range(1, levels)] + [f"{stage}.src{side}"]
+            for upper, lower in zip(nodes, nodes[1:]):
+                devices.append(("pbias", upper, lower, fingers) if upper == "vdd" else ("pbias", lower, upper, fingers))
+    return finger_block(devices, UNIT_W, UNIT_L, OUTPUT_TAIL_ROW)
 
 
 def cap_piece(name, rows, p_net, n_net):
@@ -775,7 +802,9 @@ def uncovered_cuts(cell):
 
 # Device sizes, as in the cells (width, length, fingers); a size change is an edit here
 
-UNIT_W, UNIT_L = 1.0, 10.0                  # PU and NU fingers (pL10_W1_J300p, nL10_W1_J300p, pL10_W1_J1n)
+UNIT_W, UNIT_L = 1.0, 10.0                  # PU and NU fingers (pL10_W1_J100p, nL10_W1_J300p, pL10_W1_J1n)
+PU_LEVELS = 8                               # levels and strings of a PU tail mesh (pL10_W1_J100p)
+NU_LEVELS = 4                               # levels and strings of an NU sink mesh (nL10_W1_J300p)
 GM = {
     "pair": (10.0, 10.0, 1),                # pL10_J100p
     "degeneration": (2.5, 3.95, 1),         # pL5_J100p
@@ -786,7 +815,8 @@ GM_FEEDBACK = {
     "mesh": 3,                              # levels and strings of each degeneration half
 }
 GM_OUTPUT = {
-    "tail": 42,                             # PU fingers a side (pL10_W1_J1n)
+    "tail": 84,                             # fingers of each tail level (pL10_W1_J300p)
+    "tail_levels": 2,                       # tail levels in series a side
     "pair": (20.0, 5.0, 2),                 # pL5_J1n
     "degeneration": (10.0, 4.0, 1),         # pL5_J1n
 }
@@ -801,6 +831,7 @@ CMFB_OUTPUT = {
     "diode": 3,                             # NU fingers (nL10_W1_J1n)
 }
 OUTPUT_SINK = 120                           # NU fingers a side in the all-pass output sinks (nL10_W1_J1n)
+OUTPUT_TAIL_ROW = 21                        # fingers a row in the output stages' tails
 OUTPUT_CONTROL = 6                          # NU fingers a side on the output loop's diode (nL10_W1_J1n)
 CD_ROWS = ["DABABABD", "DBABABAD"]          # 1 pF units of one Cd, two 6 pF halves
 
@@ -867,7 +898,7 @@ def lowpass(prefix, inp, inn, outp, outn):
     control = prefix + ".cmctl"
     cd = cap_piece(prefix + "_cd", CD_ROWS, outp, outn)
 
-    sinks = mesh_block({
+    sinks = sink_mesh({
         "A": ("nbias", "vss", outp, prefix + ".sinkp"),
         "B": ("nbias", "vss", outn, prefix + ".sinkn"),
         "C": (control, "vss", outp, prefix + ".ctlp"),
@@ -900,7 +931,7 @@ def allpass(prefix, inp, inn, outp, outn):
     cd = cap_piece(prefix + "_cd", CD_ROWS, corep, coren)
 
     # core sinks, output sinks and both loops' diodes
-    sinks = mesh_block({
+    sinks = sink_mesh({
         "A": ("nbias", "vss", corep, prefix + ".sinkp1"),
         "B": ("nbias", "vss", coren, prefix + ".sinkn1"),
         "C": ("nbias", "vss", corep, prefix + ".sinkp2"),
@@ -928,9 +959,7 @@ def allpass(prefix, inp, inn, outp, outn):
                        + [("pbias", ["vdd", output_cmfb + ".tailp"])] * CMFB_OUTPUT["tail"]
                        + [("pbias", ["vdd", output_cmfb + ".tailn"])] * CMFB_OUTPUT["tail"])
     core_tails = Grid(prefix + "_tails", "p", "vdd", [tails, dummy_tails, loop_tails])
-    stage_tails = Grid(prefix + "_otails", "p", "vdd", [finger_block(
-        [("pbias", "vdd", stage + side, GM_OUTPUT["tail"]) for stage in (gm3, gm5, gm4) for side in (".srcp", ".srcn")],
-        UNIT_W, UNIT_L, GM_OUTPUT["tail"] // 3)])
+    stage_tails = Grid(prefix + "_otails", "p", "vdd", [output_tails((gm3, gm5, gm4))])
 
     wells = [gm_sides(gm1a, GM, inp, inn, corep, coren),
              gm_sides(gm1b, GM, inp, inn, corep, coren),
@@ -952,7 +981,8 @@ def cluster_width(cluster):
 
 def fill_rows(floor, clusters, width):
     """Clusters of pieces left to right in rows no wider than `width`. A cluster is never split,
-    so the wells of one gm cell keep their common centroid."""
+    so the wells of one gm cell keep their common centroid. The last row is returned unbuilt, as
+    [pieces, width used], for pack_rows to fill."""
     row, used = [], 0.0
     for cluster in clusters:
         size = cluster_width(cluster)
@@ -961,13 +991,13 @@ def fill_rows(floor, clusters, width):
             row, used = [], 0.0
         row += cluster
         used += size
-    if row:
-        floor.row(row)
+    return [row, used]
 
 
-def pack_rows(floor, clusters, width):
-    """Clusters whose order does not matter, widest first, each into the first row with room."""
-    rows = []
+def pack_rows(floor, clusters, width, first=None):
+    """Clusters whose order does not matter, widest first, each into the first row with room,
+    starting with the row `first` that fill_rows left open."""
+    rows = [first] if first and first[0] else []
     for cluster in sorted(clusters, key=cluster_width, reverse=True):
         size = cluster_width(cluster)
         row = next((row for row in rows if row[1] + size <= width), None)
@@ -993,23 +1023,22 @@ CAP_GAP = 10.0
 
 
 def core_cell():
-    """The core at the row width, from 250 um up, that gives the smallest area."""
+    """The core at the row width, from 300 um up, that gives the smallest area."""
     lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
     ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
-    # the wide sink and tail grids first, under the Cd arrays, then the output stage and its wells
-    # together to keep the wide-band output nodes short, then the integrating nodes' wells packed
-    # into as few rows as the width allows
-    clusters = [[piece] for piece in lp["nmos"] + ap["nmos"] + lp["pmos"] + ap["pmos"]]
-    clusters += ap["stage"]
+    # the tall tail grids first, under the Cd arrays, then the output stage's sinks beside the
+    # other sinks and its wells next to them to keep the wide-band output nodes short, then the
+    # integrating nodes' wells packed into as few rows as the width allows
+    stage_sinks, stage_tails = ap["stage"][:2]
+    clusters = [ap["pmos"], stage_tails, lp["pmos"], stage_sinks, lp["nmos"], ap["nmos"]] + ap["stage"][2:]
     wells = ap["wells"] + lp["wells"]
     arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
     (x0, y0), (x1, y1) = arrays[0].cell.bounding_box()
     step = snap(y1 - y0 + CAP_GAP)
     best = None
-    for width in range(250, 460, 2):
+    for width in range(300, 640, 2):
         floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
-        fill_rows(floor, clusters, width)
-        pack_rows(floor, wells, width)
+        pack_rows(floor, wells, width, fill_rows(floor, clusters, width))
         floor.overlay(arrays[0], 10.0 - x0, CAP_Y - y0, "l0p", "l0n")
         floor.overlay(arrays[1], 10.0 - x0, CAP_Y - y0 + step, "ap1.corep", "ap1.coren")
         floor.build()
