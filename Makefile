@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model model-records
+.PHONY: all tables spikes prepare typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model model-records
 
 all: tables spikes
 
@@ -13,7 +13,10 @@ spikes:
 	$(PYTHON) -m lagwell.spikes benches/spike_train_200ms.inc 6 0.2
 	$(PYTHON) -m lagwell.spikes benches/spike_train_100ms.inc 11 0.1
 
-typ:
+# what every channel bench includes: the spike trains, the extracted core and the nodesets
+prepare: spikes nodesets
+
+typ: prepare
 	signoff sim $(CONFIG) impulse spikes --corner $(TYP) --samples 0
 
 test:
