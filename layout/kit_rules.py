@@ -1,19 +1,21 @@
 #!/usr/bin/env python3
-"""Two kit rules measured on a drawn cell: N+ distance to a substrate tie (LU.b) and wide-line spacing."""
+"""Two kit rules measured on a drawn cell: N+ distance to a vss substrate tie (LU.b) and wide-line spacing."""
 
 import argparse
+import math
 import os
 import re
 import sys
 
-import gdstk
-import numpy as np
+import klayout.db as db
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 TIE_REACH = 20.0
 SEARCH_LIMIT = 200.0
 RESOLUTION = 0.01
+CIRCLE_POINTS = 64
+SUPPLY = "vss"
 
 # layer, wider than (um), run above (um), space (um)
 WIDE_RULES = [
@@ -30,82 +32,137 @@ WIDE_RULES = [
     ("TopMetal2", 5.0, 50.0, 5.0),
 ]
 
+# conductors from a tie's contacts up to TopMetal2, each touching the next
+STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+LABEL_PURPOSES = ["drawing", "label", "pin", "text"]
+
 
 class RuleError(Exception):
     pass
 
 
 def layer_map(path=LYP):
-    """Drawing layer numbers by name, from the kit's layer properties."""
+    """(layer, datatype) by layer name and purpose, from the kit's layer properties."""
     try:
         text = open(path).read()
     except OSError as error:
         raise RuleError(f"cannot read the kit's layer map {path}: {error}")
     numbers = {}
-    for name, source in re.findall(r"<name>([^<]*)\.drawing</name>\s*<source>(\d+)/0", text):
-        numbers[name] = int(source)
+    for name, purpose, layer, datatype in re.findall(
+            r"<name>([^<.]*)\.([a-z]+)</name>\s*<source>(\d+)/(\d+)", text):
+        numbers[name, purpose] = (int(layer), int(datatype))
     return numbers
 
 
-def merged(polygons):
-    if not polygons:
-        return []
-    return gdstk.boolean(polygons, [], "or", precision=1e-4)
-
-
-def area(polygons):
-    return sum(p.area() for p in polygons)
-
-
-def grow(polygons, distance):
-    if distance == 0 or not polygons:
-        return list(polygons)
-    return gdstk.offset(polygons, distance, join="round", tolerance=0.005, precision=1e-4)
-
-
-def shapes_by_layer(path, cell_name, numbers, needed):
+def load(path, cell_name):
+    """The layout with its top cell flattened, so that nets and spaces cross cell borders."""
+    if not os.path.isfile(path):
+        raise RuleError(f"no file {path}")
+    layout = db.Layout()
     try:
-        library = gdstk.read_gds(path)
-    except Exception as error:
+        layout.read(path)
+    except RuntimeError as error:
         raise RuleError(f"cannot read {path}: {error}")
-    cells = {cell.name: cell for cell in library.cells}
     if cell_name is None:
-        tops = library.top_level()
+        tops = list(layout.each_top_cell())
         if len(tops) != 1:
             raise RuleError(f"{path} has {len(tops)} top cells; name one with --cell")
-        top = tops[0]
-    elif cell_name in cells:
-        top = cells[cell_name]
+        top = layout.cell(tops[0])
+    elif layout.has_cell(cell_name):
+        top = layout.cell(cell_name)
     else:
         raise RuleError(f"{path} has no cell {cell_name}")
-    layers = {}
-    for name in needed:
-        if name not in numbers:
-            raise RuleError(f"layer {name} is not in the kit's layer map")
-        layers[name] = top.get_polygons(layer=numbers[name], datatype=0)
-    return top.name, layers
+    top.flatten(-1, True)
+    return layout, top
 
 
-def tie_reach(layers):
-    """Farthest point of an N+ area outside a well from the nearest substrate tie."""
-    wells = merged(layers["NWell"])
-    active = merged(layers["Activ"])
-    if not active:
+def layer_index(layout, numbers, name, purpose="drawing"):
+    if (name, purpose) not in numbers:
+        raise RuleError(f"layer {name}.{purpose} is not in the kit's layer map")
+    return layout.layer(*numbers[name, purpose])
+
+
+def drawn(layout, top, numbers, name):
+    return db.Region(top.begin_shapes_rec(layer_index(layout, numbers, name))).merged()
+
+
+def um(layout, value):
+    return round(value / layout.dbu)
+
+
+# LU.b
+
+def supply_ties(layout, top, numbers):
+    """p+ outside the wells, and the part of it that is contacted and joined to vss through the stack."""
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    activ = netlist.make_layer(layer_index(layout, numbers, "Activ"), "Activ")
+    p_implant = netlist.make_layer(layer_index(layout, numbers, "pSD"), "pSD")
+    wells = netlist.make_layer(layer_index(layout, numbers, "NWell"), "NWell")
+    ties = (activ & p_implant) - wells
+    netlist.register(ties, "tie")
+
+    conductors = {"tie": ties}
+    for name in STACK:
+        conductors[name] = netlist.make_layer(layer_index(layout, numbers, name), name)
+    names = list(conductors)
+    for lower, upper in zip(names, names[1:]):
+        netlist.connect(conductors[lower])
+        netlist.connect(conductors[lower], conductors[upper])
+    netlist.connect(conductors[names[-1]])
+
+    # a label on any purpose of a metal names the metal under it
+    for name in METALS:
+        for purpose in LABEL_PURPOSES:
+            if (name, purpose) in numbers:
+                texts = netlist.make_text_layer(layout.layer(*numbers[name, purpose]), f"{name}.{purpose}")
+                netlist.connect(conductors[name], texts)
+
+    netlist.extract_netlist()
+    circuit = netlist.netlist().circuit_by_name(top.name)
+    nets = circuit.each_net() if circuit else []
+    supply = [net for net in nets if SUPPLY in (net.name or "").lower().split(",")]
+    if not supply:
+        raise RuleError(f"no net carries a {SUPPLY} label, so no substrate tie can be told")
+    joined = db.Region()
+    for net in supply:
+        joined.insert(netlist.shapes_of_net(net, ties, True))
+    p_plus = db.Region()
+    p_plus.insert(ties)
+    p_plus.merge()
+    return p_plus, p_plus.interacting(joined)
+
+
+def circle(layout, radius):
+    """A polygon inscribed in a circle, so that growing by it never covers a point farther than radius."""
+    points = [db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS) / layout.dbu),
+                       round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS) / layout.dbu))
+              for k in range(CIRCLE_POINTS)]
+    return db.Polygon(points)
+
+
+def tie_reach(layout, top, numbers):
+    """Farthest point of an N+ area outside a well from the nearest vss substrate tie."""
+    activ = drawn(layout, top, numbers, "Activ")
+    if activ.is_empty():
         raise RuleError("no Activ shapes: a drawn core has devices, so the layer was not read")
-    p_implant = merged(layers["pSD"])
-    outside = gdstk.boolean(active, wells, "not", precision=1e-4)
-    n_plus = gdstk.boolean(outside, p_implant, "not", precision=1e-4)
-    ties = gdstk.boolean(outside, p_implant, "and", precision=1e-4)
-    figures = {"n_plus_um2": area(n_plus), "n_plus_pieces": len(n_plus), "ties": len(ties)}
-    if not n_plus:
+    wells = drawn(layout, top, numbers, "NWell")
+    p_implant = drawn(layout, top, numbers, "pSD")
+    n_plus = (activ - wells - p_implant).merged()
+    p_plus, ties = supply_ties(layout, top, numbers)
+    floating = p_plus.not_interacting(ties)
+    figures = {"n_plus_um2": n_plus.area() * layout.dbu ** 2, "n_plus_pieces": n_plus.count(),
+               "ties": ties.count(), "floating": [box_centre(layout, p.bbox()) for p in floating.each()]}
+    if n_plus.is_empty():
         figures["reach_um"] = 0.0
         return figures
-    if not ties:
+    if ties.is_empty():
         figures["reach_um"] = float("inf")
         return figures
 
     def uncovered(distance):
-        return area(gdstk.boolean(n_plus, grow(ties, distance), "not", precision=1e-4)) > 1e-6
+        return not (n_plus - ties.minkowski_sum(circle(layout, distance))).is_empty()
 
     if uncovered(SEARCH_LIMIT):
         figures["reach_um"] = float("inf")
@@ -123,64 +180,32 @@ def tie_reach(layers):
     return figures
 
 
-def edges(polygon):
-    points = polygon.points
-    return points, np.roll(points, -1, axis=0)
+# wide-line spacing
+
+def box_centre(layout, box):
+    return (box.center().x * layout.dbu, box.center().y * layout.dbu)
 
 
-def point_segment_distance(points, starts, ends):
-    """Least distance from each point to each segment, as a matrix."""
-    direction = ends - starts
-    length2 = np.maximum((direction ** 2).sum(axis=1), 1e-12)
-    relative = points[:, None, :] - starts[None, :, :]
-    t = np.clip((relative * direction[None, :, :]).sum(axis=2) / length2[None, :], 0.0, 1.0)
-    nearest = starts[None, :, :] + t[:, :, None] * direction[None, :, :]
-    return np.sqrt(((points[:, None, :] - nearest) ** 2).sum(axis=2))
+def facing(metal, wide_edges, layout, space, run):
+    """Edge pairs where a metal edge faces the edge of a wide part closer than space over more than run.
+    We compare edges of the merged layer, so a notch within one polygon counts like a gap between two.
+    A separation check between the metal region and its own wide part, as the kit's deck writes M1.e,
+    passed a U of two 1 um arms 0.2 um apart in KLayout 0.30.12."""
+    return metal.edges().separation_check(wide_edges, um(layout, space), False, db.Metrics.Projection,
+                                          None, um(layout, run) + 1, None)
 
 
-def polygon_distance(first, second):
-    """Least distance between two polygons that do not overlap."""
-    a_points, a_ends = edges(first)
-    b_points, b_ends = edges(second)
-    return min(point_segment_distance(a_points, b_points, b_ends).min(),
-               point_segment_distance(b_points, a_points, a_ends).min())
-
-
-def near(box_a, box_b, reach):
-    (ax0, ay0), (ax1, ay1) = box_a
-    (bx0, by0), (bx1, by1) = box_b
-    return ax0 - reach < bx1 and bx0 - reach < ax1 and ay0 - reach < by1 and by0 - reach < ay1
-
-
-def wide_spacing(polygons, width, run, space):
-    """Wide parts (wider than width), the least space from them to another shape, and the places where a
-    neighbour closer than space faces them over more than run."""
-    shapes = merged(polygons)
-    boxes = [shape.bounding_box() for shape in shapes]
-    wide_count = 0
-    least = float("inf")
-    violations = []
-    for index, shape in enumerate(shapes):
-        shrunk = gdstk.offset([shape], -(width + RESOLUTION) / 2, join="miter", precision=1e-4)
-        wide = gdstk.offset(shrunk, (width + RESOLUTION) / 2, join="miter", precision=1e-4) if shrunk else []
-        if not wide:
-            continue
-        wide_count += len(wide)
-        halo = grow(wide, space - RESOLUTION / 2)
-        for part in wide:
-            part_box = part.bounding_box()
-            for other, other_box in enumerate(boxes):
-                if other == index or not near(part_box, other_box, max(space, 1.0) + 1.0):
-                    continue
-                least = min(least, polygon_distance(part, shapes[other]))
-        for other, other_box in enumerate(boxes):
-            if other == index or not near(shape.bounding_box(), other_box, space + 1.0):
-                continue
-            for overlap in gdstk.boolean(halo, [shapes[other]], "and", precision=1e-4):
-                (x0, y0), (x1, y1) = overlap.bounding_box()
-                if max(x1 - x0, y1 - y0) > run:
-                    violations.append(((x0 + x1) / 2, (y0 + y1) / 2))
-    return {"shapes": len(shapes), "wide": wide_count, "least_um": least, "violations": violations}
+def wide_spacing(layout, metal, width, run, space):
+    """Wide parts (wider than width), the least space beside them over more than run, and the places
+    where it is below space."""
+    half = um(layout, width) // 2
+    wide = metal.sized(-half).sized(half).merged()
+    wide_edges = wide.edges() & metal.edges()
+    places = facing(metal, wide_edges, layout, space, run).polygons().merged()
+    nearby = facing(metal, wide_edges, layout, space + 1.0, run)
+    least = min((pair.distance() * layout.dbu for pair in nearby.each()), default=float("inf"))
+    return {"shapes": metal.count(), "wide": wide.count(), "least_um": least,
+            "violations": [box_centre(layout, place.bbox()) for place in places.each()]}
 
 
 def main(argv=None):
@@ -188,28 +213,35 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the file's only top cell)")
     args = parser.parse_args(argv)
-    needed = ["Activ", "pSD", "NWell"] + sorted({rule[0] for rule in WIDE_RULES})
     failed = False
     try:
         numbers = layer_map()
-        name, layers = shapes_by_layer(args.gds, args.cell, numbers, needed)
-        print(f"cell {name} in {args.gds}")
+        for name in ["Activ", "pSD", "NWell"] + STACK + [rule[0] for rule in WIDE_RULES]:
+            if (name, "drawing") not in numbers:
+                raise RuleError(f"layer {name} is not in the kit's layer map")
+        layout, top = load(args.gds, args.cell)
+        print(f"cell {top.name} in {args.gds}")
 
-        reach = tie_reach(layers)
+        reach = tie_reach(layout, top, numbers)
         ok = reach["reach_um"] <= TIE_REACH
         failed |= not ok
         print(f"LU.b: N+ outside wells {reach['n_plus_um2']:.1f} um2 in {reach['n_plus_pieces']} pieces, "
-              f"{reach['ties']} substrate ties, farthest N+ point {reach['reach_um']:.2f} um from a tie "
+              f"{reach['ties']} contacted substrate ties on {SUPPLY}, {len(reach['floating'])} p+ pieces "
+              f"outside wells not joined to {SUPPLY}, farthest N+ point {reach['reach_um']:.2f} um from a tie "
               f"(limit {TIE_REACH:g} um): {'pass' if ok else 'FAIL'}")
+        for x, y in reach["floating"][:10]:
+            print(f"  p+ not joined to {SUPPLY} at ({x:.2f}, {y:.2f})")
 
         for layer, width, run, space in WIDE_RULES:
-            result = wide_spacing(layers[layer], width, run, space)
+            metal = drawn(layout, top, numbers, layer)
+            result = wide_spacing(layout, metal, width, run, space)
             ok = not result["violations"]
             failed |= not ok
-            least = "no neighbour" if result["least_um"] == float("inf") else f"{result['least_um']:.3f} um"
+            least = "none" if result["least_um"] == float("inf") else f"{result['least_um']:.3f} um"
             print(f"{layer} wider than {width:g} um, run above {run:g} um, space {space:g} um: "
-                  f"{result['shapes']} shapes, {result['wide']} wide parts, least space beside them {least}, "
-                  f"{len(result['violations'])} violations: {'pass' if ok else 'FAIL'}")
+                  f"{result['shapes']} shapes, {result['wide']} wide parts, least space beside them "
+                  f"within {space + 1.0:g} um {least}, {len(result['violations'])} violations: "
+                  f"{'pass' if ok else 'FAIL'}")
             for x, y in result["violations"][:10]:
                 print(f"  near ({x:.2f}, {y:.2f})")
     except RuleError as error:
