@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/lagwell.toml
 TYP := tt_27C_3v0
 
-.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model model-records
+.PHONY: all tables spikes typ test signoff cells sensitivity crossings core-gds core-extracted nodesets core-png datasheet model model-records coupling
 
 all: tables spikes
 
@@ -54,6 +54,10 @@ model:
 # the model's long records at the three corners (10 s spike train, THD of L2 against level, L2 noise)
 model-records:
 	$(PYTHON) -m lagwell.records build/model
+
+# largest coupling onto the integrating nodes, and each pair's balance, from the extracted core
+coupling: core-extracted
+	$(PYTHON) -m lagwell.coupling build/core_gds/lagwell_core_extracted.spice
 
 core-png: core-gds
 	$(PYTHON_EXE) layout/core_png.py build/core_gds/lagwell_core.gds doc/core_layout.png
