@@ -161,8 +161,10 @@ core-gds` writes the GDS and the LVS netlist (the cells without their estimated 
 layout/core_netlist.py) into build/core_gds/. `make core-extracted` runs Magic's extraction through
 layout/magic_extract.toml and adds the NWell capacitance that the kit's extraction rules leave out
 (layout/core_extracted.py); signoff/lagwell.toml and signoff/lagwell_core.toml simulate that
-netlist wherever the core is used. layout/kit_rules.py measures LU.b and the wide-line spacing on
-the GDS, and CI runs it after the build.
+netlist wherever the core is used. layout/kit_rules.py measures LU.b, counting only contacted p+
+joined to vss as a substrate tie, and the wide-line spacing on the merged layers, notches included,
+on the GDS, and CI runs it after the build. `make coupling` prints the largest coupling onto the
+integrating nodes of the extracted core and the balance of their two sides (lagwell/coupling.py).
 
 ![Drawn core](doc/core_layout.png)
 

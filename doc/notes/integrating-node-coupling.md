@@ -9,8 +9,8 @@ total on each side. `make coupling` extracts the core and runs it.
 Every net other than vdd and vss counts as a signal net, the bias nets included. The pair's own
 partner is left out, because the wiring between the two nodes adds to Cd rather than bringing in
 another signal (`--with-partner` counts it). Only the extraction's capacitor elements are summed, so
-the totals hold the wiring, the plate parasitics and the drawn wells, while the device capacitances
-are left to the models and the Cd units themselves, which are devices, are not in them. The
+a side's total is its extracted capacitance to the supplies and to every other net. The device
+capacitances are left to the models, and the Cd units themselves, which are devices, are not in it. The
 difference is p minus n over the mean of the two.
 
 `make coupling` at commit 1a4c9a9 (extracted layout, Magic's extraction by `make core-extracted`,

@@ -55,4 +55,4 @@ contacted, labelled island.
 
 The readings agree with the first version's on LU.b, so no tie in the core was floating and no
 notch hid a violation. Note that Metal5 beside the Cd plates (wider than 10 um) and TopMetal2
-beside its straps sit exactly at their limits of 0.6 um and 5 um, with no margin.
+beside its wide lines sit exactly at their limits of 0.6 um and 5 um, with no margin.
