@@ -24,7 +24,12 @@ sized down and up by half the width, and every edge of the merged layer is check
 wide parts' outer edges with the projection metric. Edges do not know which polygon they came
 from, so the U's inner edges face each other like two separate lines and the U reads 0.200 um. We
 first tried KLayout's separation check between the layer and its own wide part, the form that the
-kit's deck uses for M1.e, and in KLayout 0.30.12 it passed the same U.
+kit's deck uses for M1.e and Mn.e, and in KLayout 0.30.12 it passed the same U.
+
+The kit's own deck has the same blind spot. Its run_drc.py with `--table=metaln --mp=1 --no_feol
+--no_density --no_offgrid` (KLayout 0.30.8) ran M2.e on the U and flagged it only under M2.b at
+0.2 um apart, and passed it at 0.23 um apart, which is under M2.e's 0.24 um but above M2.b's
+0.21 um. So a notch beside a wide line is ours to catch, and kit_rules.py is the check for it.
 
 For LU.b a tie is now p+ outside the wells that a Cont joins, through Metal1 and every via and
 metal up to TopMetal2, to the net that carries a vss label. The net is traced with KLayout's
