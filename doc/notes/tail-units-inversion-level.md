@@ -43,8 +43,8 @@ mismatch sample solves such a point, so the stacks were not taken into the drawn
 
 Without any tail term, the drawn section's input devices and degeneration halves alone give 1.35 %
 (run sens_tt_a1). With gm2's input devices as two-level stacks (attempt 4, run sens_tt_a2) that
-floor is 1.29 %, and ideal core tails with the stack for the output-stage tails as well still leave
-about 1.33 %. The remaining large terms are gm1's degeneration halves (0.55 % each side), gm3's
+floor is 1.29 %, and adding the stacks' core tails (0.19 and 0.26 %) with the output-stage tails at a
+third of their drawn share gives about 1.33 %. The remaining large terms are gm1's degeneration halves (0.55 % each side), gm3's
 input devices and degeneration halves (0.47 and 0.52 %), which must stay like gm5's and gm4's. gm1's
 halves and the output stages' devices sit on the wide-band nodes, where four times their area
 pulled the first all-pass output pole to 50 kHz in an earlier build (the gm cell's degeneration comment). So
