@@ -635,141 +635,247 @@ def output_tails(stages):
     return finger_block(devices, UNIT_W, UNIT_L, OUTPUT_TAIL_ROW)
 
 
-def cap_piece(name, rows, p_net, n_net):
-    """A Cd array whose P and N bars come down to Metal2 at their upper ends."""
-    piece = cap_array(rows, name=name, exit="high")
-    ports = []
-    for port, net in (("P", p_net), ("N", n_net)):
-        layer, (x0, y0, x1, y1) = piece.ports[port]
-        x, y = snap((x0 + x1) / 2), snap(y1 - 1.0)
-        via_stack(piece.cell, "Metal2", "TopMetal2", x, y)
-        ports.append((net, x, snap(y + 0.3)))
-    piece.ports = ports
-    (x0, y0), (x1, y1) = piece.cell.bounding_box()
-    piece.outline = (x0, y0, x1, y1)
-    piece.name = name
-    return piece
-
-
 # Assembly
 
 TRACK_PITCH = 1.5
+TRACK = 0.6                 # Metal3 tracks and Metal4 spines, as wide as their via landings
 PIECE_GAP = 1.6             # with the 1 um outline margins, NW.b1 between wells of different nets
-SPINE_CLEAR = 4.0
+TRACK_ABOVE_ROW = 2.5       # lowest track above the straps' ends
+ROW_ABOVE_TRACK = 2.0       # next row's outline above the highest track
+STRAP_WIDTH = 2.0           # TopMetal2 straps from the Cd bars to their spines (TM2.a)
+SHIELD_SPACE = 0.6          # wide Metal4 to other Metal4
+SHIELD_STRIP = 25.0         # Slt.c: no Metal4 plate wider than 30 um without slits
+
+# differential pairs take one span in every channel they share, and the integrating nodes'
+# vss neighbours reach at least as far as they do
+PAIRS = [("l0p", "l0n"), ("ap1.corep", "ap1.coren"), ("l1p", "l1n"), ("inp", "inn")]
+GUARDED = {"l0p", "l0n", "ap1.corep", "ap1.coren"}
 
 
 class Floor:
-    """Rows of pieces from the bottom up, each row followed by a channel of Metal3 tracks that
-    its ports reach on Metal2. Nets met in more than one channel run on Metal4 spines at the left
-    end of their drops, and the cell's ports are labelled on their spine or track."""
+    """The core as the floorplan table draws it. Every port of a row drops on Metal2 to its net's
+    Metal3 track in the channel above the row, the tracks of a net meet on its Metal4 spine, and
+    the Cd arrays' bars come down to their spines through TopMetal2 straps. Nothing is placed here
+    that the table does not give; the checks only refuse a table whose parts collide."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, pieces):
         self.cell = gdstk.Cell(name)
         self.top_ports = ports
-        self.rows = []
-        self.overlays = []
+        self.pieces = {piece.cell.name: piece for piece in pieces}
+        self.boxes = {}
+        self.overlaid = set()
 
-    def row(self, pieces, gap=PIECE_GAP):
-        self.rows.append((pieces, gap))
-
-    def overlay(self, array, x, y, p_net, n_net):
-        """A Cd array drawn over the rows, its bars joined on TopMetal2 to the spines of its nets."""
-        self.overlays.append((array, x, y, p_net, n_net))
-
-    def build(self):
+    def build(self, rows, spines, tracks, caps, shields):
         cell = self.cell
+        channel_ports = self._place(rows)
+        spine_x = {}
+        for x, net in spines:
+            spine_x.setdefault(net, []).append(x)
+        track_of = self._tracks(tracks, channel_ports, spine_x)
 
-        # pieces left to right; ports in x and in height above their row's bottom
-        rows = []
-        for pieces, gap in self.rows:
-            x, height, placed, ports = 0.0, 0.0, [], []
-            for piece in pieces:
-                ox0, oy0, ox1, oy1 = piece.outline
-                placed.append((piece, snap(x - ox0), snap(-oy0)))
-                ports += [(net, snap(px + x - ox0), snap(py - oy0)) for net, px, py in piece.ports]
-                x = snap(x + ox1 - ox0 + gap)
-                height = max(height, oy1 - oy0)
-            rows.append((placed, ports, height))
+        # drops from the ports to the lowest track of their net in the channel above
+        for channel, ports in channel_ports.items():
+            self._check_drops(ports)
+            for net, x, y in ports:
+                track_y = track_of[(channel, net)][0][0]
+                if track_y < y + TRACK_ABOVE_ROW - 1e-6:
+                    raise SystemExit(f"track of {net} in channel {channel} lies below its port")
+                wire(cell, "Metal2", x, y, x, track_y, STRAP)
+                via(cell, "Metal2", x, track_y, TRACK, TRACK)
 
-        # a net with one strap in all (a level node of a unit mesh) needs no channel
-        count = {}
-        for _, ports, _ in rows:
-            for net, _, _ in ports:
-                count[net] = count.get(net, 0) + 1
-        rows = [(placed, [port for port in ports if count[port[0]] > 1 or port[0] in self.top_ports], height)
-                for placed, ports, height in rows]
-        self._check_drops(ports for _, ports, _ in rows)
-
-        # spines: nets met in more than one channel or joined to a Cd array, at the left end of their drops
-        channels_of, leftmost = {}, {}
-        for k, (_, ports, _) in enumerate(rows):
-            for net, x, _ in ports:
-                channels_of.setdefault(net, set()).add(k)
-                leftmost[net] = min(leftmost.get(net, x), x)
-        plates = {net for *_, p_net, n_net in self.overlays for net in (p_net, n_net)}
-        spined = [net for net in channels_of if len(channels_of[net]) > 1 or net in plates]
-        spine_x, last = {}, -1e9
-        for net in sorted(spined, key=lambda n: leftmost[n]):
-            last = spine_x[net] = snap(max(leftmost[net], last + TRACK_PITCH))
-
-        # rows and their channels from the bottom up; nets share a track where their spans leave room
+        # tracks, with a Via3 onto the spine of their net
         reach = {}
-        y = 0.0
-        for placed, ports, height in rows:
-            for piece, dx, dy in placed:
-                cell.add(gdstk.Reference(piece.cell, (dx, snap(dy + y))))
-            spans = {}
-            for net, x, _ in ports:
-                low, high = spans.get(net, (x, x))
-                if net in spine_x:
-                    low, high = min(low, spine_x[net]), max(high, spine_x[net])
-                spans[net] = (min(low, x), max(high, x))
-            ends, track = [], {}
-            for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-                index = next((k for k, end in enumerate(ends) if end + TRACK_PITCH < low), len(ends))
-                if index == len(ends):
-                    ends.append(high)
-                ends[index] = high
-                track[net] = index
-            bottom = snap(y + height + 1.0)
-            track_y = {net: snap(bottom + 1.5 + index * TRACK_PITCH) for net, index in track.items()}
-            for net, x, port_y in ports:
-                wire(cell, "Metal2", x, snap(port_y + y), x, track_y[net], STRAP)
-                via(cell, "Metal2", x, track_y[net], 0.6, 0.6)
-            for net, (low, high) in spans.items():
-                wire(cell, "Metal3", low, track_y[net], high, track_y[net], 0.6)
-                if net in spine_x:
-                    via(cell, "Metal3", spine_x[net], track_y[net], 0.6, 0.6)
-                    reach.setdefault(net, []).append(track_y[net])
-                elif net in self.top_ports:
-                    pin(cell, "Metal3", net, low - 0.3, track_y[net] - 0.3, low + 0.3, track_y[net] + 0.3)
-            y = snap(bottom + 1.5 + len(ends) * TRACK_PITCH + 2.0)
+        for (channel, net), spans in track_of.items():
+            for y, low, high in spans:
+                wire(cell, "Metal3", low, y, high, y, TRACK)
+                for x in spine_x.get(net, []):
+                    via(cell, "Metal3", x, y, TRACK, TRACK)
+                    reach.setdefault((net, x), []).append(y)
+                if net not in spine_x and net in self.top_ports:
+                    pin(cell, "Metal3", net, low - 0.3, y - 0.3, low + 0.3, y + 0.3)
 
-        for array, x, y_array, p_net, n_net in self.overlays:
-            cell.add(gdstk.Reference(array.cell, (snap(x), snap(y_array))))
-            for port, net in (("P", p_net), ("N", n_net)):
-                layer, (x0, y0, x1, y1) = array.ports[port]
-                strap_y = snap(y_array + (y0 + y1) / 2)
-                rect(cell, "TopMetal2", min(spine_x[net] - 1.0, x + x0), strap_y - 1.0,
-                     max(spine_x[net] + 1.0, x + x1), strap_y + 1.0)
-                via_stack(cell, "Metal4", "TopMetal2", spine_x[net], strap_y)
-                reach[net].append(strap_y)
+        # Cd arrays: each bar rises to its net's strap, and each strap runs from the spine over its own
+        # bar. The lower strap runs on towards the other bar and stops short of it, so the two straps
+        # of an array have nearly one length.
+        for name, x, y, p_net, n_net, p_strap, n_strap in caps:
+            array = self.pieces[name]
+            self.overlaid.add(name)
+            cell.add(gdstk.Reference(array.cell, (snap(x), snap(y))))
+            bars, straps = {}, {}
+            for port, net, strap_y in (("P", p_net, p_strap), ("N", n_net, n_strap)):
+                _, (x0, y0, x1, y1) = array.ports[port]
+                bars[net] = (snap(x + x0), snap(x + x1))
+                rect(cell, "TopMetal2", x + x0, y + y1, x + x1, strap_y + STRAP_WIDTH / 2)
+                if len(spine_x.get(net, [])) != 1:
+                    raise SystemExit(f"Cd strap of {net} needs exactly one spine")
+                spine = spine_x[net][0]
+                straps[net] = [strap_y, min(spine - STRAP_WIDTH / 2, bars[net][0]),
+                               max(spine + STRAP_WIDTH / 2, bars[net][1])]
+                via_stack(cell, "Metal4", "TopMetal2", spine, strap_y)
+                reach.setdefault((net, spine), []).append(strap_y)
+            lower, upper = sorted((p_net, n_net), key=lambda net: straps[net][0])
+            if straps[upper][0] - straps[lower][0] < STRAP_WIDTH + 1.64 - 1e-6:
+                raise SystemExit(f"straps of {name} too close")
+            span, other = straps[lower], bars[upper]
+            if other[0] >= span[2] + WIDE_SPACE:
+                span[2] = other[0] - WIDE_SPACE
+            elif other[1] <= span[1] - WIDE_SPACE:
+                span[1] = other[1] + WIDE_SPACE
+            else:
+                raise SystemExit(f"bar of {upper} lies under the strap of {lower}")
+            for net, (strap_y, low, high) in straps.items():
+                rect(cell, "TopMetal2", low, strap_y - STRAP_WIDTH / 2, high, strap_y + STRAP_WIDTH / 2)
 
-        for net, x in spine_x.items():
-            ys = reach[net]
-            wire(cell, "Metal4", x, min(ys), x, max(ys), 0.6)
+        # spines
+        for net, xs in spine_x.items():
+            for x in xs:
+                ys = reach.get((net, x))
+                if not ys:
+                    raise SystemExit(f"spine of {net} at x = {x} meets no track")
+                wire(cell, "Metal4", x, min(ys), x, max(ys), TRACK)
+                self._clear_of_pieces("spine of " + net, x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2,
+                                      max(ys) + TRACK / 2)
             if net in self.top_ports:
+                x = xs[0]
+                ys = reach[(net, x)]
                 pin(cell, "Metal4", net, x - 0.3, max(ys) - 2.0, x + 0.3, max(ys))
+
+        # vss shields, tied to every vss track that runs under them
+        vss_tracks = [span for (_, net), spans in track_of.items() if net == "vss" for span in spans]
+        vss_spines = spine_x.get("vss", [])
+        for x0, y0, x1, y1 in shields:
+            for (net, x), ys in reach.items():
+                if net != "vss" and x0 - SHIELD_SPACE < x < x1 + SHIELD_SPACE and \
+                        min(ys) - TRACK / 2 - SHIELD_SPACE < y1 and max(ys) + TRACK / 2 + SHIELD_SPACE > y0:
+                    raise SystemExit(f"spine of {net} runs into a shield")
+            ties = self._shield(x0, y0, x1, y1, vss_tracks, vss_spines)
+            if not ties:
+                raise SystemExit(f"shield at {x0}, {y0} meets no vss track")
+
+        missing = set(self.pieces) - set(self.boxes) - self.overlaid
+        if missing:
+            raise SystemExit(f"pieces left out of the floorplan: {', '.join(sorted(missing))}")
         return self
 
+    def _shield(self, x0, y0, x1, y1, vss_tracks, vss_spines):
+        """Metal4 strips over the box, narrower than the widest plate the kit allows without slits, with
+        a Metal3 strip under each gap so the cover has no hole. Each strip is tied to the vss tracks it
+        crosses; returns the number of ties."""
+        cell = self.cell
+        count = math.ceil((x1 - x0 + SHIELD_SPACE) / (SHIELD_STRIP + SHIELD_SPACE))
+        width = snap((x1 - x0 - (count - 1) * SHIELD_SPACE) / count)
+        ties = 0
+        for k in range(count):
+            left = snap(x0 + k * (width + SHIELD_SPACE))
+            right = snap(x1) if k == count - 1 else snap(left + width)
+            rect(cell, "Metal4", left, y0, right, y1)
+            for y, low, high in vss_tracks:
+                if y0 + TRACK / 2 <= y <= y1 - TRACK / 2 and low < right and high > left:
+                    for x in cut_positions(max(low, left), min(high, right), VIA, VIA_SPACE, METAL_OVER_VIA + 0.3):
+                        if all(abs(x + VIA / 2 - spine) > TRACK for spine in vss_spines):
+                            rect(cell, "Via3", x, y - VIA / 2, x + VIA, y + VIA / 2)
+                    ties += 1
+            if k:
+                # the Metal3 cover under the gap, kept below the channel's tracks
+                gap = left - SHIELD_SPACE
+                top = self.row_top_below(y1)
+                rect(cell, "Metal3", gap - 0.6, y0, left + 0.6, top)
+                for y in (y0 + 0.5, top - 0.5):
+                    rect(cell, "Via3", gap - 0.45, y - VIA / 2, gap - 0.45 + VIA, y + VIA / 2)
+                    rect(cell, "Via3", left + 0.26, y - VIA / 2, left + 0.26 + VIA, y + VIA / 2)
+        return ties
+
+    def row_top_below(self, y):
+        """The highest piece top under y."""
+        return max(box[3] for box in self.boxes.values() if box[3] <= y)
+
+    def _place(self, rows):
+        """Place the rows' pieces; return the ports of each row in core coordinates."""
+        channel_ports = {}
+        for channel, y, entries in rows:
+            ports = channel_ports.setdefault(channel, [])
+            right = None
+            for name, x in entries:
+                if name not in self.pieces or name in self.boxes:
+                    raise SystemExit(f"{name} is unknown or placed twice")
+                piece = self.pieces[name]
+                ox0, oy0, ox1, oy1 = piece.outline
+                if right is not None and x < right + PIECE_GAP - 1e-6:
+                    raise SystemExit(f"{name} at x = {x} overlaps its left neighbour, which ends at {right}")
+                self._clear_of_pieces(name, x, y, x + ox1 - ox0, y + oy1 - oy0)
+                self.cell.add(gdstk.Reference(piece.cell, (snap(x - ox0), snap(y - oy0))))
+                self.boxes[name] = (x, y, snap(x + ox1 - ox0), snap(y + oy1 - oy0))
+                right = self.boxes[name][2]
+                ports += [(net, snap(x - ox0 + px), snap(y - oy0 + py)) for net, px, py in piece.ports]
+
+        # a net with one strap in all (a level node of a unit mesh) needs no track
+        count = {}
+        for ports in channel_ports.values():
+            for net, _, _ in ports:
+                count[net] = count.get(net, 0) + 1
+        return {channel: [port for port in ports if count[port[0]] > 1 or port[0] in self.top_ports]
+                for channel, ports in channel_ports.items()}
+
+    def _clear_of_pieces(self, what, x0, y0, x1, y1):
+        for name, (bx0, by0, bx1, by1) in self.boxes.items():
+            if x0 < bx1 and x1 > bx0 and y0 < by1 and y1 > by0 and name != what:
+                raise SystemExit(f"{what} overlaps {name}")
+
+    def _tracks(self, tracks, channel_ports, spine_x):
+        """{(channel, net): [(y, low, high), ...] from the lowest}: the table's tracks, each spanning
+        its drops (which land on a net's lowest track in the channel) and its spine. Pairs share their
+        span, and a vss track beside an integrating node covers it."""
+        found = {}
+        for channel, y, net in tracks:
+            found.setdefault((channel, net), []).append([y, None, None])
+        for channel, ports in channel_ports.items():
+            for net, x, _ in ports:
+                if (channel, net) not in found:
+                    raise SystemExit(f"{net} has a port in row {channel} but no track in its channel")
+        for (channel, net), spans in found.items():
+            spans.sort()
+            for index, span in enumerate(spans):
+                xs = [x for port_net, x, _ in channel_ports.get(channel, []) if port_net == net] if index == 0 else []
+                xs += spine_x.get(net, [])
+                if not xs:
+                    raise SystemExit(f"track of {net} at y = {span[0]} has nothing to join")
+                span[1], span[2] = min(xs), max(xs)
+        for p, n in PAIRS:
+            for channel in {c for c, _ in found}:
+                if (channel, p) in found and (channel, n) in found:
+                    a, b = found[(channel, p)][0], found[(channel, n)][0]
+                    a[1] = b[1] = min(a[1], b[1])
+                    a[2] = b[2] = max(a[2], b[2])
+        for (channel, net), spans in found.items():
+            if net != "vss":
+                continue
+            for span in spans:
+                for (other_channel, other), others in found.items():
+                    if other_channel == channel and other in GUARDED:
+                        for y, low, high in others:
+                            if abs(y - span[0]) < TRACK_PITCH + 1e-6:
+                                span[1], span[2] = min(span[1], low), max(span[2], high)
+
+        # tracks on one y must leave a pitch between their ends, and none may cross a piece
+        entries = sorted((y, low, high, net) for (_, net), spans in found.items() for y, low, high in spans)
+        for index, (y, low, high, net) in enumerate(entries):
+            self._clear_of_pieces(f"track of {net}", low, y - TRACK / 2, high, y + TRACK / 2)
+            for oy, olow, ohigh, other in entries[index + 1:]:
+                if oy - y >= TRACK_PITCH - 1e-6:
+                    break
+                if oy != y or olow < high + TRACK_PITCH - 1e-6:
+                    raise SystemExit(f"tracks of {net} and {other} collide at y = {y}")
+        return {key: [tuple(span) for span in spans] for key, spans in found.items()}
+
     @staticmethod
-    def _check_drops(channels):
+    def _check_drops(ports):
         """Drops of one channel must not touch, since each is a separate net until its track."""
-        for ports in channels:
-            drops = sorted((x, net) for net, x, _ in ports)
-            for (xa, na), (xb, nb) in zip(drops, drops[1:]):
-                if na != nb and xb - xa < STRAP + 0.5 - 1e-6:
-                    raise SystemExit(f"drops of {na} and {nb} too close at x = {xa}, {xb}")
+        drops = sorted((x, net) for net, x, _ in ports)
+        for (xa, na), (xb, nb) in zip(drops, drops[1:]):
+            if na != nb and xb - xa < STRAP + 0.5 - 1e-6:
+                raise SystemExit(f"drops of {na} and {nb} too close at x = {xa}, {xb}")
+
+
 CUT_COVER = {
     "Cont": (("Activ", "GatPoly"), ("Metal1",)),
     "Via1": (("Metal1",), ("Metal2",)),
@@ -891,12 +997,14 @@ def cmfb_sides(name, sizes, outp, outn, vcm, control):
     return grids
 
 
+
+
 def lowpass(prefix, inp, inn, outp, outn):
-    """Rows of the lowpass section (lagwell_lp) from the bottom: Cd, the sinks and the CMFB
-    diode, the tails, then the wells of both gm cells and the CMFB."""
+    """Pieces of the lowpass section (lagwell_lp): its Cd, the sinks with the CMFB diode, the
+    tails, and the wells of both gm cells and the CMFB."""
     gm1, gm2, cmfb = prefix + ".gm1", prefix + ".gm2", prefix + ".cmfb"
     control = prefix + ".cmctl"
-    cd = cap_piece(prefix + "_cd", CD_ROWS, outp, outn)
+    cd = cap_array(CD_ROWS, prefix + "_cd", exit="high")
 
     sinks = sink_mesh({
         "A": ("nbias", "vss", outp, prefix + ".sinkp"),
@@ -913,10 +1021,10 @@ def lowpass(prefix, inp, inn, outp, outn):
                         ("pbias", pair_nets(CMFB["tail"], "vdd", cmfb + ".tailn"))])
     pmos = Grid(prefix + "_tails", "p", "vdd", [tails, cmfb_tails])
 
-    wells = [gm_sides(gm1, GM, inp, inn, outp, outn),
-             gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn),
-             cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control)]
-    return {"caps": [cd], "nmos": [nmos], "pmos": [pmos], "wells": wells}
+    wells = (gm_sides(gm1, GM, inp, inn, outp, outn)
+             + gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
+             + cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control))
+    return [cd, nmos, pmos] + wells
 
 
 def allpass(prefix, inp, inn, outp, outn):
@@ -928,7 +1036,7 @@ def allpass(prefix, inp, inn, outp, outn):
     cmfb, output_cmfb = prefix + ".cmfb", prefix + ".ocmfb"
     corep, coren = prefix + ".corep", prefix + ".coren"
     control, output_control = prefix + ".cmctl", prefix + ".octl"
-    cd = cap_piece(prefix + "_cd", CD_ROWS, corep, coren)
+    cd = cap_array(CD_ROWS, prefix + "_cd", exit="high")
 
     # core sinks, output sinks and both loops' diodes
     sinks = sink_mesh({
@@ -961,101 +1069,268 @@ def allpass(prefix, inp, inn, outp, outn):
     core_tails = Grid(prefix + "_tails", "p", "vdd", [tails, dummy_tails, loop_tails])
     stage_tails = Grid(prefix + "_otails", "p", "vdd", [output_tails((gm3, gm5, gm4))])
 
-    wells = [gm_sides(gm1a, GM, inp, inn, corep, coren),
-             gm_sides(gm1b, GM, inp, inn, corep, coren),
-             gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren),
-             cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control),
-             gm_sides(dummya, GM, corep, coren, "vss", "vss"),
-             gm_sides(dummyb, GM, corep, coren, "vss", "vss")]
-    stage_wells = [gm_sides(gm3, GM_OUTPUT, corep, coren, outp, outn),
-                   gm_sides(gm5, GM_OUTPUT, inn, inp, outp, outn),
-                   gm_sides(gm4, GM_OUTPUT, outn, outp, outp, outn),
-                   cmfb_sides(output_cmfb, CMFB_OUTPUT, outp, outn, "vcm", output_control)]
-    return {"caps": [cd], "nmos": [core_sinks], "pmos": [core_tails], "wells": wells,
-            "stage": [[stage_sinks], [stage_tails]] + stage_wells}
+    wells = (gm_sides(gm1a, GM, inp, inn, corep, coren)
+             + gm_sides(gm1b, GM, inp, inn, corep, coren)
+             + gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren)
+             + cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control)
+             + gm_sides(dummya, GM, corep, coren, "vss", "vss")
+             + gm_sides(dummyb, GM, corep, coren, "vss", "vss")
+             + gm_sides(gm3, GM_OUTPUT, corep, coren, outp, outn)
+             + gm_sides(gm5, GM_OUTPUT, inn, inp, outp, outn)
+             + gm_sides(gm4, GM_OUTPUT, outn, outp, outp, outn)
+             + cmfb_sides(output_cmfb, CMFB_OUTPUT, outp, outn, "vcm", output_control))
+    return [cd, core_sinks, core_tails, stage_sinks, stage_tails] + wells
 
 
-def cluster_width(cluster):
-    return sum(piece.outline[2] - piece.outline[0] + PIECE_GAP for piece in cluster)
+PORTS = ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"]
 
 
-def fill_rows(floor, clusters, width):
-    """Clusters of pieces left to right in rows no wider than `width`. A cluster is never split,
-    so the wells of one gm cell keep their common centroid. The last row is returned unbuilt, as
-    [pieces, width used], for pack_rows to fill."""
-    row, used = [], 0.0
-    for cluster in clusters:
-        size = cluster_width(cluster)
-        if row and used + size > width:
-            floor.row(row)
-            row, used = [], 0.0
-        row += cluster
-        used += size
-    return [row, used]
+def core_pieces():
+    return lowpass("lp", "inp", "inn", "l0p", "l0n") + allpass("ap1", "l0p", "l0n", "l1p", "l1n")
 
 
-def pack_rows(floor, clusters, width, first=None):
-    """Clusters whose order does not matter, widest first, each into the first row with room,
-    starting with the row `first` that fill_rows left open."""
-    rows = [first] if first and first[0] else []
-    for cluster in sorted(clusters, key=cluster_width, reverse=True):
-        size = cluster_width(cluster)
-        row = next((row for row in rows if row[1] + size <= width), None)
-        if row is None:
-            row = [[], 0.0]
-            rows.append(row)
-        row[0].extend(cluster)
-        row[1] += size
-    for pieces, _ in rows:
-        floor.row(pieces)
+# FLOORPLAN-BEGIN
+# Floorplan, rows from the bottom: row (its channel lies above it), y of its lower edge, and each
+# piece with the x of its left edge
+ROWS = [
+    ("tails", 0.0, [
+        ("lp_tails", 0.0),
+        ("ap1_tails", 123.7),
+        ("ap1_otails", 334.01),
+    ]),
+    ("sinks", 181.92, [
+        ("lp_sinks", 0.0),
+        ("lp_cmfb_p", 82.13),
+        ("lp_cmfb_n", 104.26),
+        ("ap1_sinks", 126.39),
+        ("ap1_ocmfb_p", 199.64),
+        ("ap1_ocmfb_n", 221.77),
+        ("ap1_cmfb_p", 321.59),
+        ("ap1_cmfb_n", 343.72),
+        ("ap1_osinks", 365.85),
+    ]),
+    ("lowpass", 284.92, [
+        ("lp_gm1_pa", 0.0),
+        ("lp_gm1_na", 31.76),
+        ("lp_gm1_nb", 63.52),
+        ("lp_gm1_pb", 95.28),
+        ("ap1_gm5_pa", 127.04),
+        ("ap1_gm5_na", 153.85),
+        ("ap1_gm5_nb", 180.66),
+        ("ap1_gm5_pb", 207.47),
+        ("lp_gm2_pa", 409.36),
+        ("lp_gm2_na", 449.78),
+        ("lp_gm2_nb", 490.2),
+        ("lp_gm2_pb", 530.62),
+    ]),
+    ("core", 320.71, [
+        ("ap1_gm2_pa", 0.0),
+        ("ap1_gm2_na", 40.42),
+        ("ap1_gm2_nb", 80.84),
+        ("ap1_gm2_pb", 121.26),
+        ("ap1_gm1a_pa", 316.96),
+        ("ap1_gm1a_na", 348.72),
+        ("ap1_gm1a_nb", 380.48),
+        ("ap1_gm1a_pb", 412.24),
+        ("ap1_gm1b_pa", 444.0),
+        ("ap1_gm1b_na", 475.76),
+        ("ap1_gm1b_nb", 507.52),
+        ("ap1_gm1b_pb", 539.28),
+    ]),
+    ("load", 358.0, [
+        ("ap1_gm3_pa", 0.0),
+        ("ap1_gm3_na", 26.81),
+        ("ap1_gm3_nb", 53.62),
+        ("ap1_gm3_pb", 80.43),
+        ("ap1_gm4_pa", 107.24),
+        ("ap1_gm4_na", 134.05),
+        ("ap1_gm4_nb", 160.86),
+        ("ap1_gm4_pb", 187.67),
+        ("ap1_dummya_pa", 316.96),
+        ("ap1_dummya_na", 348.72),
+        ("ap1_dummya_nb", 380.48),
+        ("ap1_dummya_pb", 412.24),
+        ("ap1_dummyb_pa", 444.0),
+        ("ap1_dummyb_na", 475.76),
+        ("ap1_dummyb_nb", 507.52),
+        ("ap1_dummyb_pb", 539.28),
+    ]),
+]
 
+# Metal4 spines in the corridor, (x, net) from the left
+SPINES = [
+    (253.38, "lp.gm1.srcp"),
+    (254.88, "lp.gm1.srcn"),
+    (256.38, "ap1.gm2.srcp"),
+    (257.88, "ap1.gm2.srcn"),
+    (259.38, "lp.cmfb.tailp"),
+    (260.88, "lp.cmfb.tailn"),
+    (262.38, "ap1.ocmfb.tailp"),
+    (263.88, "ap1.ocmfb.tailn"),
+    (265.38, "vss"),
+    (266.88, "l0p"),
+    (268.38, "l0n"),
+    (269.88, "vss"),
+    (271.38, "vss"),
+    (272.88, "ap1.corep"),
+    (274.38, "ap1.coren"),
+    (275.88, "vss"),
+    (277.38, "l1p"),
+    (278.88, "l1n"),
+    (280.38, "ap1.gm3.srcp"),
+    (281.88, "ap1.gm3.srcn"),
+    (283.38, "ap1.cmfb.tailp"),
+    (284.88, "ap1.cmfb.tailn"),
+    (286.38, "ap1.gm4.srcp"),
+    (287.88, "ap1.gm4.srcn"),
+    (289.38, "ap1.gm5.srcp"),
+    (290.88, "ap1.gm5.srcn"),
+    (292.38, "ap1.gm1a.srcp"),
+    (293.88, "ap1.gm1a.srcn"),
+    (295.38, "ap1.dummya.srcp"),
+    (296.88, "ap1.dummya.srcn"),
+    (298.38, "lp.gm2.srcp"),
+    (299.88, "lp.gm2.srcn"),
+    (301.38, "ap1.gm1b.srcp"),
+    (302.88, "ap1.gm1b.srcn"),
+    (304.38, "ap1.dummyb.srcp"),
+    (305.88, "ap1.dummyb.srcn"),
+]
 
-def lowpass_cell():
-    floor = Floor("lagwell_lp", ["vdd", "vss", "inp", "inn", "outp", "outn", "pbias", "nbias", "vcm"])
-    parts = lowpass("lp", "inp", "inn", "outp", "outn")
-    for row in (parts["caps"], parts["nmos"], parts["pmos"], sum(parts["wells"], [])):
-        floor.row(row)
-    return floor.build()
+# Metal3 tracks: channel, y, net, from the bottom
+TRACKS = [
+    ("tails", 142.92, "vss"),
+    ("tails", 151.42, "vdd"),
+    ("tails", 152.92, "pbias"),
+    ("tails", 154.42, "ap1.gm3.srcp"),
+    ("tails", 154.42, "lp.gm1.srcp"),
+    ("tails", 155.92, "ap1.gm3.srcn"),
+    ("tails", 155.92, "lp.gm1.srcn"),
+    ("tails", 157.42, "ap1.gm4.srcp"),
+    ("tails", 157.42, "lp.cmfb.tailp"),
+    ("tails", 158.92, "ap1.gm4.srcn"),
+    ("tails", 158.92, "lp.cmfb.tailn"),
+    ("tails", 160.42, "ap1.gm2.srcp"),
+    ("tails", 160.42, "ap1.gm5.srcp"),
+    ("tails", 161.92, "ap1.gm2.srcn"),
+    ("tails", 161.92, "ap1.gm5.srcn"),
+    ("tails", 163.42, "ap1.dummyb.srcp"),
+    ("tails", 163.42, "ap1.gm4.tailp1"),
+    ("tails", 163.42, "lp.gm2.srcp"),
+    ("tails", 164.92, "ap1.dummyb.srcn"),
+    ("tails", 164.92, "ap1.gm4.tailn1"),
+    ("tails", 164.92, "lp.gm2.srcn"),
+    ("tails", 166.42, "ap1.gm1b.srcp"),
+    ("tails", 166.42, "ap1.gm5.tailp1"),
+    ("tails", 167.92, "ap1.gm1b.srcn"),
+    ("tails", 167.92, "ap1.gm5.tailn1"),
+    ("tails", 169.42, "ap1.gm1a.srcp"),
+    ("tails", 169.42, "ap1.gm3.tailp1"),
+    ("tails", 170.92, "ap1.gm1a.srcn"),
+    ("tails", 170.92, "ap1.gm3.tailn1"),
+    ("tails", 172.42, "ap1.ocmfb.tailp"),
+    ("tails", 173.92, "ap1.ocmfb.tailn"),
+    ("tails", 175.42, "ap1.cmfb.tailp"),
+    ("tails", 176.92, "ap1.cmfb.tailn"),
+    ("tails", 178.42, "ap1.dummya.srcp"),
+    ("tails", 179.92, "ap1.dummya.srcn"),
+    ("sinks", 258.92, "nbias"),
+    ("sinks", 260.42, "l1p"),
+    ("sinks", 260.42, "lp.cmctl"),
+    ("sinks", 261.92, "l1n"),
+    ("sinks", 263.42, "ap1.octl"),
+    ("sinks", 264.92, "vcm"),
+    ("sinks", 266.42, "ap1.cmctl"),
+    ("sinks", 267.92, "ap1.cmfb.tailp"),
+    ("sinks", 267.92, "lp.cmfb.tailp"),
+    ("sinks", 269.42, "ap1.cmfb.tailn"),
+    ("sinks", 269.42, "lp.cmfb.tailn"),
+    ("sinks", 270.92, "ap1.ocmfb.tailp"),
+    ("sinks", 272.42, "ap1.ocmfb.tailn"),
+    ("sinks", 273.92, "vss"),
+    ("sinks", 275.42, "l0p"),
+    ("sinks", 276.92, "l0n"),
+    ("sinks", 278.42, "vss"),
+    ("sinks", 279.92, "ap1.corep"),
+    ("sinks", 281.42, "ap1.coren"),
+    ("sinks", 282.92, "vss"),
+    ("lowpass", 303.71, "lp.gm1.srcp"),
+    ("lowpass", 303.71, "lp.gm2.srcp"),
+    ("lowpass", 305.21, "lp.gm1.srcn"),
+    ("lowpass", 305.21, "lp.gm2.srcn"),
+    ("lowpass", 306.71, "ap1.gm5.srcp"),
+    ("lowpass", 306.71, "inp"),
+    ("lowpass", 306.71, "lp.gm2.mid"),
+    ("lowpass", 308.21, "ap1.gm5.srcn"),
+    ("lowpass", 308.21, "inn"),
+    ("lowpass", 309.71, "l1p"),
+    ("lowpass", 309.71, "lp.gm1.mid"),
+    ("lowpass", 311.21, "l1n"),
+    ("lowpass", 312.71, "ap1.gm5.mid"),
+    ("lowpass", 314.21, "vss"),
+    ("lowpass", 315.71, "l0p"),
+    ("lowpass", 317.21, "l0n"),
+    ("lowpass", 318.71, "vss"),
+    ("core", 339.5, "ap1.gm1b.srcp"),
+    ("core", 339.5, "ap1.gm2.srcp"),
+    ("core", 341.0, "ap1.gm1b.srcn"),
+    ("core", 341.0, "ap1.gm2.srcn"),
+    ("core", 342.5, "ap1.gm1a.srcp"),
+    ("core", 342.5, "ap1.gm1b.mid"),
+    ("core", 342.5, "ap1.gm2.mid"),
+    ("core", 344.0, "ap1.gm1a.srcn"),
+    ("core", 345.5, "ap1.gm1a.mid"),
+    ("core", 347.0, "vss"),
+    ("core", 348.5, "l0p"),
+    ("core", 350.0, "l0n"),
+    ("core", 351.5, "vss"),
+    ("core", 353.0, "ap1.corep"),
+    ("core", 354.5, "ap1.coren"),
+    ("core", 356.0, "vss"),
+    ("load", 376.33, "ap1.dummyb.srcp"),
+    ("load", 376.33, "ap1.gm3.srcp"),
+    ("load", 377.83, "ap1.dummyb.srcn"),
+    ("load", 377.83, "ap1.gm3.srcn"),
+    ("load", 379.33, "ap1.dummya.srcp"),
+    ("load", 379.33, "ap1.dummyb.mid"),
+    ("load", 379.33, "l1p"),
+    ("load", 380.83, "ap1.dummya.srcn"),
+    ("load", 380.83, "l1n"),
+    ("load", 382.33, "ap1.dummya.mid"),
+    ("load", 382.33, "ap1.gm3.mid"),
+    ("load", 382.33, "ap1.gm4.srcp"),
+    ("load", 383.83, "ap1.gm4.srcn"),
+    ("load", 385.33, "ap1.gm4.mid"),
+    ("load", 386.83, "vss"),
+    ("load", 388.33, "ap1.corep"),
+    ("load", 389.83, "ap1.coren"),
+    ("load", 391.33, "vss"),
+]
 
+# Cd arrays over the tails: array, x, y, P net, N net, y of the P and N straps
+CAPS = [
+    ("lp_cd", 17.22, 4.0, "l0p", "l0n", 148.92, 144.92),
+    ("ap1_cd", 277.98, 4.0, "ap1.corep", "ap1.coren", 144.92, 148.92),
+]
 
-CAP_Y = 10.0                # both Cd arrays over the lowest rows, which use no metal above Metal4
-CAP_GAP = 10.0
+# vss-tied Metal4 over the whole tails row, under the Cd arrays
+SHIELDS = [
+    (0.0, 0.0, 569.44, 143.22),
+]
+# FLOORPLAN-END
 
 
 def core_cell():
-    """The core at the row width, from 300 um up, that gives the smallest area."""
-    lp = lowpass("lp", "inp", "inn", "l0p", "l0n")
-    ap = allpass("ap1", "l0p", "l0n", "l1p", "l1n")
-    # the tall tail grids first, under the Cd arrays, then the output stage's sinks beside the
-    # other sinks and its wells next to them to keep the wide-band output nodes short, then the
-    # integrating nodes' wells packed into as few rows as the width allows
-    stage_sinks, stage_tails = ap["stage"][:2]
-    clusters = [ap["pmos"], stage_tails, lp["pmos"], stage_sinks, lp["nmos"], ap["nmos"]] + ap["stage"][2:]
-    wells = ap["wells"] + lp["wells"]
-    arrays = [cap_array(CD_ROWS, "lp_cd", exit="split"), cap_array(CD_ROWS, "ap1_cd", exit="split")]
-    (x0, y0), (x1, y1) = arrays[0].cell.bounding_box()
-    step = snap(y1 - y0 + CAP_GAP)
-    best = None
-    for width in range(300, 640, 2):
-        floor = Floor("lagwell_core", ["vdd", "vss", "inp", "inn", "l0p", "l0n", "l1p", "l1n", "pbias", "nbias", "vcm"])
-        pack_rows(floor, wells, width, fill_rows(floor, clusters, width))
-        floor.overlay(arrays[0], 10.0 - x0, CAP_Y - y0, "l0p", "l0n")
-        floor.overlay(arrays[1], 10.0 - x0, CAP_Y - y0 + step, "ap1.corep", "ap1.coren")
-        floor.build()
-        (bx0, by0), (bx1, by1) = floor.cell.bounding_box()
-        area = (bx1 - bx0) * (by1 - by0)
-        if best is None or area < best[0]:
-            best = (area, floor)
-    return best[1]
+    floor = Floor("lagwell_core", PORTS, core_pieces())
+    return floor.build(ROWS, SPINES, TRACKS, CAPS, SHIELDS)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/core_gds")
-    parser.add_argument("--cell", default="lagwell_core", choices=["lagwell_lp", "lagwell_core"])
     args = parser.parse_args(argv)
     os.makedirs(args.folder, exist_ok=True)
-    floor = lowpass_cell() if args.cell == "lagwell_lp" else core_cell()
+    floor = core_cell()
     missing = uncovered_cuts(floor.cell)
     if missing:
         raise SystemExit(f"{floor.cell.name}: {len(missing)} cuts without metal, first {missing[0]}")
