@@ -637,26 +637,19 @@ def output_tails(stages):
 
 # Assembly
 
-TRACK_PITCH = 1.5
+TRACK_PITCH = 1.2
 TRACK = 0.6                 # Metal3 tracks and Metal4 spines, as wide as their via landings
 PIECE_GAP = 1.6             # with the 1 um outline margins, NW.b1 between wells of different nets
 TRACK_ABOVE_ROW = 2.5       # lowest track above the straps' ends
-ROW_ABOVE_TRACK = 2.0       # next row's outline above the highest track
 STRAP_WIDTH = 2.0           # TopMetal2 straps from the Cd bars to their spines (TM2.a)
 SHIELD_SPACE = 0.6          # wide Metal4 to other Metal4
-SHIELD_STRIP = 25.0         # Slt.c: no Metal4 plate wider than 30 um without slits
-
-# differential pairs take one span in every channel they share, and the integrating nodes'
-# vss neighbours reach at least as far as they do
-PAIRS = [("l0p", "l0n"), ("ap1.corep", "ap1.coren"), ("l1p", "l1n"), ("inp", "inn")]
-GUARDED = {"l0p", "l0n", "ap1.corep", "ap1.coren"}
-
+SHIELD_STRIP = 22.0         # Slt.c: no Metal4 plate wider than 30 um without slits
 
 class Floor:
     """The core as the floorplan table draws it. Every port of a row drops on Metal2 to its net's
-    Metal3 track in the channel above the row, the tracks of a net meet on its Metal4 spine, and
+    Metal3 track in the channel above the row, the tracks of a net meet on its Metal4 spines, and
     the Cd arrays' bars come down to their spines through TopMetal2 straps. Nothing is placed here
-    that the table does not give; the checks only refuse a table whose parts collide."""
+    that the table does not give; the checks only refuse a table whose parts collide or float."""
 
     def __init__(self, name, ports, pieces):
         self.cell = gdstk.Cell(name)
@@ -671,26 +664,34 @@ class Floor:
         spine_x = {}
         for x, net in spines:
             spine_x.setdefault(net, []).append(x)
-        track_of = self._tracks(tracks, channel_ports, spine_x)
+        track_of = self._tracks(tracks)
+        joined = set()
 
-        # drops from the ports to the lowest track of their net in the channel above
+        # drops from the ports to the lowest track of their net that passes over them
         for channel, ports in channel_ports.items():
             self._check_drops(ports)
             for net, x, y in ports:
-                track_y = track_of[(channel, net)][0][0]
+                under = [track_y for track_y, low, high in track_of.get((channel, net), []) if low <= x <= high]
+                if not under:
+                    raise SystemExit(f"{net} has a port in row {channel} at x = {x} but no track over it")
+                track_y = min(under)
                 if track_y < y + TRACK_ABOVE_ROW - 1e-6:
                     raise SystemExit(f"track of {net} in channel {channel} lies below its port")
                 wire(cell, "Metal2", x, y, x, track_y, STRAP)
                 via(cell, "Metal2", x, track_y, TRACK, TRACK)
+                joined.add((channel, net, track_y))
 
-        # tracks, with a Via3 onto the spine of their net
+        # tracks, with a Via3 onto every spine of their net that they cross
         reach = {}
         for (channel, net), spans in track_of.items():
             for y, low, high in spans:
                 wire(cell, "Metal3", low, y, high, y, TRACK)
-                for x in spine_x.get(net, []):
+                crossed = [x for x in spine_x.get(net, []) if low <= x <= high]
+                for x in crossed:
                     via(cell, "Metal3", x, y, TRACK, TRACK)
                     reach.setdefault((net, x), []).append(y)
+                if not crossed and (channel, net, y) not in joined:
+                    raise SystemExit(f"track of {net} at y = {y} meets no port and no spine")
                 if net not in spine_x and net in self.top_ports:
                     pin(cell, "Metal3", net, low - 0.3, y - 0.3, low + 0.3, y + 0.3)
 
@@ -764,10 +765,21 @@ class Floor:
         cell = self.cell
         count = math.ceil((x1 - x0 + SHIELD_SPACE) / (SHIELD_STRIP + SHIELD_SPACE))
         width = snap((x1 - x0 - (count - 1) * SHIELD_SPACE) / count)
+        # a gap under a vss spine would leave a notch, so such a gap moves left
+        edges = [x0]
+        for k in range(1, count):
+            start = snap(x0 + k * (width + SHIELD_SPACE) - SHIELD_SPACE)
+            for _, step in sorted(((abs(step), step) for step in range(-20, 21))):
+                gap = snap(start + 0.5 * step)
+                if not any(gap - 1.5 < spine < gap + SHIELD_SPACE + 1.5 for spine in vss_spines):
+                    break
+            else:
+                raise SystemExit(f"no room for a shield gap near x = {start}")
+            edges.append(gap)
         ties = 0
         for k in range(count):
-            left = snap(x0 + k * (width + SHIELD_SPACE))
-            right = snap(x1) if k == count - 1 else snap(left + width)
+            left = snap(edges[k] + (SHIELD_SPACE if k else 0))
+            right = snap(x1) if k == count - 1 else edges[k + 1]
             rect(cell, "Metal4", left, y0, right, y1)
             for y, low, high in vss_tracks:
                 if y0 + TRACK / 2 <= y <= y1 - TRACK / 2 and low < right and high > left:
@@ -821,42 +833,14 @@ class Floor:
             if x0 < bx1 and x1 > bx0 and y0 < by1 and y1 > by0 and name != what:
                 raise SystemExit(f"{what} overlaps {name}")
 
-    def _tracks(self, tracks, channel_ports, spine_x):
-        """{(channel, net): [(y, low, high), ...] from the lowest}: the table's tracks, each spanning
-        its drops (which land on a net's lowest track in the channel) and its spine. Pairs share their
-        span, and a vss track beside an integrating node covers it."""
+    def _tracks(self, tracks):
+        """{(channel, net): [(y, x0, x1), ...]} from the table, refusing tracks that touch each other
+        or a piece."""
         found = {}
-        for channel, y, net in tracks:
-            found.setdefault((channel, net), []).append([y, None, None])
-        for channel, ports in channel_ports.items():
-            for net, x, _ in ports:
-                if (channel, net) not in found:
-                    raise SystemExit(f"{net} has a port in row {channel} but no track in its channel")
-        for (channel, net), spans in found.items():
-            spans.sort()
-            for index, span in enumerate(spans):
-                xs = [x for port_net, x, _ in channel_ports.get(channel, []) if port_net == net] if index == 0 else []
-                xs += spine_x.get(net, [])
-                if not xs:
-                    raise SystemExit(f"track of {net} at y = {span[0]} has nothing to join")
-                span[1], span[2] = min(xs), max(xs)
-        for p, n in PAIRS:
-            for channel in {c for c, _ in found}:
-                if (channel, p) in found and (channel, n) in found:
-                    a, b = found[(channel, p)][0], found[(channel, n)][0]
-                    a[1] = b[1] = min(a[1], b[1])
-                    a[2] = b[2] = max(a[2], b[2])
-        for (channel, net), spans in found.items():
-            if net != "vss":
-                continue
-            for span in spans:
-                for (other_channel, other), others in found.items():
-                    if other_channel == channel and other in GUARDED:
-                        for y, low, high in others:
-                            if abs(y - span[0]) < TRACK_PITCH + 1e-6:
-                                span[1], span[2] = min(span[1], low), max(span[2], high)
-
-        # tracks on one y must leave a pitch between their ends, and none may cross a piece
+        for channel, y, net, low, high in tracks:
+            if high < low:
+                raise SystemExit(f"track of {net} at y = {y} runs backwards")
+            found.setdefault((channel, net), []).append((y, low, high))
         entries = sorted((y, low, high, net) for (_, net), spans in found.items() for y, low, high in spans)
         for index, (y, low, high, net) in enumerate(entries):
             self._clear_of_pieces(f"track of {net}", low, y - TRACK / 2, high, y + TRACK / 2)
@@ -865,7 +849,7 @@ class Floor:
                     break
                 if oy != y or olow < high + TRACK_PITCH - 1e-6:
                     raise SystemExit(f"tracks of {net} and {other} collide at y = {y}")
-        return {key: [tuple(span) for span in spans] for key, spans in found.items()}
+        return found
 
     @staticmethod
     def _check_drops(ports):
@@ -1098,36 +1082,36 @@ ROWS = [
         ("ap1_tails", 123.7),
         ("ap1_otails", 334.01),
     ]),
-    ("sinks", 181.92, [
-        ("lp_sinks", 0.0),
-        ("lp_cmfb_p", 82.13),
-        ("lp_cmfb_n", 104.26),
-        ("ap1_sinks", 126.39),
-        ("ap1_ocmfb_p", 199.64),
-        ("ap1_ocmfb_n", 221.77),
-        ("ap1_cmfb_p", 321.59),
-        ("ap1_cmfb_n", 343.72),
-        ("ap1_osinks", 365.85),
+    ("sinks", 200.22, [
+        ("ap1_ocmfb_p", 0.0),
+        ("ap1_ocmfb_n", 22.13),
+        ("ap1_osinks", 44.26),
+        ("lp_sinks", 316.96),
+        ("lp_cmfb_p", 399.09),
+        ("lp_cmfb_n", 421.22),
+        ("ap1_sinks", 443.35),
+        ("ap1_cmfb_p", 516.6),
+        ("ap1_cmfb_n", 538.73),
     ]),
-    ("lowpass", 284.92, [
-        ("lp_gm1_pa", 0.0),
-        ("lp_gm1_na", 31.76),
-        ("lp_gm1_nb", 63.52),
-        ("lp_gm1_pb", 95.28),
-        ("ap1_gm5_pa", 127.04),
-        ("ap1_gm5_na", 153.85),
-        ("ap1_gm5_nb", 180.66),
-        ("ap1_gm5_pb", 207.47),
-        ("lp_gm2_pa", 409.36),
-        ("lp_gm2_na", 449.78),
-        ("lp_gm2_nb", 490.2),
-        ("lp_gm2_pb", 530.62),
+    ("lowpass", 303.22, [
+        ("lp_gm1_pa", 15.17),
+        ("lp_gm1_na", 46.93),
+        ("lp_gm1_nb", 78.69),
+        ("lp_gm1_pb", 110.45),
+        ("ap1_gm5_pa", 142.21),
+        ("ap1_gm5_na", 169.02),
+        ("ap1_gm5_nb", 195.83),
+        ("ap1_gm5_pb", 222.64),
+        ("lp_gm2_pa", 316.96),
+        ("lp_gm2_na", 357.38),
+        ("lp_gm2_nb", 397.8),
+        ("lp_gm2_pb", 438.22),
     ]),
-    ("core", 320.71, [
-        ("ap1_gm2_pa", 0.0),
-        ("ap1_gm2_na", 40.42),
-        ("ap1_gm2_nb", 80.84),
-        ("ap1_gm2_pb", 121.26),
+    ("core", 349.21, [
+        ("ap1_gm2_pa", 87.77),
+        ("ap1_gm2_na", 128.19),
+        ("ap1_gm2_nb", 168.61),
+        ("ap1_gm2_pb", 209.03),
         ("ap1_gm1a_pa", 316.96),
         ("ap1_gm1a_na", 348.72),
         ("ap1_gm1a_nb", 380.48),
@@ -1137,15 +1121,15 @@ ROWS = [
         ("ap1_gm1b_nb", 507.52),
         ("ap1_gm1b_pb", 539.28),
     ]),
-    ("load", 358.0, [
-        ("ap1_gm3_pa", 0.0),
-        ("ap1_gm3_na", 26.81),
-        ("ap1_gm3_nb", 53.62),
-        ("ap1_gm3_pb", 80.43),
-        ("ap1_gm4_pa", 107.24),
-        ("ap1_gm4_na", 134.05),
-        ("ap1_gm4_nb", 160.86),
-        ("ap1_gm4_pb", 187.67),
+    ("load", 386.8, [
+        ("ap1_gm4_pa", 34.97),
+        ("ap1_gm4_na", 61.78),
+        ("ap1_gm4_nb", 88.59),
+        ("ap1_gm4_pb", 115.4),
+        ("ap1_gm3_pa", 142.21),
+        ("ap1_gm3_na", 169.02),
+        ("ap1_gm3_nb", 195.83),
+        ("ap1_gm3_pb", 222.64),
         ("ap1_dummya_pa", 316.96),
         ("ap1_dummya_na", 348.72),
         ("ap1_dummya_nb", 380.48),
@@ -1159,158 +1143,211 @@ ROWS = [
 
 # Metal4 spines in the corridor, (x, net) from the left
 SPINES = [
-    (253.38, "lp.gm1.srcp"),
-    (254.88, "lp.gm1.srcn"),
-    (256.38, "ap1.gm2.srcp"),
-    (257.88, "ap1.gm2.srcn"),
-    (259.38, "lp.cmfb.tailp"),
-    (260.88, "lp.cmfb.tailn"),
-    (262.38, "ap1.ocmfb.tailp"),
-    (263.88, "ap1.ocmfb.tailn"),
-    (265.38, "vss"),
-    (266.88, "l0p"),
-    (268.38, "l0n"),
-    (269.88, "vss"),
-    (271.38, "vss"),
-    (272.88, "ap1.corep"),
-    (274.38, "ap1.coren"),
-    (275.88, "vss"),
-    (277.38, "l1p"),
-    (278.88, "l1n"),
-    (280.38, "ap1.gm3.srcp"),
-    (281.88, "ap1.gm3.srcn"),
-    (283.38, "ap1.cmfb.tailp"),
-    (284.88, "ap1.cmfb.tailn"),
-    (286.38, "ap1.gm4.srcp"),
-    (287.88, "ap1.gm4.srcn"),
-    (289.38, "ap1.gm5.srcp"),
-    (290.88, "ap1.gm5.srcn"),
-    (292.38, "ap1.gm1a.srcp"),
-    (293.88, "ap1.gm1a.srcn"),
-    (295.38, "ap1.dummya.srcp"),
-    (296.88, "ap1.dummya.srcn"),
-    (298.38, "lp.gm2.srcp"),
-    (299.88, "lp.gm2.srcn"),
-    (301.38, "ap1.gm1b.srcp"),
-    (302.88, "ap1.gm1b.srcn"),
-    (304.38, "ap1.dummyb.srcp"),
-    (305.88, "ap1.dummyb.srcn"),
+    (257.805, "vss"),
+    (259.005, "lp.gm1.srcp"),
+    (260.205, "lp.gm1.srcn"),
+    (261.405, "ap1.ocmfb.tailp"),
+    (262.605, "ap1.ocmfb.tailn"),
+    (263.805, "vss"),
+    (265.005, "l1p"),
+    (267.405, "l1n"),
+    (268.605, "vss"),
+    (269.805, "ap1.gm2.srcp"),
+    (271.005, "ap1.gm2.srcn"),
+    (272.205, "vss"),
+    (273.405, "l0p"),
+    (274.605, "l0n"),
+    (275.805, "vss"),
+    (277.005, "vss"),
+    (278.205, "vss"),
+    (279.405, "ap1.corep"),
+    (280.605, "ap1.coren"),
+    (281.805, "vss"),
+    (283.005, "lp.cmfb.tailp"),
+    (284.205, "lp.cmfb.tailn"),
+    (285.405, "ap1.gm4.srcp"),
+    (286.605, "ap1.gm4.srcn"),
+    (287.805, "lp.gm2.srcp"),
+    (289.005, "lp.gm2.srcn"),
+    (290.205, "ap1.gm1a.srcp"),
+    (291.405, "ap1.gm1a.srcn"),
+    (292.605, "ap1.gm5.srcp"),
+    (293.805, "ap1.gm5.srcn"),
+    (295.005, "ap1.gm3.srcp"),
+    (296.205, "ap1.gm3.srcn"),
+    (297.405, "ap1.dummya.srcp"),
+    (298.605, "ap1.dummya.srcn"),
+    (299.805, "ap1.cmfb.tailp"),
+    (301.005, "ap1.cmfb.tailn"),
+    (302.205, "ap1.gm1b.srcp"),
+    (303.405, "ap1.gm1b.srcn"),
+    (304.605, "ap1.dummyb.srcp"),
+    (305.805, "ap1.dummyb.srcn"),
+    (307.005, "vss"),
 ]
 
-# Metal3 tracks: channel, y, net, from the bottom
+# Metal3 tracks: channel, y, net, x of both ends, from the bottom
 TRACKS = [
-    ("tails", 142.92, "vss"),
-    ("tails", 151.42, "vdd"),
-    ("tails", 152.92, "pbias"),
-    ("tails", 154.42, "ap1.gm3.srcp"),
-    ("tails", 154.42, "lp.gm1.srcp"),
-    ("tails", 155.92, "ap1.gm3.srcn"),
-    ("tails", 155.92, "lp.gm1.srcn"),
-    ("tails", 157.42, "ap1.gm4.srcp"),
-    ("tails", 157.42, "lp.cmfb.tailp"),
-    ("tails", 158.92, "ap1.gm4.srcn"),
-    ("tails", 158.92, "lp.cmfb.tailn"),
-    ("tails", 160.42, "ap1.gm2.srcp"),
-    ("tails", 160.42, "ap1.gm5.srcp"),
-    ("tails", 161.92, "ap1.gm2.srcn"),
-    ("tails", 161.92, "ap1.gm5.srcn"),
-    ("tails", 163.42, "ap1.dummyb.srcp"),
-    ("tails", 163.42, "ap1.gm4.tailp1"),
-    ("tails", 163.42, "lp.gm2.srcp"),
-    ("tails", 164.92, "ap1.dummyb.srcn"),
-    ("tails", 164.92, "ap1.gm4.tailn1"),
-    ("tails", 164.92, "lp.gm2.srcn"),
-    ("tails", 166.42, "ap1.gm1b.srcp"),
-    ("tails", 166.42, "ap1.gm5.tailp1"),
-    ("tails", 167.92, "ap1.gm1b.srcn"),
-    ("tails", 167.92, "ap1.gm5.tailn1"),
-    ("tails", 169.42, "ap1.gm1a.srcp"),
-    ("tails", 169.42, "ap1.gm3.tailp1"),
-    ("tails", 170.92, "ap1.gm1a.srcn"),
-    ("tails", 170.92, "ap1.gm3.tailn1"),
-    ("tails", 172.42, "ap1.ocmfb.tailp"),
-    ("tails", 173.92, "ap1.ocmfb.tailn"),
-    ("tails", 175.42, "ap1.cmfb.tailp"),
-    ("tails", 176.92, "ap1.cmfb.tailn"),
-    ("tails", 178.42, "ap1.dummya.srcp"),
-    ("tails", 179.92, "ap1.dummya.srcn"),
-    ("sinks", 258.92, "nbias"),
-    ("sinks", 260.42, "l1p"),
-    ("sinks", 260.42, "lp.cmctl"),
-    ("sinks", 261.92, "l1n"),
-    ("sinks", 263.42, "ap1.octl"),
-    ("sinks", 264.92, "vcm"),
-    ("sinks", 266.42, "ap1.cmctl"),
-    ("sinks", 267.92, "ap1.cmfb.tailp"),
-    ("sinks", 267.92, "lp.cmfb.tailp"),
-    ("sinks", 269.42, "ap1.cmfb.tailn"),
-    ("sinks", 269.42, "lp.cmfb.tailn"),
-    ("sinks", 270.92, "ap1.ocmfb.tailp"),
-    ("sinks", 272.42, "ap1.ocmfb.tailn"),
-    ("sinks", 273.92, "vss"),
-    ("sinks", 275.42, "l0p"),
-    ("sinks", 276.92, "l0n"),
-    ("sinks", 278.42, "vss"),
-    ("sinks", 279.92, "ap1.corep"),
-    ("sinks", 281.42, "ap1.coren"),
-    ("sinks", 282.92, "vss"),
-    ("lowpass", 303.71, "lp.gm1.srcp"),
-    ("lowpass", 303.71, "lp.gm2.srcp"),
-    ("lowpass", 305.21, "lp.gm1.srcn"),
-    ("lowpass", 305.21, "lp.gm2.srcn"),
-    ("lowpass", 306.71, "ap1.gm5.srcp"),
-    ("lowpass", 306.71, "inp"),
-    ("lowpass", 306.71, "lp.gm2.mid"),
-    ("lowpass", 308.21, "ap1.gm5.srcn"),
-    ("lowpass", 308.21, "inn"),
-    ("lowpass", 309.71, "l1p"),
-    ("lowpass", 309.71, "lp.gm1.mid"),
-    ("lowpass", 311.21, "l1n"),
-    ("lowpass", 312.71, "ap1.gm5.mid"),
-    ("lowpass", 314.21, "vss"),
-    ("lowpass", 315.71, "l0p"),
-    ("lowpass", 317.21, "l0n"),
-    ("lowpass", 318.71, "vss"),
-    ("core", 339.5, "ap1.gm1b.srcp"),
-    ("core", 339.5, "ap1.gm2.srcp"),
-    ("core", 341.0, "ap1.gm1b.srcn"),
-    ("core", 341.0, "ap1.gm2.srcn"),
-    ("core", 342.5, "ap1.gm1a.srcp"),
-    ("core", 342.5, "ap1.gm1b.mid"),
-    ("core", 342.5, "ap1.gm2.mid"),
-    ("core", 344.0, "ap1.gm1a.srcn"),
-    ("core", 345.5, "ap1.gm1a.mid"),
-    ("core", 347.0, "vss"),
-    ("core", 348.5, "l0p"),
-    ("core", 350.0, "l0n"),
-    ("core", 351.5, "vss"),
-    ("core", 353.0, "ap1.corep"),
-    ("core", 354.5, "ap1.coren"),
-    ("core", 356.0, "vss"),
-    ("load", 376.33, "ap1.dummyb.srcp"),
-    ("load", 376.33, "ap1.gm3.srcp"),
-    ("load", 377.83, "ap1.dummyb.srcn"),
-    ("load", 377.83, "ap1.gm3.srcn"),
-    ("load", 379.33, "ap1.dummya.srcp"),
-    ("load", 379.33, "ap1.dummyb.mid"),
-    ("load", 379.33, "l1p"),
-    ("load", 380.83, "ap1.dummya.srcn"),
-    ("load", 380.83, "l1n"),
-    ("load", 382.33, "ap1.dummya.mid"),
-    ("load", 382.33, "ap1.gm3.mid"),
-    ("load", 382.33, "ap1.gm4.srcp"),
-    ("load", 383.83, "ap1.gm4.srcn"),
-    ("load", 385.33, "ap1.gm4.mid"),
-    ("load", 386.83, "vss"),
-    ("load", 388.33, "ap1.corep"),
-    ("load", 389.83, "ap1.coren"),
-    ("load", 391.33, "vss"),
+    ("tails", 142.92, "vss", 0.0, 569.44),
+    ("tails", 151.42, "vdd", 1.3, 566.79),
+    ("tails", 152.62, "pbias", 2.65, 336.66),
+    ("tails", 153.82, "vss", 87.34, 260.205),
+    ("tails", 153.82, "vss", 285.405, 556.41),
+    ("tails", 155.02, "ap1.gm4.srcp", 285.405, 556.41),
+    ("tails", 155.02, "lp.gm1.srcp", 87.34, 260.205),
+    ("tails", 156.22, "ap1.gm4.srcn", 285.405, 556.41),
+    ("tails", 156.22, "lp.gm1.srcn", 87.34, 260.205),
+    ("tails", 157.42, "vss", 87.34, 271.005),
+    ("tails", 157.42, "vss", 285.405, 556.41),
+    ("tails", 158.62, "ap1.gm2.srcp", 209.54, 271.005),
+    ("tails", 158.62, "ap1.gm5.srcp", 292.605, 554.91),
+    ("tails", 159.82, "ap1.gm2.srcn", 209.54, 271.005),
+    ("tails", 159.82, "ap1.gm5.srcn", 292.605, 554.91),
+    ("tails", 161.02, "vss", 209.54, 271.005),
+    ("tails", 161.02, "vss", 292.605, 554.91),
+    ("tails", 162.22, "ap1.gm3.srcp", 295.005, 553.41),
+    ("tails", 163.42, "ap1.gm3.srcn", 295.005, 553.41),
+    ("tails", 164.62, "vss", 295.005, 565.29),
+    ("tails", 165.82, "ap1.gm4.tailp1", 307.005, 565.29),
+    ("tails", 167.02, "ap1.gm4.tailn1", 307.005, 565.29),
+    ("tails", 168.22, "vss", 307.005, 565.29),
+    ("tails", 169.42, "ap1.gm5.tailp1", 307.005, 563.79),
+    ("tails", 170.62, "ap1.gm5.tailn1", 307.005, 563.79),
+    ("tails", 171.82, "vss", 307.005, 563.79),
+    ("tails", 173.02, "ap1.gm3.tailp1", 307.005, 562.29),
+    ("tails", 174.22, "ap1.gm3.tailn1", 307.005, 562.29),
+    ("tails", 175.42, "vss", 299.805, 562.29),
+    ("tails", 176.62, "ap1.cmfb.tailp", 299.805, 326.76),
+    ("tails", 177.82, "ap1.cmfb.tailn", 299.805, 326.76),
+    ("tails", 179.02, "vss", 297.405, 326.76),
+    ("tails", 180.22, "ap1.dummya.srcp", 297.405, 307.005),
+    ("tails", 180.22, "vss", 85.84, 289.005),
+    ("tails", 181.42, "ap1.dummya.srcn", 297.405, 307.005),
+    ("tails", 181.42, "lp.gm2.srcp", 85.84, 289.005),
+    ("tails", 182.62, "lp.gm2.srcn", 85.84, 289.005),
+    ("tails", 182.62, "vss", 297.405, 308.23),
+    ("tails", 183.82, "ap1.dummyb.srcp", 303.73, 308.23),
+    ("tails", 183.82, "vss", 85.84, 289.005),
+    ("tails", 185.02, "ap1.dummyb.srcn", 303.73, 308.23),
+    ("tails", 185.02, "lp.cmfb.tailp", 107.37, 284.205),
+    ("tails", 186.22, "lp.cmfb.tailn", 107.37, 284.205),
+    ("tails", 186.22, "vss", 303.73, 308.23),
+    ("tails", 187.42, "vss", 107.37, 303.405),
+    ("tails", 188.62, "ap1.gm1b.srcp", 208.04, 303.405),
+    ("tails", 189.82, "ap1.gm1b.srcn", 208.04, 303.405),
+    ("tails", 191.02, "vss", 208.04, 303.405),
+    ("tails", 192.22, "ap1.gm1a.srcp", 211.04, 291.405),
+    ("tails", 193.42, "ap1.gm1a.srcn", 211.04, 291.405),
+    ("tails", 194.62, "vss", 211.04, 328.26),
+    ("tails", 195.82, "ap1.ocmfb.tailp", 261.405, 328.26),
+    ("tails", 197.02, "ap1.ocmfb.tailn", 261.405, 328.26),
+    ("tails", 198.22, "vss", 261.405, 328.26),
+    ("sinks", 277.22, "vcm", 2.65, 541.38),
+    ("sinks", 278.42, "vss", 17.68, 556.41),
+    ("sinks", 279.62, "ap1.octl", 16.18, 510.85),
+    ("sinks", 280.82, "nbias", 46.91, 447.5),
+    ("sinks", 282.02, "ap1.cmctl", 446.0, 554.91),
+    ("sinks", 282.02, "lp.cmctl", 319.61, 437.4),
+    ("sinks", 282.02, "vss", 4.15, 267.405),
+    ("sinks", 283.22, "vss", 299.805, 546.03),
+    ("sinks", 284.42, "ap1.cmfb.tailp", 299.805, 546.03),
+    ("sinks", 284.42, "l1p", 4.15, 267.405),
+    ("sinks", 285.62, "ap1.cmfb.tailn", 299.805, 546.03),
+    ("sinks", 286.82, "l1n", 4.15, 267.405),
+    ("sinks", 286.82, "vss", 283.005, 546.03),
+    ("sinks", 288.02, "lp.cmfb.tailp", 283.005, 428.52),
+    ("sinks", 289.22, "lp.cmfb.tailn", 283.005, 428.52),
+    ("sinks", 289.22, "vss", 1.3, 267.405),
+    ("sinks", 290.42, "ap1.ocmfb.tailp", 1.3, 262.605),
+    ("sinks", 290.42, "vss", 283.005, 428.52),
+    ("sinks", 291.62, "ap1.ocmfb.tailn", 1.3, 262.605),
+    ("sinks", 292.82, "vss", 1.3, 262.605),
+    ("sinks", 294.02, "vss", 273.405, 542.88),
+    ("sinks", 295.22, "l0p", 273.405, 542.88),
+    ("sinks", 296.42, "l0n", 273.405, 542.88),
+    ("sinks", 297.62, "vss", 273.405, 542.88),
+    ("sinks", 298.82, "ap1.corep", 273.405, 542.88),
+    ("sinks", 300.02, "ap1.coren", 273.405, 542.88),
+    ("sinks", 301.22, "vss", 273.405, 542.88),
+    ("lowpass", 322.01, "ap1.gm5.mid", 164.57, 245.0),
+    ("lowpass", 322.01, "lp.gm1.mid", 42.48, 137.76),
+    ("lowpass", 322.01, "lp.gm2.mid", 352.93, 474.19),
+    ("lowpass", 323.21, "vss", 16.47, 260.205),
+    ("lowpass", 323.21, "vss", 287.805, 461.2),
+    ("lowpass", 324.41, "lp.gm1.srcp", 16.47, 260.205),
+    ("lowpass", 324.41, "lp.gm2.srcp", 287.805, 461.2),
+    ("lowpass", 325.61, "lp.gm1.srcn", 16.47, 260.205),
+    ("lowpass", 325.61, "lp.gm2.srcn", 287.805, 461.2),
+    ("lowpass", 326.81, "vss", 16.47, 260.205),
+    ("lowpass", 326.81, "vss", 287.805, 461.2),
+    ("lowpass", 328.01, "inp", 17.82, 257.805),
+    ("lowpass", 329.21, "inn", 17.82, 257.805),
+    ("lowpass", 330.41, "vss", 17.82, 267.405),
+    ("lowpass", 332.81, "l1p", 153.39, 267.405),
+    ("lowpass", 335.21, "l1n", 153.39, 267.405),
+    ("lowpass", 337.61, "vss", 153.39, 267.405),
+    ("lowpass", 338.81, "vss", 143.51, 293.805),
+    ("lowpass", 340.01, "ap1.gm5.srcp", 143.51, 293.805),
+    ("lowpass", 341.21, "ap1.gm5.srcn", 143.51, 293.805),
+    ("lowpass", 342.41, "vss", 143.51, 293.805),
+    ("lowpass", 343.61, "vss", 31.35, 458.05),
+    ("lowpass", 344.81, "l0p", 31.35, 458.05),
+    ("lowpass", 346.01, "l0n", 31.35, 458.05),
+    ("lowpass", 347.21, "vss", 31.35, 458.05),
+    ("core", 368.0, "ap1.gm1a.mid", 344.27, 439.55),
+    ("core", 368.0, "ap1.gm1b.mid", 471.31, 566.59),
+    ("core", 368.0, "ap1.gm2.mid", 123.74, 245.0),
+    ("core", 369.2, "vss", 89.07, 271.005),
+    ("core", 369.2, "vss", 302.205, 562.26),
+    ("core", 370.4, "ap1.gm1b.srcp", 302.205, 562.26),
+    ("core", 370.4, "ap1.gm2.srcp", 89.07, 271.005),
+    ("core", 371.6, "ap1.gm1b.srcn", 302.205, 562.26),
+    ("core", 371.6, "ap1.gm2.srcn", 89.07, 271.005),
+    ("core", 372.8, "vss", 89.07, 271.005),
+    ("core", 372.8, "vss", 290.205, 562.26),
+    ("core", 374.0, "ap1.gm1a.srcp", 290.205, 435.22),
+    ("core", 375.2, "ap1.gm1a.srcn", 290.205, 435.22),
+    ("core", 376.4, "vss", 290.205, 435.22),
+    ("core", 377.6, "vss", 90.42, 559.11),
+    ("core", 378.8, "l0p", 90.42, 559.11),
+    ("core", 380.0, "l0n", 90.42, 559.11),
+    ("core", 381.2, "vss", 90.42, 559.11),
+    ("core", 382.4, "ap1.corep", 90.42, 559.11),
+    ("core", 383.6, "ap1.coren", 90.42, 559.11),
+    ("core", 384.8, "vss", 90.42, 559.11),
+    ("load", 405.13, "ap1.gm3.mid", 164.57, 245.0),
+    ("load", 405.13, "ap1.gm4.mid", 57.33, 137.76),
+    ("load", 405.13, "vss", 307.005, 555.46),
+    ("load", 406.33, "ap1.dummya.mid", 344.27, 439.55),
+    ("load", 406.33, "ap1.dummyb.mid", 471.31, 566.59),
+    ("load", 406.33, "vss", 37.62, 267.405),
+    ("load", 407.53, "vss", 304.605, 562.26),
+    ("load", 408.73, "ap1.dummyb.srcp", 304.605, 562.26),
+    ("load", 408.73, "l1p", 37.62, 267.405),
+    ("load", 409.93, "ap1.dummyb.srcn", 304.605, 562.26),
+    ("load", 411.13, "l1n", 37.62, 267.405),
+    ("load", 411.13, "vss", 297.405, 562.26),
+    ("load", 412.33, "ap1.dummya.srcp", 297.405, 435.22),
+    ("load", 413.53, "ap1.dummya.srcn", 297.405, 435.22),
+    ("load", 413.53, "vss", 37.62, 267.405),
+    ("load", 414.73, "vss", 297.405, 435.22),
+    ("load", 414.73, "vss", 36.27, 286.605),
+    ("load", 415.93, "ap1.gm4.srcp", 36.27, 286.605),
+    ("load", 417.13, "ap1.gm4.srcn", 36.27, 286.605),
+    ("load", 418.33, "vss", 36.27, 296.205),
+    ("load", 419.53, "ap1.gm3.srcp", 143.51, 296.205),
+    ("load", 420.73, "ap1.gm3.srcn", 143.51, 296.205),
+    ("load", 421.93, "vss", 143.51, 296.205),
+    ("load", 423.13, "vss", 144.86, 559.11),
+    ("load", 424.33, "ap1.corep", 144.86, 559.11),
+    ("load", 425.53, "ap1.coren", 144.86, 559.11),
+    ("load", 426.73, "vss", 144.86, 559.11),
 ]
 
 # Cd arrays over the tails: array, x, y, P net, N net, y of the P and N straps
 CAPS = [
-    ("lp_cd", 17.22, 4.0, "l0p", "l0n", 148.92, 144.92),
-    ("ap1_cd", 277.98, 4.0, "ap1.corep", "ap1.coren", 144.92, 148.92),
+    ("lp_cd", 23.745, 4.0, "l0p", "l0n", 148.92, 144.92),
+    ("ap1_cd", 284.205, 4.0, "ap1.corep", "ap1.coren", 144.92, 148.92),
 ]
 
 # vss-tied Metal4 over the whole tails row, under the Cd arrays
