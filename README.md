@@ -155,8 +155,9 @@ Their levels are from the power bench at tt_27C_3v0 (schematic).
 ## Drawn core
 
 The core (cells/lagwell_core.sp, the lowpass and the first all-pass with their CMFB loops and both
-12 pF Cd arrays) is drawn by layout/core_gds.py with gdstk, with explicit placement and common
-centroids for the Cd units, the unit arrays and the input pairs (doc/core_layout.md). `make
+12 pF Cd arrays) is drawn by layout/core_gds.py with gdstk from a floorplan table of rows, spines and
+tracks, with common centroids for the Cd units, the unit arrays and the input pairs, vss tracks
+beside every differential pair and a vss shield over the tails (doc/core_layout.md). `make
 core-gds` writes the GDS and the LVS netlist (the cells without their estimated loads, from
 layout/core_netlist.py) into build/core_gds/. `make core-extracted` runs Magic's extraction through
 layout/magic_extract.toml and adds the NWell capacitance that the kit's extraction rules leave out

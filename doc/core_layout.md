@@ -1,81 +1,137 @@
 # Core layout
 
 The drawn core (lagwell_core) holds the lowpass and the first all-pass with their CMFB loops and
-both 12 pF Cd arrays. It is drawn by layout/core_gds.py (`make core-gds`, into build/core_gds/) with
-explicit placement. The device sizes sit in one table near the end of the script, copied from the
-cells, so a size change in a cell is a one-line edit there.
+both 12 pF Cd arrays. layout/core_gds.py draws it with gdstk (`make core-gds`, into build/core_gds/)
+from a floorplan table at the end of the script: every row with its pieces and their x positions,
+every Metal4 spine with its x, every Metal3 track with its y, its ends and its net, the Cd arrays
+with their straps, and the vss shield. Nothing is searched or packed when the script runs. If a
+device grows, the script stops and names the piece or track that now collides, and only the table
+entries that move need editing. The device sizes sit in their own table, copied from the cells.
 
 ![Drawn core](core_layout.png)
 
-The figure is from the layout, drawn by `make core-png` (layout/core_png.py) from
-build/core_gds/lagwell_core.gds. The core measures 492 um x 406 um, 0.200 mm2 (layout, the lvs
-check's figure lagwell_core.area_um2 of `signoff run signoff/lagwell_core.toml --only lvs`, with
-64-finger PU tails and two-level output-stage tails). The tails at four times the gate area took it
-from 0.120 mm2.
+The figure is drawn from the layout by `make core-png` (layout/core_png.py). The core measures
+570 um x 424 um, 0.2435 mm2 (lagwell_core.area_um2 = 243540 of `signoff run
+signoff/lagwell_core.toml --only lvs`, layout at b4b7737). That is over the 0.2 mm2 target; see the
+design note on the area of the table-driven core.
 
 ## Floorplan
 
 Devices sit in grids, each inside its own guard ring: nMOS grids in a p+ ring to vss, pMOS grids in
-an n+ ring on their own NWell. The grids fill rows from the bottom up. The two tallest, the
-all-pass core's tails and the output stage's tails (about 140 um high), share the lowest row. The
-lowpass tails, the output stage's sinks and both core sink grids follow, then the output stage's
-wells, then the wells of the integrating nodes' gm cells and CMFB amplifiers. The output stage's
-sinks and wells sit in adjacent rows to keep the wide-band output nodes short, and the wells of one
-gm cell always share a row. The integrating nodes' wells have no order to keep, so they are packed
-widest cell first into the first row with room, starting beside the output stage's wells, which
-fits them in three rows. Every net leaves a grid on a Metal2 strap at its top
-edge and drops to a Metal3 track in the channel above the row. Nets met in more than one channel run
-on Metal4 spines, and the core's ports are labelled at the spines' upper ends. The script tries row
-widths from 300 um up and keeps the one with the smallest area.
+an n+ ring on their own NWell. Each row's ports leave the grids on Metal2 straps at their top edges
+and drop to Metal3 tracks in the channel above the row. Nets that meet in more than one channel
+join on Metal4 spines in a corridor about 50 um wide in the middle of the core, and the core's ports
+are labelled at the spines' upper ends.
 
-The two Cd arrays lie over the lowest rows, which use no metal above Metal4. Their plate bars on
-TopMetal2 run to the spines of their nets, where a via stack comes down to Metal4.
+| Row | Left of the corridor | Right of the corridor |
+|---|---|---|
+| tails (y = 0) | lp tails, ap1 tails, output-stage tails, across the whole width | |
+| sinks | ap1 output CMFB, ap1 output sinks | lp sinks, lp CMFB, ap1 core sinks, ap1 CMFB |
+| lowpass | lp gm1, ap1 gm5 | lp gm2 |
+| core | ap1 gm2 | ap1 gm1a, ap1 gm1b |
+| load | ap1 gm4, ap1 gm3 | ap1 dummy gm cells a and b |
+
+The left halves end at the corridor and the right halves start at it, so the cells with the most
+tracks sit nearest the spines. The output stage's cells (gm3, gm4, gm5, its CMFB and its sinks) are
+all on the left, beside the l1 spines, to keep the wide-band nodes short.
+
+The two Cd arrays lie side by side over the tails row, lowpass on the left and all-pass on the
+right, 4 um above its lower edge. Their TopMetal2 bars rise to two straps just above the row, which
+run to the spines of l0p, l0n, corep and coren between the arrays. The strap that lies lower
+continues towards the other bar of its array and stops 5 um short of it, so both straps of an array
+have nearly the same length.
+
+## Tracks and spines
+
+Every channel is stacked the same way, from the bottom:
+
+1. the single nets (supplies, bias lines, CMFB controls, the gm cells' degeneration midpoints),
+2. the differential pairs, each on adjacent tracks in p, n order with a vss track below and above,
+   so both nets of a pair have the same two neighbours (the vss track between two pairs is shared),
+3. the integrating nodes on top: vss, l0p, l0n, vss, corep, coren, vss.
+
+The l1 pair has one free track between l1p and l1n and between each of them and its vss fence,
+because the l1 nodes set the wide-band pole. In the corridor, the integrating nodes' spines sit in
+the order vss, l0p, l0n, vss, vss, vss, corep, coren, vss, and the l1 spines have a free position between
+them and a vss spine on each side. The other pairs' spines are adjacent in p, n order but not fenced.
+
+Tracks and spines are 0.6 um wide on a 1.2 um pitch. Where two nets share one column of
+diffusion (the p and n drains of interleaved rows), their Metal2 straps sit 1.5 um either side of
+the column, so each lies over the same kind of neighbour.
+
+## Shields
+
+The tails row is covered by a vss-tied Metal4 shield from its lower edge up to the first vss track of
+its channel, so the Cd arrays and their straps lie over the tail meshes only through the shield. The
+shield is drawn as strips at most 22 um wide (a Metal4 plate over 30 um needs slits, Slt.c) with
+0.6 um gaps. Under every gap a 1.8 um Metal3 strip, tied to both neighbours, closes the cover, so
+each mesh sees metal over all of it. Each strip is tied with Via3 to the vss track it covers. No
+spine or track crosses any other grid.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| PU tail meshes | eight strings of eight 1 um x 10 um fingers on shared diffusion, level nodes r1 to r7 strapped on Metal2 across the strings, strings of all arrays in a grid interleaved ABCD DCBA four times over, a dummy string at each end |
+| PU tail meshes | eight strings of eight 1 um x 10 um fingers on shared diffusion, level nodes r1 to r7 strapped on Metal2 across the strings, strings of all arrays in a grid interleaved ABCD DCBA four times over, a dummy string at each end, all under the vss shield |
 | NU sink meshes | the same with four strings of four fingers, interleaved ABCD DCBA ABCD DCBA |
-| output-stage tails | each side two 84-finger levels in series (vdd to the tail node, tail node to the source), rows of 21 fingers, the twelve levels interleaved by row in the order AB BA, four rows each, so every level has the block's centroid |
-| output-stage sinks | rows of 1 um fingers, devices interleaved by row in the order AB BA |
-| gm input pairs | each side split in two wells, placed p n n p, each holding half the input device and one degeneration half |
-| gm2 degeneration halves | each 3 x 3 mesh drawn as three strings of three 2.5 um x 3.95 um fingers on shared diffusion, one diffusion column per level node, strapped on Metal2 across the strings. Each mesh sits whole in one well, so the p n n p order gives the four meshes one centroid |
+| output-stage tails | each side two 84-finger levels in series, rows of 21 fingers, the twelve levels interleaved by row in the order AB BA, four rows each, under the vss shield |
+| output-stage sinks | rows of 12 fingers, l1p and l1n rows interleaved AB BA |
+| gm input pairs and degeneration halves | each side split in two identical wells in the order p n n p, each holding half the input device and one degeneration half, all drawn in one orientation |
 | CMFB sense pairs | each device split in two, stacked sense, reference, reference, sense in its well |
 | Cd | 1 pF cap_cmim units, two 6 pF halves in opposite polarity interleaved in two rows (DABABABD over DBABABAD), dummy columns at both edges |
 
-Body ties cross each block at most six rows apart, at rows placed symmetrically about the block's
-middle, so every p+ area in a well and every N+ area outside one lies within 20 um of a tie.
+The input pairs and degeneration halves have no dummy devices of their own. Each of the four wells
+of a gm cell is an identical copy with the same neighbour spacing, and the rows end at the corridor
+or the core's edge without a dummy well. Body ties cross each block at most six rows apart, placed
+symmetrically about the block's middle.
 
 ## Checks
 
-| Check | Command | Result |
+| Check | Command | Result (layout at b4b7737) |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
-| LVS | `signoff extract signoff/lagwell_core.toml` | circuits match uniquely |
+| LVS | `signoff run signoff/lagwell_core.toml --only lvs` and `signoff extract signoff/lagwell_core.toml` | match |
+| LU.b and wide-line spacing | `python3 layout/kit_rules.py build/core_gds/lagwell_core.gds` | pass |
+| planted cd-polarity fault | the patch applied to a copy, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
+| core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 97.1 Hz to 102.5 Hz over the nine temperature and supply points (extracted core), trim code 14 |
+| wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 52.5 kHz (extracted core), under the 55 kHz asked of this layout, over the row's 50 kHz |
 
-The lvs check of `signoff run` waits for the cells to drop their estimated wire loads (design note
-on the core's LVS and wire loads).
+The lvs check of `signoff run` compares the layout with the cells less their estimated loads (design
+note on the core's LVS and wire loads).
 
-## Extracted wiring
+## Coupling of the integrating nodes
 
-The extracted netlist carries every net's wiring capacitance, the plates' parasitics included. For the
-nodes that set the poles it reads as below (`make core-extracted`, Magic's extraction of the layout
-above through layout/magic_extract.toml, capacitance summed over build/extracted/lagwell_core.spice).
+The table reads the simulation netlist build/core_gds/lagwell_core_extracted.spice of `make
+core-extracted` (extracted layout at b4b7737), summing the capacitors between each pair of nets.
+Cd is 12 pF, so 0.1 % is 12 fF.
 
-| Node | Total wiring capacitance | Of which to the other side |
-|---|---|---|
-| l0p, l0n (lowpass Cd) | 621 fF, 640 fF | 151 fF |
-| all-pass core (corep, coren) | 676 fF, 716 fF | 234 fF |
-| l1p, l1n (all-pass output) | 247 fF, 265 fF | 44 fF |
+| Node | Largest from any signal net | Largest from routing | To its partner | Total |
+|---|---|---|---|---|
+| l0p | lp.gm2.srcn, 35.7 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1085.4 fF |
+| l0n | lp.gm2.srcp, 35.6 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1086.5 fF |
+| corep | ap1.gm2.srcn, 35.6 fF (0.30 %) | nbias, 4.4 fF (0.036 %) | 259.2 fF | 1100.7 fF |
+| coren | ap1.gm2.srcp, 35.4 fF (0.30 %) | vcm, 3.9 fF (0.033 %) | 259.2 fF | 1101.4 fF |
 
-The all-pass output node was first sized for 60 kHz with about 30 fF of estimated wiring, and the
-drawn core read 45 kHz (design note on the first all-pass output pole on the drawn core). The output
-stages now carry 42 PU tails, each drawn as two 84-finger levels. On the extracted core the first
-all-pass output reads 59.1 kHz at tt_27C_3v0 and 55.1 kHz at ss_0C_2v5 (blocks bench, runs
-core64/blocks_tt and core64/blocks_ss), against 77 kHz at tt_27C_3v0 on the schematic, and the
-power bench reads 2.10 uW at tt_27C_3v0 (run core64/power_tt).
+The p and n totals differ by 0.10 % (l0) and 0.06 % (core). The largest figures are the gate area
+of the gm cells that the node drives over their own source well (gm2's source for l0 and core, then
+gm5's, gm3's and gm1's wells at 20 to 23 fF). The kit's extraction counts that area at about
+0.17 fF/um2, the same on both sides and rising and falling with the cell's own source, and no
+routing change moves it (design note on gate area over the well in the coupling table). Excluding
+those wells and the CMFB sense tails, the largest coupling comes from vcm and nbias, under 4.4 fF.
+The largest difference between the p and n coupling from one routing net is nbias, 4.35 fF to corep
+against 0.57 fF to coren, from the sink meshes' gate trunks. The partner coupling is part of the
+integrating capacitance and is matched by construction.
+
+For comparison, the layout before the table (track packer, commit 5d408ef) read 621 fF and 640 fF on
+l0p and l0n (3.0 %), 676 fF and 716 fF on corep and coren (5.7 %), and 48.4 fF from l0p to coren.
+
+## Extracted wiring of the wide-band nodes
+
+l1p and l1n carry 221.3 fF and 222.7 fF of wiring (0.6 % apart), 31.8 fF of it between them
+(extracted layout at b4b7737), against 247 fF and 265 fF with 43.6 fF between them before. The
+blocks bench reads the first all-pass output at 52.5 kHz at ss_0C_2v5, where the earlier layout read
+55.1 kHz (design note on the all-pass output pole of the table-driven core).
 
 The kit's extraction rules carry no NWell capacitance, so layout/core_extracted.py adds each
-source-tied well's junction capacitance to vss from its drawn area and edge (2135 fF over 26 well
+source-tied well's junction capacitance to vss from its drawn area and edge (2146 fF over 26 well
 nets), and both configurations simulate that netlist.
