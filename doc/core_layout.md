@@ -11,8 +11,8 @@ entries that move need editing. The device sizes sit in their own table, copied 
 ![Drawn core](core_layout.png)
 
 The figure is drawn from the layout by `make core-png` (layout/core_png.py). The core measures
-570 um x 424 um, 0.2435 mm2 (lagwell_core.area_um2 = 243540 of `signoff run
-signoff/lagwell_core.toml --only lvs`, layout at b4b7737). That is over the 0.2 mm2 target; see the
+570 um x 424 um, 0.2415 mm2 (lagwell_core.area_um2 = 241490 of `signoff run
+signoff/lagwell_core.toml --only lvs`, layout at b1fc316). That is over the 0.2 mm2 target; see the
 design note on the area of the table-driven core.
 
 ## Floorplan
@@ -47,13 +47,15 @@ Every channel is stacked the same way, from the bottom:
 
 1. the single nets (supplies, bias lines, CMFB controls, the gm cells' degeneration midpoints),
 2. the differential pairs, each on adjacent tracks in p, n order with a vss track below and above,
-   so both nets of a pair have the same two neighbours (the vss track between two pairs is shared),
+   so both nets of a pair have the same two neighbours. Each pair sits as low as it fits, and where
+   pairs stack, one vss track serves as the fence of both,
 3. the integrating nodes on top: vss, l0p, l0n, vss, corep, coren, vss.
 
-The l1 pair has one free track between l1p and l1n and between each of them and its vss fence,
-because the l1 nodes set the wide-band pole. In the corridor, the integrating nodes' spines sit in
-the order vss, l0p, l0n, vss, vss, vss, corep, coren, vss, and the l1 spines have a free position between
-them and a vss spine on each side. The other pairs' spines are adjacent in p, n order but not fenced.
+The l1 pair and the output CMFB's tail pair have one free track between their nets and between each
+net and its vss fence, because both load the all-pass output node (design note on the all-pass
+output pole of the table-driven core). In the corridor, the integrating nodes' spines sit in
+the order vss, l0p, l0n, vss, vss, vss, corep, coren, vss, and the l1 and output CMFB tail spines have a free
+position between them and a vss spine on each side. The other pairs' spines are adjacent in p, n order but not fenced.
 
 Tracks and spines are 0.6 um wide on a 1.2 um pitch. Where two nets share one column of
 diffusion (the p and n drains of interleaved rows), their Metal2 straps sit 1.5 um either side of
@@ -87,14 +89,14 @@ symmetrically about the block's middle.
 
 ## Checks
 
-| Check | Command | Result (layout at b4b7737) |
+| Check | Command | Result (layout at b1fc316) |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
 | LVS | `signoff run signoff/lagwell_core.toml --only lvs` and `signoff extract signoff/lagwell_core.toml` | match |
 | LU.b and wide-line spacing | `python3 layout/kit_rules.py build/core_gds/lagwell_core.gds` | pass |
-| planted cd-polarity fault | the patch applied to a copy, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
-| core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 97.1 Hz to 102.5 Hz over the nine temperature and supply points (extracted core), trim code 14 |
-| wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 52.5 kHz (extracted core), under the 55 kHz asked of this layout, over the row's 50 kHz |
+| planted cd-polarity fault | the patch (ac54a70) applied to a copy, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
+| core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 97.14 Hz to 102.47 Hz over the nine temperature and supply points (extracted core), trim code 14 |
+| wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 58.86 kHz (extracted core); 62.76 kHz at tt_27C_3v0 and 66.3 kHz at ff_70C_3v6 with `--corner` changed |
 
 The lvs check of `signoff run` compares the layout with the cells less their estimated loads (design
 note on the core's LVS and wire loads).
@@ -102,17 +104,17 @@ note on the core's LVS and wire loads).
 ## Coupling of the integrating nodes
 
 The table reads the simulation netlist build/core_gds/lagwell_core_extracted.spice of `make
-core-extracted` (extracted layout at b4b7737), summing the capacitors between each pair of nets.
+core-extracted` (extracted layout at b1fc316), summing the capacitors between each pair of nets.
 Cd is 12 pF, so 0.1 % is 12 fF.
 
 | Node | Largest from any signal net | Largest from routing | To its partner | Total |
 |---|---|---|---|---|
-| l0p | lp.gm2.srcn, 35.7 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1085.4 fF |
-| l0n | lp.gm2.srcp, 35.6 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1086.5 fF |
-| corep | ap1.gm2.srcn, 35.6 fF (0.30 %) | nbias, 4.4 fF (0.036 %) | 259.2 fF | 1100.7 fF |
-| coren | ap1.gm2.srcp, 35.4 fF (0.30 %) | vcm, 3.9 fF (0.033 %) | 259.2 fF | 1101.4 fF |
+| l0p | lp.gm2.srcn, 35.7 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1084.3 fF |
+| l0n | lp.gm2.srcp, 35.6 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 256.1 fF | 1085.9 fF |
+| corep | ap1.gm2.srcn, 35.6 fF (0.30 %) | nbias, 4.4 fF (0.036 %) | 259.1 fF | 1099.0 fF |
+| coren | ap1.gm2.srcp, 35.4 fF (0.30 %) | vcm, 3.9 fF (0.033 %) | 259.1 fF | 1100.0 fF |
 
-The p and n totals differ by 0.10 % (l0) and 0.06 % (core). The largest figures are the gate area
+The p and n totals differ by 0.14 % (l0) and 0.09 % (core). The largest figures are the gate area
 of the gm cells that the node drives over their own source well (gm2's source for l0 and core, then
 gm5's, gm3's and gm1's wells at 20 to 23 fF). The kit's extraction counts that area at about
 0.17 fF/um2, the same on both sides and rising and falling with the cell's own source, and no
@@ -127,10 +129,12 @@ l0p and l0n (3.0 %), 676 fF and 716 fF on corep and coren (5.7 %), and 48.4 fF f
 
 ## Extracted wiring of the wide-band nodes
 
-l1p and l1n carry 221.3 fF and 222.7 fF of wiring (0.6 % apart), 31.8 fF of it between them
-(extracted layout at b4b7737), against 247 fF and 265 fF with 43.6 fF between them before. The
-blocks bench reads the first all-pass output at 52.5 kHz at ss_0C_2v5, where the earlier layout read
-55.1 kHz (design note on the all-pass output pole of the table-driven core).
+l1p and l1n carry 226.4 fF and 227.8 fF of wiring (0.6 % apart), 32.2 fF of it between them
+(extracted layout at b1fc316), against 247 fF and 265 fF with 43.6 fF between them before. The
+output CMFB's tails, which load the same node through the sense devices, carry 137.5 fF each with
+10.7 fF between them. The blocks bench reads the first all-pass output at 58.86 kHz at ss_0C_2v5
+62.76 kHz at tt_27C_3v0 and 66.3 kHz at ff_70C_3v6 (extracted core, layout at b1fc316), where the layout before the table
+read 55.1 kHz at ss_0C_2v5.
 
 The kit's extraction rules carry no NWell capacitance, so layout/core_extracted.py adds each
 source-tied well's junction capacitance to vss from its drawn area and edge (2146 fF over 26 well

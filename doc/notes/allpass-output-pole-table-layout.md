@@ -1,27 +1,32 @@
 # First all-pass output pole on the table-driven core
 
-On the extracted table-driven core (layout at b4b7737) the blocks bench reads the first all-pass
-output at 52.5 kHz at ss_0C_2v5 (`signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5`).
-The wideband_pole row asks 50 kHz and is met, but the layout was to keep 55 kHz, and the layout
-before the table read 55.1 kHz in the same run at 5d408ef.
+The first table-driven core with every pair fenced (layout at b4b7737) read the first all-pass
+output at 52.5 kHz at ss_0C_2v5 on the extracted core (`signoff sim signoff/lagwell.toml blocks
+--corner ss_0C_2v5`). The wideband_pole row asks 50 kHz, but the layout was to keep 55 kHz, and
+the layout before the table read 55.1 kHz in the same run at 5d408ef.
 
-The l1 wiring is not the cause. l1p and l1n carry 221 fF and 223 fF (31.8 fF between them), less
-than the 247 fF and 265 fF (43.6 fF) before. With every capacitor on l1p and l1n removed from the
-extracted netlist, the same bench read 61.0 kHz, so the l1 wiring costs about 8.5 kHz either way.
+The l1 wiring was not the cause. l1p and l1n carried 221 fF and 223 fF (31.8 fF between them),
+less than the 247 fF and 265 fF (43.6 fF) before. Two trials on the output stage's source nodes,
+which gained wiring to vss under the tails' shield, did not move the reading either: the Cd arrays
+redrawn as 5 x 4 units over the PU meshes only, with no shield over the output-stage tails, read
+52.6 kHz.
 
-The difference lies in the output stages. The bench reads out/(core - in) = (gm3 core - gm5 in)/
-(gm4 + sC), and at these frequencies gm4 and gm5 are degenerated stages whose source nodes carry
-about half a picofarad each. Under the vss shield over the tails row those source nodes gained
-wiring to vss (gm4's srcp 380 fF before, 522 fF now, of which vss 109 fF and 186 fF). Before the
-table, gm5's sources carried 43 fF more than gm4's, which lifts the response as the degeneration
-is bypassed; now they are within 3 fF of each other. A trial with the shield over the output-stage
-tails left out read 117.7 kHz with a response that dips to 0.70 near 150 kHz and rises again, so
-the reading follows these source capacitances closely.
+To find the cause, the capacitors of one group of nets in the extracted netlist were replaced by
+those of the earlier layout, and the bench run again at ss_0C_2v5:
 
-Tried, without reaching 55 kHz: a free track inside the l1 pair with the output stage's cells moved
-beside the corridor (53.4 to 51.8 kHz, although l1p's wiring fell from 309 fF to 219 fF), and the p
-and n drains of a shared diffusion column 3 um apart (51.8 to 52.5 kHz). Two free tracks inside the
-pair left l1's wiring unchanged and were not kept. Not tried:
-a gm4 and gm5 source imbalance made on purpose, which would tune the reading rather than the node.
-Open: the output stages' tails need either to leave the area under the Cd arrays (about 0.03 mm2
-more) or a shield that couples less to their source straps.
+| Nets given the earlier layout's capacitors | Reading |
+|---|---|
+| none | 52.5 kHz |
+| l1p, l1n | 51.6 kHz |
+| sources, midpoints and tail nodes of gm3, gm4, gm5 | 53.3 kHz |
+| the output CMFB's control (octl) and tails | 59.1 kHz |
+| all of the above | 58.4 kHz |
+
+Cause: the output CMFB's two tail nets ran on adjacent tracks over their whole length, with vss
+fences beside them: 30.7 fF between the tails and 167 fF in all on each, against 107 fF before. The
+tails are the sources of the sense devices whose gates sit on l1p and l1n, so the coupling between
+them loads the differential output node through the sense devices' gate capacitance.
+
+Fix: the output CMFB's tail pair gets a free track between its nets and between each net and its
+fence, as the l1 pair has. The tails now carry 137.5 fF each, 10.7 fF of it between them, and the
+bench reads 58.9 kHz at ss_0C_2v5 (layout at b1fc316).

@@ -1,7 +1,7 @@
 # Gate area over the well in the core's coupling table
 
 The layout's aim for each integrating node (l0p, l0n, corep, coren) is less than 0.1 % of Cd
-(12 fF) of coupling from any other signal net. The extracted core at b4b7737 misses it: l0p reads
+(12 fF) of coupling from any other signal net. The extracted core at b1fc316 misses it: l0p reads
 35.7 fF from lp.gm2.srcn (0.30 %), and every integrating node reads about 35 fF from the source of
 the gm2 cell it drives and 20 to 23 fF from the sources of gm5, gm3 and gm1. The same figures were
 there before the floorplan table (36.4 fF from l0p to lp.gm2.srcn at 5d408ef).
