@@ -766,11 +766,11 @@ class Floor:
     def _shield(self, x0, y0, x1, y1, vss_tracks, vss_spines):
         """Metal4 strips over the box, narrower than the widest plate the kit allows without slits, with
         a Metal3 strip under each gap so the cover has no hole. Each strip is tied to the vss tracks it
-        crosses; returns the number of ties."""
+        covers; returns the number of ties."""
         cell = self.cell
         count = math.ceil((x1 - x0 + SHIELD_SPACE) / (SHIELD_STRIP + SHIELD_SPACE))
         width = snap((x1 - x0 - (count - 1) * SHIELD_SPACE) / count)
-        # a gap under a vss spine would leave a notch, so such a gap moves left
+        # a gap under a vss spine would leave a notch, so such a gap moves to the nearest free place
         edges = [x0]
         for k in range(1, count):
             start = snap(x0 + k * (width + SHIELD_SPACE) - SHIELD_SPACE)
@@ -795,14 +795,14 @@ class Floor:
             if k:
                 # the Metal3 cover under the gap, kept below the channel's tracks
                 gap = left - SHIELD_SPACE
-                top = self.row_top_below(y1)
+                top = self._row_top_below(y1)
                 rect(cell, "Metal3", gap - 0.6, y0, left + 0.6, top)
                 for y in (y0 + 0.5, top - 0.5):
                     rect(cell, "Via3", gap - 0.45, y - VIA / 2, gap - 0.45 + VIA, y + VIA / 2)
                     rect(cell, "Via3", left + 0.26, y - VIA / 2, left + 0.26 + VIA, y + VIA / 2)
         return ties
 
-    def row_top_below(self, y):
+    def _row_top_below(self, y):
         """The highest piece top under y."""
         return max(box[3] for box in self.boxes.values() if box[3] <= y)
 
