@@ -94,7 +94,7 @@ symmetrically about the block's middle.
 | DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
 | LVS | `signoff run signoff/lagwell_core.toml --only lvs` and `signoff extract signoff/lagwell_core.toml` | match |
 | LU.b and wide-line spacing | `python3 layout/kit_rules.py build/core_gds/lagwell_core.gds` | pass |
-| planted cd-polarity fault | the patch (ac54a70) applied to a copy, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
+| planted cd-polarity fault | the patch (6a70c0b) applied to a copy, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
 | core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 97.14 Hz to 102.47 Hz over the nine temperature and supply points (extracted core), trim code 14 |
 | wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 58.86 kHz (extracted core); 62.76 kHz at tt_27C_3v0 and 66.3 kHz at ff_70C_3v6 with `--corner` changed |
 
