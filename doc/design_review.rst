@@ -273,3 +273,126 @@ The revised plan was read again by hand calculation from the tables and the firs
      - Each output stage is sized for 60 kHz with every gate on the node counted, and the budget
        is 600 nA.
      - ``wideband_pole`` row at every corner, power row
+
+After the drawn core and the model
+----------------------------------
+
+The design at the landing of the model and datasheet was read as netlists, layout and code, with
+one start-up run, a dump of the core's routing tracks, the extracted netlist's coupling
+capacitances, small test layouts for the rule script, pytest and one mutation of the trim code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The start-up was a fixed 0.9 nA source fed from pbias and released by nbias, the node it
+       feeds, so its start time grew with the gate capacitance on pbias. With 15 pF added on pbias
+       at ss_0C_2v5 the bias ratio read 7.1e-6 after the 100 us ramp.
+     - serious
+     - The start-up injects a switched copy of the keeper from vdd into nbias, senses its release
+       on a pMOS copy of the pbias diode's current with hysteresis, and gates the cascode from the
+       keeper's chain (note: the bias start-up against any load).
+     - startup bench: ``startup``, ``slow_ramp`` and the ``heavy_lines`` row with four times the
+       lines' own capacitance added, at every corner
+   * - B2
+     - The restart row read a knock-out that kept the start-up injecting 418 nA and left pbias
+       near its running level, so a start-up that cannot start from a ramp still read 1.024.
+     - medium
+     - The restart is a supply dip to 1.0 V for 1 ms with 10 us edges, nothing else forced.
+     - ``restart`` row at every corner
+   * - B3
+     - A stalled start-up injected 0.92 nA, inside the 1 nA row.
+     - medium
+     - The row is 1 pA, read with the start-up's sense node at its released level in the same
+       window, and a sense node not released fails it.
+     - ``startup_leak`` row at every corner, tests of lagwell.startup
+   * - B4
+     - The CMFB bench's phase margin passes an inverted loop, and the measurements in the cmfb,
+       blocks, ramp and startup posts have no tests.
+     - medium
+     - Not yet fixed; the startup measurements moved into lagwell.startup with tests. The rest
+       stands in signoff/pending.
+     - tests/test_startup.py for the startup measurements; the others open
+   * - B5
+     - The model row compares two small-signal fits of the same netlist, so Channel.respond never
+       meets a transistor waveform.
+     - serious
+     - Not yet fixed; stands in signoff/pending.
+     - open
+   * - B6
+     - The trim test cannot tell the nearer code from the code above.
+     - minor
+     - Not yet fixed; stands in signoff/pending.
+     - open
+   * - B7
+     - The track packer put l0p beside the all-pass core's coren for about 720 um (48.4 fF against
+       3.3 fF from l0n), the core nodes' totals differed by 3 %, and the Cd arrays covered the
+       tail meshes unevenly.
+     - medium
+     - The core is drawn from a floorplan table, with a vss shield over the whole tails row,
+       p,n pairs on adjacent tracks with the same neighbours and vss tracks beside the integrating
+       nodes.
+     - coupling table in doc/core_layout.md (``make coupling``, lagwell/coupling.py and its tests)
+   * - B8
+     - Two 1 um Metal2 arms 0.2 um apart joined by a bar passed the wide-line spacing check, and a
+       floating p+ island counted as a substrate tie.
+     - medium
+     - Space is measured on the merged layer, and a tie must be contacted p+ joined to vss.
+     - tests/test_kit_rules.py (both shapes and their fixed counterparts)
+   * - B9
+     - Documents named no run for some figures, and the plots were drawn without matplotlib.
+     - minor
+     - Not yet fixed in the datasheet generator; stands in signoff/pending.
+     - open
+
+The plan for the last row
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A release sensed on the cascode's drain or on an nMOS copy is fooled by the start-up
+       itself, which lifts that drain as a follower and holds nbias at its running level.
+     - serious
+     - Release sensed on a pMOS copy of the pbias diode's current, with hysteresis.
+     - ``open_k_injection`` row (K branch held open, the start-up must keep injecting), heavy-line
+       case
+   * - C2
+     - Tens of nA cannot move about 340 pF of lines in time, and a keeper scaled up for it would
+       cost about 0.7 uW.
+     - serious
+     - The injection is a switched copy of the keeper, at least 100 nA at ss_0C_2v5, off once
+       released, with the keeper at a few nA.
+     - ``heavy_lines`` and ``open_k_injection`` rows, power row
+   * - C3
+     - The L2 budget was set on one section, so 1.6 % of section-gain sigma fails 5 % in about one
+       draw set in five.
+     - serious
+     - The budget is set at 2.5 sigma of L2 (section-gain sigma at most 1.3 % at typical), sized by
+       inversion level as well as area. The drawn tails reach 1.59 %, and the recorded attempts
+       show that the tails alone cannot reach 1.3 % (note: tail units by inversion level).
+     - impulse rows at every corner with 10 samples, the 30-sample record at ss_0C_2v5 in the L2
+       note, signoff/pending
+   * - C4
+     - A transistor THD run in the model bench would push CI past 30 minutes.
+     - medium
+     - Not yet fixed; stands in signoff/pending.
+     - open
+   * - C5
+     - The second-order products do not fit the Gilbert cell's ports.
+     - medium
+     - Later work.
+     - the architecture's plan for that work
