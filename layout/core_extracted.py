@@ -42,7 +42,7 @@ def wells(floor):
     merged = gdstk.boolean(floor.cell.get_polygons(layer=core_gds.LAYERS["NWell"], datatype=0), [], "or")
     groups = {}
     for grid in core_gds.WELL_GRIDS:
-        if grid.body == "vdd" or grid.cell.name not in where:
+        if grid.body in ("vdd", "vss") or grid.cell.name not in where:
             continue
         if len(where[grid.cell.name]) != 1:
             raise SystemExit(f"core_extracted: grid {grid.cell.name} is placed {len(where[grid.cell.name])} times")

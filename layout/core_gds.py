@@ -972,6 +972,20 @@ def gm_sides(name, sizes, inp, inn, outp, outn):
     return [sides["pa"], sides["na"], sides["nb"], sides["pb"]]
 
 
+def dummy_well(name, sizes):
+    """A copy of one well of a gm cell with every node on vss, for the ends of a cell's row of
+    wells. Its nets are drawn apart, as in the cell's own wells, so that its devices, straps and
+    trunks lie exactly where theirs do, and join at their vss track."""
+    finger, fingers = halves(sizes["pair"][0], sizes["pair"][2])
+    gate, source, drain = name + ".gate", name + ".src", name + ".drain"
+    pair = Block(finger, sizes["pair"][1], fingers, [(gate, pair_nets(fingers, source, drain))])
+    degeneration = degeneration_block(sizes, gate, source, name + ".mid", name + ".d")
+    grid = Grid(name.replace(".", "_"), "p", source, [pair, degeneration])
+    grid.body = "vss"
+    grid.ports = [("vss", x, y) for _, x, y in grid.ports]
+    return grid
+
+
 def cmfb_sides(name, sizes, outp, outn, vcm, control):
     """Sense and reference devices of a CMFB amplifier, one well a side on its tail, each device
     split in two and stacked sense, reference, reference, sense."""
@@ -1013,6 +1027,7 @@ def lowpass(prefix, inp, inn, outp, outn):
 
     wells = (gm_sides(gm1, GM, inp, inn, outp, outn)
              + gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
+             + [dummy_well(gm2 + "_dl", GM_FEEDBACK), dummy_well(gm2 + "_dr", GM_FEEDBACK)]
              + cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control))
     return [cd, nmos, pmos] + wells
 
@@ -1062,6 +1077,7 @@ def allpass(prefix, inp, inn, outp, outn):
     wells = (gm_sides(gm1a, GM, inp, inn, corep, coren)
              + gm_sides(gm1b, GM, inp, inn, corep, coren)
              + gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren)
+             + [dummy_well(gm2 + "_dl", GM_FEEDBACK), dummy_well(gm2 + "_dr", GM_FEEDBACK)]
              + cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control)
              + gm_sides(dummya, GM, corep, coren, "vss", "vss")
              + gm_sides(dummyb, GM, corep, coren, "vss", "vss")
@@ -1115,16 +1131,20 @@ ROWS = [
         ("ap1_gm5_na", 171.62),
         ("ap1_gm5_nb", 198.43),
         ("ap1_gm5_pb", 225.24),
-        ("lp_gm2_pa", 316.96),
-        ("lp_gm2_na", 357.38),
-        ("lp_gm2_nb", 397.8),
-        ("lp_gm2_pb", 438.22),
+        ("lp_gm2_dl", 316.96),
+        ("lp_gm2_pa", 357.38),
+        ("lp_gm2_na", 397.8),
+        ("lp_gm2_nb", 438.22),
+        ("lp_gm2_pb", 478.64),
+        ("lp_gm2_dr", 519.06),
     ]),
     ("core", 346.81, [
-        ("ap1_gm2_pa", 90.37),
-        ("ap1_gm2_na", 130.79),
-        ("ap1_gm2_nb", 171.21),
-        ("ap1_gm2_pb", 211.63),
+        ("ap1_gm2_dl", 9.53),
+        ("ap1_gm2_pa", 49.95),
+        ("ap1_gm2_na", 90.37),
+        ("ap1_gm2_nb", 130.79),
+        ("ap1_gm2_pb", 171.21),
+        ("ap1_gm2_dr", 211.63),
         ("ap1_dummya_pa", 316.96),
         ("ap1_dummya_na", 348.72),
         ("ap1_gm1a_pa", 380.48),
@@ -1285,15 +1305,15 @@ TRACKS = [
     ("sinks", 300.02, "vss", 276.505, 550.98),
     ("lowpass", 320.81, "ap1.gm5.mid", 167.17, 247.6),
     ("lowpass", 320.81, "lp.gm1.mid", 45.08, 140.36),
-    ("lowpass", 320.81, "lp.gm2.mid", 352.93, 474.19),
+    ("lowpass", 320.81, "lp.gm2.mid", 393.35, 514.61),
     ("lowpass", 322.01, "vss", 19.07, 259.705),
-    ("lowpass", 322.01, "vss", 290.905, 461.2),
+    ("lowpass", 322.01, "vss", 290.905, 555.03),
     ("lowpass", 323.21, "lp.gm1.srcp", 19.07, 259.705),
-    ("lowpass", 323.21, "lp.gm2.srcp", 290.905, 461.2),
+    ("lowpass", 323.21, "lp.gm2.srcp", 290.905, 501.62),
     ("lowpass", 324.41, "lp.gm1.srcn", 19.07, 259.705),
     ("lowpass", 324.41, "lp.gm2.srcn", 290.905, 461.2),
     ("lowpass", 325.61, "vss", 19.07, 259.705),
-    ("lowpass", 325.61, "vss", 290.905, 461.2),
+    ("lowpass", 325.61, "vss", 290.905, 501.62),
     ("lowpass", 326.81, "inp", 20.42, 257.305),
     ("lowpass", 328.01, "inn", 20.42, 257.305),
     ("lowpass", 329.21, "vss", 20.42, 296.905),
@@ -1303,30 +1323,30 @@ TRACKS = [
     ("lowpass", 335.21, "l1p", 155.99, 270.505),
     ("lowpass", 337.61, "l1n", 155.99, 270.505),
     ("lowpass", 340.01, "vss", 155.99, 270.505),
-    ("lowpass", 341.21, "vss", 33.95, 458.05),
-    ("lowpass", 342.41, "l0p", 33.95, 458.05),
-    ("lowpass", 343.61, "l0n", 33.95, 458.05),
-    ("lowpass", 344.81, "vss", 33.95, 458.05),
+    ("lowpass", 341.21, "vss", 33.95, 498.47),
+    ("lowpass", 342.41, "l0p", 33.95, 498.47),
+    ("lowpass", 343.61, "l0n", 33.95, 498.47),
+    ("lowpass", 344.81, "vss", 33.95, 498.47),
     ("core", 365.6, "ap1.gm1a.mid", 407.79, 503.07),
-    ("core", 365.6, "ap1.gm2.mid", 126.34, 247.6),
+    ("core", 365.6, "ap1.gm2.mid", 85.92, 207.18),
     ("core", 366.8, "ap1.dummya.mid", 344.27, 566.59),
-    ("core", 366.8, "vss", 91.67, 274.105),
-    ("core", 368.0, "ap1.gm2.srcp", 91.67, 274.105),
+    ("core", 366.8, "vss", 10.83, 274.105),
+    ("core", 368.0, "ap1.gm2.srcp", 51.25, 274.105),
     ("core", 368.0, "vss", 310.105, 562.26),
     ("core", 369.2, "ap1.dummya.srcp", 300.505, 562.26),
     ("core", 369.2, "ap1.gm2.srcn", 91.67, 274.105),
     ("core", 370.4, "ap1.dummya.srcn", 301.705, 530.5),
-    ("core", 370.4, "vss", 91.67, 274.105),
+    ("core", 370.4, "vss", 51.25, 274.105),
     ("core", 371.6, "vss", 310.105, 562.26),
     ("core", 372.8, "ap1.gm1a.srcp", 293.305, 498.74),
     ("core", 374.0, "ap1.gm1a.srcn", 294.505, 466.98),
-    ("core", 375.2, "vss", 93.02, 559.11),
-    ("core", 376.4, "l0p", 93.02, 559.11),
-    ("core", 377.6, "l0n", 93.02, 559.11),
-    ("core", 378.8, "vss", 93.02, 559.11),
-    ("core", 380.0, "ap1.corep", 93.02, 559.11),
-    ("core", 381.2, "ap1.coren", 93.02, 559.11),
-    ("core", 382.4, "vss", 93.02, 559.11),
+    ("core", 375.2, "vss", 52.6, 559.11),
+    ("core", 376.4, "l0p", 52.6, 559.11),
+    ("core", 377.6, "l0n", 52.6, 559.11),
+    ("core", 378.8, "vss", 52.6, 559.11),
+    ("core", 380.0, "ap1.corep", 52.6, 559.11),
+    ("core", 381.2, "ap1.coren", 52.6, 559.11),
+    ("core", 382.4, "vss", 52.6, 559.11),
     ("load", 402.73, "ap1.gm3.mid", 167.17, 247.6),
     ("load", 402.73, "ap1.gm4.mid", 59.93, 140.36),
     ("load", 402.73, "vss", 310.105, 555.46),
