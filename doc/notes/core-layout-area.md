@@ -21,8 +21,25 @@ fourth and the last are the lvs check's figures):
 | table, only l0, core, l1 and the inputs fenced, 1.2 um pitch | 0.225 mm2 |
 | b4b7737 with free tracks inside the output CMFB's tail pair (a9ab954) | 0.248 mm2 |
 | pairs placed one by one, fences merged where pairs stack (b1fc316) | 0.2415 mm2 |
+| b1fc316 with dummy wells for gm1a, gm1b and both gm2 cells (b1e6c07) | 0.2415 mm2 |
 
 Not fixed. The fences give every pair the same neighbours, as the matching rules ask, and cost
-about 0.017 mm2 (b4b7737 against the same table with only l0, core, l1 and the inputs fenced). Left
-to try: a second spine corridor at the right edge for the output stages' sources, which would
-shorten the tails channel, and the tail grids drawn wider and lower.
+about 0.017 mm2 (b4b7737 against the same table with only l0, core, l1 and the inputs fenced).
+
+Why a new order of the same rows will not reach the target: at the tails row's width of 569.44 um,
+0.2 mm2 leaves 351 um of height. The tails row and its channel take 195.4 um, so 156 um remain for
+everything above. The pieces alone take 123 um of that (ap1's sink grid is 74.5 um high, and the
+three rows of wells 16.3, 16.3 and 15.8 um), which leaves 33 um for four channels that today need
+105 um (32.1, 28.5, 21.3 and 23.2 um, 78 track positions in all). The other ideas gain less than
+the 41,500 um2 needed:
+
+| Idea | Gain at most |
+|---|---|
+| tail grids wider and lower (72,900 um2 of ringed grids, so no lower than 128 um at this width) | 15 um of height, 8,500 um2 |
+| Cd arrays over more rows (each 247 um x 64 um, already over the tails row with 75 um of it free above them, so they take no area of their own) | none unless the tails row shrinks |
+| tracks under the Cd straps (7.3 um between the shield's vss track and vdd, kept free so that no track runs under a strap) | 4,200 um2, and signal tracks under the straps |
+
+What can reach it is a different structure: rows that face one channel from both sides (ports
+leaving a flipped row at its lower edge), so two rows share their singles and integrating tracks,
+or a narrower core with the tails stacked. Either is a new floorplan table, not an edit of this
+one, and was not started.
