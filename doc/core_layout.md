@@ -11,8 +11,8 @@ entries that move need editing. The device sizes sit in their own table, copied 
 ![Drawn core](core_layout.png)
 
 The figure is drawn from the layout by `make core-png` (layout/core_png.py). The core measures
-570 um x 424 um, 0.2415 mm2 (lagwell_core.area_um2 = 241490 of `signoff run
-signoff/lagwell_core.toml --only lvs`, layout at b1e6c07). That is over the 0.2 mm2 target; see the
+570 um x 406 um, 0.2312 mm2 (lagwell_core.area_um2 = 231230 of `signoff run
+signoff/lagwell_core.toml --only lvs`, layout at 93001fe). That is over the 0.2 mm2 target; see the
 design note on the area of the table-driven core.
 
 ## Floorplan
@@ -50,6 +50,13 @@ Every channel is stacked the same way, from the bottom:
    so both nets of a pair have the same two neighbours. Each pair sits as low as it fits, and where
    pairs stack, one vss track serves as the fence of both,
 3. the integrating nodes on top: vss, l0p, l0n, vss, corep, coren, vss.
+
+The order holds on each half of a channel. In the sinks channel the integrating nodes run on the
+right half only, so they sit just above that half's CMFB tail pairs and below the top of the left
+half, which holds the l1 and output CMFB tail pairs with their free tracks. In the tails channel the
+output stage's tail-level pairs start at x = 330 um, clear of the corridor, and the all-pass CMFB
+tails and dummy gm cell a's sources use the room this leaves beside the lower pairs. In the core
+channel the pairs of gm2 and dummy gm cell a share their tracks and fences, one on each half.
 
 The l1 pair and the output CMFB's tail pair have one free track between their nets and between each
 net and its vss fence, because both load the all-pass output node (design note on the all-pass
@@ -103,14 +110,14 @@ Body ties cross each block at most six rows apart, placed symmetrically about th
 
 ## Checks
 
-| Check | Command | Result (layout at b1e6c07) |
+| Check | Command | Result (layout at 93001fe) |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/lagwell_core.toml --only drc` | 0 errors |
 | LVS | `signoff run signoff/lagwell_core.toml --only lvs` and `signoff extract signoff/lagwell_core.toml` | match |
 | LU.b and wide-line spacing | `python3 layout/kit_rules.py build/core_gds/lagwell_core.gds` | pass |
-| planted cd-polarity fault | the patch (6a70c0b) applied to a copy of b1e6c07, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
-| core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 96.81 Hz to 102.12 Hz over the nine temperature and supply points (extracted core), trim code 14 |
-| wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 58.85 kHz (extracted core); 62.75 kHz at tt_27C_3v0 and 66.29 kHz at ff_70C_3v6 with `--corner` changed |
+| planted cd-polarity fault | the patch (6a70c0b) applied to a copy of 93001fe, `make core-gds`, `signoff extract signoff/lagwell_core.toml` | LVS fails (cap_cmim 2 in the layout, 4 in the schematic) |
+| core_pole | `signoff sim signoff/lagwell_core.toml pole --corner tt_27C_3v0` | met, 96.84 Hz to 102.15 Hz over the nine temperature and supply points (extracted core), trim code 14 |
+| wideband_pole, first all-pass output | `signoff sim signoff/lagwell.toml blocks --corner ss_0C_2v5` | 58.89 kHz (extracted core); 62.79 kHz at tt_27C_3v0 and 66.34 kHz at ff_70C_3v6 with `--corner` changed |
 | tests | `python3 -m pytest -q tests` | 371 passed |
 
 The lvs check of `signoff run` compares the layout with the cells less their estimated loads (design
@@ -119,19 +126,19 @@ note on the core's LVS and wire loads).
 ## Coupling of the integrating nodes
 
 The table reads the simulation netlist build/core_gds/lagwell_core_extracted.spice of `make
-coupling` (extracted layout at b1e6c07), summing the capacitors between each pair of nets. `make
+coupling` (extracted layout at 93001fe), summing the capacitors between each pair of nets. `make
 coupling` prints the first column and the totals; the routing column is the largest of the same sums
 once the wells of the cells that the node drives and the CMFB sense tails are left out.
 Cd is 12 pF, so 0.1 % is 12 fF.
 
 | Node | Largest from any signal net | Largest from routing | To its partner | Total |
 |---|---|---|---|---|
-| l0p | lp.gm2.srcn, 35.7 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 283.0 fF | 1147.2 fF |
-| l0n | lp.gm2.srcp, 35.6 fF (0.30 %) | ap1.corep, 4.2 fF (0.035 %) | 283.0 fF | 1150.5 fF |
-| corep | ap1.gm2.srcn, 35.6 fF (0.30 %) | nbias, 4.35 fF (0.036 %) | 261.8 fF | 1107.0 fF |
-| coren | ap1.gm2.srcp, 35.4 fF (0.30 %) | vcm, 3.9 fF (0.033 %) | 261.8 fF | 1107.6 fF |
+| l0p | lp.gm2.srcn, 35.7 fF (0.30 %) | vcm, 4.0 fF (0.033 %) | 281.3 fF | 1140.9 fF |
+| l0n | lp.gm2.srcp, 35.6 fF (0.30 %) | ap1.corep, 4.2 fF (0.035 %) | 281.3 fF | 1144.3 fF |
+| corep | ap1.gm2.srcn, 35.6 fF (0.30 %) | nbias, 4.35 fF (0.036 %) | 260.2 fF | 1100.4 fF |
+| coren | ap1.gm2.srcp, 35.4 fF (0.30 %) | vcm, 3.9 fF (0.033 %) | 260.2 fF | 1101.0 fF |
 
-The p and n totals differ by 0.29 % (l0) and 0.05 % (core). l0 carries about 63 fF more than at
+The p and n totals differ by 0.29 % (l0) and 0.05 % (core). l0 carries about 57 fF more than at
 b1fc316, from its second spine pair and its tracks in the load channel, on both sides alike. The largest figures are the gate area
 of the gm cells that the node drives over their own source well (gm2's source for l0 and core, then
 gm5's, gm3's and gm1's wells at 20 to 23 fF). The kit's extraction counts that area at about
@@ -139,8 +146,8 @@ gm5's, gm3's and gm1's wells at 20 to 23 fF). The kit's extraction counts that a
 routing change moves it (design note on gate area over the well in the coupling table). Excluding
 those wells and the CMFB sense tails, the largest coupling comes from vcm and nbias, under 4.4 fF.
 The largest difference between the p and n coupling from one routing net is nbias, 4.35 fF to corep
-against 0.57 fF to coren, from the sink meshes' gate trunks, then ap1.corep, 4.20 fF to l0n against
-2.59 fF to l0p. The partner coupling is part of the
+against 0.57 fF to coren, from the sink meshes' gate trunks, then ap1.corep, 4.18 fF to l0n against
+2.57 fF to l0p. The partner coupling is part of the
 integrating capacitance and is matched by construction.
 
 For comparison, the layout before the table (track packer, commit 5d408ef) read 621 fF and 640 fF on
@@ -148,12 +155,12 @@ l0p and l0n (3.0 %), 676 fF and 716 fF on corep and coren (5.7 %), and 48.4 fF f
 
 ## Extracted wiring of the wide-band nodes
 
-l1p and l1n carry 226.4 fF and 227.8 fF of wiring (0.6 % apart), 32.2 fF of it between them
-(extracted layout at b1e6c07, unchanged from b1fc316), against 247 fF and 265 fF with 43.6 fF between
-them before the table. The output CMFB's tails, which load the same node through the sense devices,
-carry 137.6 fF and 132.3 fF with 10.7 fF between them. The blocks bench reads the first all-pass
-output at 58.85 kHz at ss_0C_2v5, 62.75 kHz at tt_27C_3v0 and 66.29 kHz at ff_70C_3v6 (extracted core,
-layout at b1e6c07), where the layout before the table read 55.1 kHz at ss_0C_2v5.
+l1p and l1n carry 225.2 fF and 226.5 fF of wiring (0.6 % apart), 31.9 fF of it between them
+(extracted layout at 93001fe), against 247 fF and 265 fF with 43.6 fF between them before the table.
+The output CMFB's tails, which load the same node through the sense devices, carry 136.4 fF and
+131.2 fF with 10.6 fF between them. The blocks bench reads the first all-pass
+output at 58.89 kHz at ss_0C_2v5, 62.79 kHz at tt_27C_3v0 and 66.34 kHz at ff_70C_3v6 (extracted core,
+layout at 93001fe), where the layout before the table read 55.1 kHz at ss_0C_2v5.
 
 The kit's extraction rules carry no NWell capacitance, so layout/core_extracted.py adds each
 source-tied well's junction capacitance to vss from its drawn area and edge (2146 fF over 26 well

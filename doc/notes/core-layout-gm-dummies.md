@@ -5,7 +5,7 @@ another cell's wells, so the two end wells had a different neighbour on their ou
 two inner ones. We wanted a well of the same shape at the cell's own spacing (1.6 um between
 outlines) beside both end wells of every cell, without growing the core.
 
-What was done (layout at b1e6c07):
+What was done (layout at b1e6c07, kept at 93001fe):
 
 - gm1a and gm1b of the first all-pass each take the core row's or the load row's right half with
   two wells of a schematic dummy gm cell at each end (dummy cell a around gm1a, b around gm1b). The
