@@ -1098,8 +1098,8 @@ def core_pieces():
 # Floorplan
 #
 # The tails sit in the lowest row under the Cd arrays and a vss shield. The rows above are split by
-# the spine corridor. Each channel stacks its singles at the bottom, then its differential pairs,
-# each pair between vss tracks, and the integrating nodes on top between vss tracks. The table was
+# the spine corridor. Each half of a channel stacks its singles at the bottom, then its differential
+# pairs, each pair between vss tracks, and the integrating nodes on top between vss tracks. The table was
 # laid out once with the pieces' sizes; when a piece grows, the checks in Floor name what it now
 # overlaps, and only the entries that move need editing.
 
