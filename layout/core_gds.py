@@ -712,8 +712,9 @@ class Floor:
                 _, (x0, y0, x1, y1) = array.ports[port]
                 bars[net] = (snap(x + x0), snap(x + x1))
                 rect(cell, "TopMetal2", x + x0, y + y1, x + x1, strap_y + STRAP_WIDTH / 2)
-                if len(spine_x.get(net, [])) != 1:
-                    raise SystemExit(f"Cd strap of {net} needs exactly one spine")
+                # the strap lands on the net's first spine in the table
+                if not spine_x.get(net):
+                    raise SystemExit(f"Cd strap of {net} has no spine")
                 spine = spine_x[net][0]
                 straps[net] = [strap_y, min(spine - STRAP_WIDTH / 2, bars[net][0]),
                                max(spine + STRAP_WIDTH / 2, bars[net][1])]
@@ -971,6 +972,20 @@ def gm_sides(name, sizes, inp, inn, outp, outn):
     return [sides["pa"], sides["na"], sides["nb"], sides["pb"]]
 
 
+def dummy_well(name, sizes):
+    """A copy of one well of a gm cell with every node on vss, for the ends of a cell's row of
+    wells. Its nets are drawn apart, as in the cell's own wells, so that its devices, straps and
+    trunks lie exactly where theirs do, and join at their vss track."""
+    finger, fingers = halves(sizes["pair"][0], sizes["pair"][2])
+    gate, source, drain = name + ".gate", name + ".src", name + ".drain"
+    pair = Block(finger, sizes["pair"][1], fingers, [(gate, pair_nets(fingers, source, drain))])
+    degeneration = degeneration_block(sizes, gate, source, name + ".mid", name + ".d")
+    grid = Grid(name.replace(".", "_"), "p", source, [pair, degeneration])
+    grid.body = "vss"
+    grid.ports = [("vss", x, y) for _, x, y in grid.ports]
+    return grid
+
+
 def cmfb_sides(name, sizes, outp, outn, vcm, control):
     """Sense and reference devices of a CMFB amplifier, one well a side on its tail, each device
     split in two and stacked sense, reference, reference, sense."""
@@ -1012,6 +1027,7 @@ def lowpass(prefix, inp, inn, outp, outn):
 
     wells = (gm_sides(gm1, GM, inp, inn, outp, outn)
              + gm_sides(gm2, GM_FEEDBACK, outn, outp, outp, outn)
+             + [dummy_well(gm2 + "_dl", GM_FEEDBACK), dummy_well(gm2 + "_dr", GM_FEEDBACK)]
              + cmfb_sides(cmfb, CMFB, outp, outn, "vcm", control))
     return [cd, nmos, pmos] + wells
 
@@ -1061,6 +1077,7 @@ def allpass(prefix, inp, inn, outp, outn):
     wells = (gm_sides(gm1a, GM, inp, inn, corep, coren)
              + gm_sides(gm1b, GM, inp, inn, corep, coren)
              + gm_sides(gm2, GM_FEEDBACK, coren, corep, corep, coren)
+             + [dummy_well(gm2 + "_dl", GM_FEEDBACK), dummy_well(gm2 + "_dr", GM_FEEDBACK)]
              + cmfb_sides(cmfb, CMFB, corep, coren, "vcm", control)
              + gm_sides(dummya, GM, corep, coren, "vss", "vss")
              + gm_sides(dummyb, GM, corep, coren, "vss", "vss")
@@ -1081,8 +1098,8 @@ def core_pieces():
 # Floorplan
 #
 # The tails sit in the lowest row under the Cd arrays and a vss shield. The rows above are split by
-# the spine corridor. Each channel stacks its singles at the bottom, then its differential pairs,
-# each pair between vss tracks, and the integrating nodes on top between vss tracks. The table was
+# the spine corridor. Each half of a channel stacks its singles at the bottom, then its differential
+# pairs, each pair between vss tracks, and the integrating nodes on top between vss tracks. The table was
 # laid out once with the pieces' sizes; when a piece grows, the checks in Floor name what it now
 # overlaps, and only the entries that move need editing.
 
@@ -1094,7 +1111,7 @@ ROWS = [
         ("ap1_tails", 123.7),
         ("ap1_otails", 334.01),
     ]),
-    ("sinks", 195.42, [
+    ("sinks", 188.22, [
         ("ap1_ocmfb_p", 0.0),
         ("ap1_ocmfb_n", 23.43),
         ("ap1_osinks", 46.86),
@@ -1105,7 +1122,7 @@ ROWS = [
         ("ap1_cmfb_p", 523.4),
         ("ap1_cmfb_n", 546.83),
     ]),
-    ("lowpass", 302.02, [
+    ("lowpass", 287.62, [
         ("lp_gm1_pa", 17.77),
         ("lp_gm1_na", 49.53),
         ("lp_gm1_nb", 81.29),
@@ -1114,26 +1131,30 @@ ROWS = [
         ("ap1_gm5_na", 171.62),
         ("ap1_gm5_nb", 198.43),
         ("ap1_gm5_pb", 225.24),
-        ("lp_gm2_pa", 316.96),
-        ("lp_gm2_na", 357.38),
-        ("lp_gm2_nb", 397.8),
-        ("lp_gm2_pb", 438.22),
+        ("lp_gm2_dl", 316.96),
+        ("lp_gm2_pa", 357.38),
+        ("lp_gm2_na", 397.8),
+        ("lp_gm2_nb", 438.22),
+        ("lp_gm2_pb", 478.64),
+        ("lp_gm2_dr", 519.06),
     ]),
-    ("core", 346.81, [
-        ("ap1_gm2_pa", 90.37),
-        ("ap1_gm2_na", 130.79),
-        ("ap1_gm2_nb", 171.21),
-        ("ap1_gm2_pb", 211.63),
-        ("ap1_gm1a_pa", 316.96),
-        ("ap1_gm1a_na", 348.72),
-        ("ap1_gm1a_nb", 380.48),
-        ("ap1_gm1a_pb", 412.24),
-        ("ap1_gm1b_pa", 444.0),
-        ("ap1_gm1b_na", 475.76),
-        ("ap1_gm1b_nb", 507.52),
-        ("ap1_gm1b_pb", 539.28),
+    ("core", 331.21, [
+        ("ap1_gm2_dl", 9.53),
+        ("ap1_gm2_pa", 49.95),
+        ("ap1_gm2_na", 90.37),
+        ("ap1_gm2_nb", 130.79),
+        ("ap1_gm2_pb", 171.21),
+        ("ap1_gm2_dr", 211.63),
+        ("ap1_dummya_pa", 316.96),
+        ("ap1_dummya_na", 348.72),
+        ("ap1_gm1a_pa", 380.48),
+        ("ap1_gm1a_na", 412.24),
+        ("ap1_gm1a_nb", 444.0),
+        ("ap1_gm1a_pb", 475.76),
+        ("ap1_dummya_nb", 507.52),
+        ("ap1_dummya_pb", 539.28),
     ]),
-    ("load", 384.4, [
+    ("load", 367.6, [
         ("ap1_gm4_pa", 37.57),
         ("ap1_gm4_na", 64.38),
         ("ap1_gm4_nb", 91.19),
@@ -1142,15 +1163,15 @@ ROWS = [
         ("ap1_gm3_na", 171.62),
         ("ap1_gm3_nb", 198.43),
         ("ap1_gm3_pb", 225.24),
-        ("ap1_dummya_pa", 316.96),
-        ("ap1_dummya_na", 348.72),
-        ("ap1_dummya_nb", 380.48),
-        ("ap1_dummya_pb", 412.24),
-        ("ap1_dummyb_pa", 444.0),
-        ("ap1_dummyb_na", 475.76),
+        ("ap1_dummyb_pa", 316.96),
+        ("ap1_dummyb_na", 348.72),
+        ("ap1_gm1b_pa", 380.48),
+        ("ap1_gm1b_na", 412.24),
+        ("ap1_gm1b_nb", 444.0),
+        ("ap1_gm1b_pb", 475.76),
         ("ap1_dummyb_nb", 507.52),
         ("ap1_dummyb_pb", 539.28),
-    ]),
+]),
 ]
 
 # Metal4 spines in the corridor, (x, net) from the left
@@ -1198,6 +1219,9 @@ SPINES = [
     (307.705, "ap1.dummyb.srcp"),
     (308.905, "ap1.dummyb.srcn"),
     (310.105, "vss"),
+    (311.305, "l0p"),
+    (312.505, "l0n"),
+    (313.705, "vss"),
 ]
 
 # Metal3 tracks: channel, y, net, x of both ends, from the bottom
@@ -1227,129 +1251,122 @@ TRACKS = [
     ("tails", 165.82, "ap1.gm4.tailp1", 310.105, 565.29),
     ("tails", 167.02, "ap1.gm1b.srcn", 208.04, 304.105),
     ("tails", 167.02, "ap1.gm4.tailn1", 310.105, 565.29),
-    ("tails", 168.22, "vss", 310.105, 565.29),
-    ("tails", 168.22, "vss", 208.04, 304.105),
+    ("tails", 168.22, "vss", 208.04, 565.29),
+    ("tails", 169.42, "ap1.cmfb.tailp", 305.305, 326.76),
     ("tails", 169.42, "ap1.gm1a.srcp", 211.04, 294.505),
-    ("tails", 169.42, "ap1.gm5.tailp1", 310.105, 563.79),
+    ("tails", 169.42, "ap1.gm5.tailp1", 330.0, 563.79),
+    ("tails", 170.62, "ap1.cmfb.tailn", 305.305, 326.76),
     ("tails", 170.62, "ap1.gm1a.srcn", 211.04, 294.505),
-    ("tails", 170.62, "ap1.gm5.tailn1", 310.105, 563.79),
-    ("tails", 171.82, "vss", 310.105, 563.79),
-    ("tails", 171.82, "vss", 209.54, 294.505),
+    ("tails", 170.62, "ap1.gm5.tailn1", 330.0, 563.79),
+    ("tails", 171.82, "vss", 209.54, 563.79),
+    ("tails", 173.02, "ap1.dummya.srcp", 300.505, 310.105),
     ("tails", 173.02, "ap1.gm2.srcp", 209.54, 274.105),
-    ("tails", 173.02, "ap1.gm3.tailp1", 310.105, 562.29),
+    ("tails", 173.02, "ap1.gm3.tailp1", 330.0, 562.29),
+    ("tails", 174.22, "ap1.dummya.srcn", 300.505, 310.105),
     ("tails", 174.22, "ap1.gm2.srcn", 209.54, 274.105),
-    ("tails", 174.22, "ap1.gm3.tailn1", 310.105, 562.29),
+    ("tails", 174.22, "ap1.gm3.tailn1", 330.0, 562.29),
     ("tails", 175.42, "vss", 209.54, 562.29),
     ("tails", 177.82, "ap1.ocmfb.tailp", 262.105, 328.26),
     ("tails", 180.22, "ap1.ocmfb.tailn", 262.105, 328.26),
     ("tails", 182.62, "vss", 262.105, 328.26),
-    ("tails", 183.82, "ap1.cmfb.tailp", 305.305, 326.76),
-    ("tails", 185.02, "ap1.cmfb.tailn", 305.305, 326.76),
-    ("tails", 186.22, "vss", 300.505, 326.76),
-    ("tails", 187.42, "ap1.dummya.srcp", 300.505, 310.105),
-    ("tails", 188.62, "ap1.dummya.srcn", 300.505, 310.105),
-    ("tails", 189.82, "vss", 300.505, 310.105),
-    ("tails", 191.02, "ap1.dummyb.srcp", 303.73, 310.105),
-    ("tails", 192.22, "ap1.dummyb.srcn", 303.73, 310.105),
-    ("tails", 193.42, "vss", 303.73, 310.105),
-    ("sinks", 272.42, "vcm", 2.65, 549.48),
-    ("sinks", 273.62, "vss", 16.18, 563.01),
-    ("sinks", 274.82, "ap1.octl", 19.18, 519.15),
-    ("sinks", 276.02, "nbias", 49.51, 451.45),
-    ("sinks", 277.22, "ap1.cmctl", 449.95, 566.01),
-    ("sinks", 277.22, "lp.cmctl", 319.61, 443.05),
-    ("sinks", 277.22, "vss", 4.15, 270.505),
-    ("sinks", 278.42, "vss", 305.305, 554.13),
-    ("sinks", 279.62, "ap1.cmfb.tailp", 305.305, 554.13),
-    ("sinks", 279.62, "l1p", 4.15, 270.505),
-    ("sinks", 280.82, "ap1.cmfb.tailn", 305.305, 554.13),
-    ("sinks", 282.02, "l1n", 4.15, 270.505),
-    ("sinks", 282.02, "vss", 286.105, 554.13),
-    ("sinks", 283.22, "lp.cmfb.tailp", 286.105, 431.17),
-    ("sinks", 284.42, "lp.cmfb.tailn", 286.105, 431.17),
-    ("sinks", 284.42, "vss", 1.3, 270.505),
-    ("sinks", 285.62, "vss", 286.105, 431.17),
-    ("sinks", 286.82, "ap1.ocmfb.tailp", 1.3, 264.505),
-    ("sinks", 289.22, "ap1.ocmfb.tailn", 1.3, 264.505),
-    ("sinks", 291.62, "vss", 1.3, 264.505),
-    ("sinks", 292.82, "vss", 276.505, 550.98),
-    ("sinks", 294.02, "l0p", 276.505, 550.98),
-    ("sinks", 295.22, "l0n", 276.505, 550.98),
-    ("sinks", 296.42, "vss", 276.505, 550.98),
-    ("sinks", 297.62, "ap1.corep", 276.505, 550.98),
-    ("sinks", 298.82, "ap1.coren", 276.505, 550.98),
-    ("sinks", 300.02, "vss", 276.505, 550.98),
-    ("lowpass", 320.81, "ap1.gm5.mid", 167.17, 247.6),
-    ("lowpass", 320.81, "lp.gm1.mid", 45.08, 140.36),
-    ("lowpass", 320.81, "lp.gm2.mid", 352.93, 474.19),
-    ("lowpass", 322.01, "vss", 19.07, 259.705),
-    ("lowpass", 322.01, "vss", 290.905, 461.2),
-    ("lowpass", 323.21, "lp.gm1.srcp", 19.07, 259.705),
-    ("lowpass", 323.21, "lp.gm2.srcp", 290.905, 461.2),
-    ("lowpass", 324.41, "lp.gm1.srcn", 19.07, 259.705),
-    ("lowpass", 324.41, "lp.gm2.srcn", 290.905, 461.2),
-    ("lowpass", 325.61, "vss", 19.07, 259.705),
-    ("lowpass", 325.61, "vss", 290.905, 461.2),
-    ("lowpass", 326.81, "inp", 20.42, 257.305),
-    ("lowpass", 328.01, "inn", 20.42, 257.305),
-    ("lowpass", 329.21, "vss", 20.42, 296.905),
-    ("lowpass", 330.41, "ap1.gm5.srcp", 146.11, 296.905),
-    ("lowpass", 331.61, "ap1.gm5.srcn", 146.11, 296.905),
-    ("lowpass", 332.81, "vss", 146.11, 296.905),
-    ("lowpass", 335.21, "l1p", 155.99, 270.505),
-    ("lowpass", 337.61, "l1n", 155.99, 270.505),
-    ("lowpass", 340.01, "vss", 155.99, 270.505),
-    ("lowpass", 341.21, "vss", 33.95, 458.05),
-    ("lowpass", 342.41, "l0p", 33.95, 458.05),
-    ("lowpass", 343.61, "l0n", 33.95, 458.05),
-    ("lowpass", 344.81, "vss", 33.95, 458.05),
-    ("core", 365.6, "ap1.gm1a.mid", 344.27, 439.55),
-    ("core", 365.6, "ap1.gm1b.mid", 471.31, 566.59),
-    ("core", 365.6, "ap1.gm2.mid", 126.34, 247.6),
-    ("core", 366.8, "vss", 302.905, 562.26),
-    ("core", 366.8, "vss", 91.67, 274.105),
-    ("core", 368.0, "ap1.gm1b.srcp", 302.905, 562.26),
-    ("core", 368.0, "ap1.gm2.srcp", 91.67, 274.105),
-    ("core", 369.2, "ap1.gm1b.srcn", 302.905, 562.26),
-    ("core", 369.2, "ap1.gm2.srcn", 91.67, 274.105),
-    ("core", 370.4, "vss", 91.67, 274.105),
-    ("core", 370.4, "vss", 293.305, 562.26),
-    ("core", 371.6, "ap1.gm1a.srcp", 293.305, 435.22),
-    ("core", 372.8, "ap1.gm1a.srcn", 293.305, 435.22),
-    ("core", 374.0, "vss", 293.305, 435.22),
-    ("core", 375.2, "vss", 93.02, 559.11),
-    ("core", 376.4, "l0p", 93.02, 559.11),
-    ("core", 377.6, "l0n", 93.02, 559.11),
-    ("core", 378.8, "vss", 93.02, 559.11),
-    ("core", 380.0, "ap1.corep", 93.02, 559.11),
-    ("core", 381.2, "ap1.coren", 93.02, 559.11),
-    ("core", 382.4, "vss", 93.02, 559.11),
-    ("load", 402.73, "ap1.gm3.mid", 167.17, 247.6),
-    ("load", 402.73, "ap1.gm4.mid", 59.93, 140.36),
-    ("load", 402.73, "vss", 310.105, 555.46),
-    ("load", 403.93, "ap1.dummya.mid", 344.27, 439.55),
-    ("load", 403.93, "ap1.dummyb.mid", 471.31, 566.59),
-    ("load", 403.93, "vss", 38.87, 289.705),
-    ("load", 405.13, "ap1.gm4.srcp", 38.87, 289.705),
-    ("load", 405.13, "vss", 307.705, 562.26),
-    ("load", 406.33, "ap1.dummyb.srcp", 307.705, 562.26),
-    ("load", 406.33, "ap1.gm4.srcn", 38.87, 289.705),
-    ("load", 407.53, "ap1.dummyb.srcn", 307.705, 562.26),
-    ("load", 407.53, "vss", 38.87, 289.705),
-    ("load", 408.73, "vss", 300.505, 562.26),
-    ("load", 409.93, "ap1.dummya.srcp", 300.505, 435.22),
-    ("load", 409.93, "l1p", 40.22, 270.505),
-    ("load", 411.13, "ap1.dummya.srcn", 300.505, 435.22),
-    ("load", 412.33, "l1n", 40.22, 270.505),
-    ("load", 412.33, "vss", 300.505, 435.22),
-    ("load", 414.73, "vss", 40.22, 299.305),
-    ("load", 415.93, "ap1.gm3.srcp", 146.11, 299.305),
-    ("load", 417.13, "ap1.gm3.srcn", 146.11, 299.305),
-    ("load", 418.33, "vss", 146.11, 299.305),
-    ("load", 419.53, "vss", 147.46, 559.11),
-    ("load", 420.73, "ap1.corep", 147.46, 559.11),
-    ("load", 421.93, "ap1.coren", 147.46, 559.11),
-    ("load", 423.13, "vss", 147.46, 559.11),
+    ("tails", 183.82, "ap1.dummyb.srcp", 303.73, 310.105),
+    ("tails", 185.02, "ap1.dummyb.srcn", 303.73, 310.105),
+    ("tails", 186.22, "vss", 303.73, 310.105),
+    ("sinks", 265.22, "vcm", 2.65, 549.48),
+    ("sinks", 266.42, "vss", 16.18, 563.01),
+    ("sinks", 267.62, "ap1.octl", 19.18, 519.15),
+    ("sinks", 268.82, "nbias", 49.51, 451.45),
+    ("sinks", 270.02, "ap1.cmctl", 449.95, 566.01),
+    ("sinks", 270.02, "lp.cmctl", 319.61, 443.05),
+    ("sinks", 270.02, "vss", 4.15, 270.505),
+    ("sinks", 271.22, "vss", 305.305, 554.13),
+    ("sinks", 272.42, "ap1.cmfb.tailp", 305.305, 554.13),
+    ("sinks", 272.42, "l1p", 4.15, 270.505),
+    ("sinks", 273.62, "ap1.cmfb.tailn", 305.305, 554.13),
+    ("sinks", 274.82, "l1n", 4.15, 270.505),
+    ("sinks", 274.82, "vss", 286.105, 554.13),
+    ("sinks", 276.02, "lp.cmfb.tailp", 286.105, 431.17),
+    ("sinks", 277.22, "lp.cmfb.tailn", 286.105, 431.17),
+    ("sinks", 277.22, "vss", 1.3, 270.505),
+    ("sinks", 278.42, "vss", 276.505, 550.98),
+    ("sinks", 279.62, "ap1.ocmfb.tailp", 1.3, 264.505),
+    ("sinks", 279.62, "l0p", 276.505, 550.98),
+    ("sinks", 280.82, "l0n", 276.505, 550.98),
+    ("sinks", 282.02, "ap1.ocmfb.tailn", 1.3, 264.505),
+    ("sinks", 282.02, "vss", 276.505, 550.98),
+    ("sinks", 283.22, "ap1.corep", 276.505, 550.98),
+    ("sinks", 284.42, "ap1.coren", 276.505, 550.98),
+    ("sinks", 284.42, "vss", 1.3, 264.505),
+    ("sinks", 285.62, "vss", 276.505, 550.98),
+    ("lowpass", 306.41, "ap1.gm5.mid", 167.17, 247.6),
+    ("lowpass", 306.41, "lp.gm1.mid", 45.08, 140.36),
+    ("lowpass", 306.41, "lp.gm2.mid", 393.35, 514.61),
+    ("lowpass", 307.61, "vss", 19.07, 259.705),
+    ("lowpass", 307.61, "vss", 290.905, 555.03),
+    ("lowpass", 308.81, "lp.gm1.srcp", 19.07, 259.705),
+    ("lowpass", 308.81, "lp.gm2.srcp", 290.905, 501.62),
+    ("lowpass", 310.01, "lp.gm1.srcn", 19.07, 259.705),
+    ("lowpass", 310.01, "lp.gm2.srcn", 290.905, 461.2),
+    ("lowpass", 311.21, "vss", 19.07, 259.705),
+    ("lowpass", 311.21, "vss", 290.905, 501.62),
+    ("lowpass", 312.41, "inp", 20.42, 257.305),
+    ("lowpass", 313.61, "inn", 20.42, 257.305),
+    ("lowpass", 314.81, "vss", 20.42, 296.905),
+    ("lowpass", 316.01, "ap1.gm5.srcp", 146.11, 296.905),
+    ("lowpass", 317.21, "ap1.gm5.srcn", 146.11, 296.905),
+    ("lowpass", 318.41, "vss", 146.11, 296.905),
+    ("lowpass", 320.81, "l1p", 155.99, 270.505),
+    ("lowpass", 323.21, "l1n", 155.99, 270.505),
+    ("lowpass", 325.61, "vss", 33.95, 498.47),
+    ("lowpass", 326.81, "l0p", 33.95, 498.47),
+    ("lowpass", 328.01, "l0n", 33.95, 498.47),
+    ("lowpass", 329.21, "vss", 33.95, 498.47),
+    ("core", 348.8, "ap1.dummya.mid", 344.27, 566.59),
+    ("core", 350.0, "ap1.gm1a.mid", 407.79, 503.07),
+    ("core", 350.0, "ap1.gm2.mid", 85.92, 207.18),
+    ("core", 351.2, "vss", 10.83, 562.26),
+    ("core", 352.4, "ap1.dummya.srcp", 300.505, 562.26),
+    ("core", 352.4, "ap1.gm2.srcp", 51.25, 274.105),
+    ("core", 353.6, "ap1.dummya.srcn", 301.705, 530.5),
+    ("core", 353.6, "ap1.gm2.srcn", 91.67, 274.105),
+    ("core", 354.8, "vss", 51.25, 562.26),
+    ("core", 356.0, "ap1.gm1a.srcp", 293.305, 498.74),
+    ("core", 357.2, "ap1.gm1a.srcn", 294.505, 466.98),
+    ("core", 358.4, "vss", 52.6, 559.11),
+    ("core", 359.6, "l0p", 52.6, 559.11),
+    ("core", 360.8, "l0n", 52.6, 559.11),
+    ("core", 362.0, "vss", 52.6, 559.11),
+    ("core", 363.2, "ap1.corep", 52.6, 559.11),
+    ("core", 364.4, "ap1.coren", 52.6, 559.11),
+    ("core", 365.6, "vss", 52.6, 559.11),
+    ("load", 385.93, "ap1.gm3.mid", 167.17, 247.6),
+    ("load", 385.93, "ap1.gm4.mid", 59.93, 140.36),
+    ("load", 385.93, "vss", 310.105, 555.46),
+    ("load", 387.13, "ap1.dummyb.mid", 344.27, 566.59),
+    ("load", 387.13, "vss", 38.87, 289.705),
+    ("load", 388.33, "ap1.gm1b.mid", 407.79, 503.07),
+    ("load", 388.33, "ap1.gm4.srcp", 38.87, 289.705),
+    ("load", 389.53, "ap1.gm4.srcn", 38.87, 289.705),
+    ("load", 389.53, "vss", 310.105, 562.26),
+    ("load", 390.73, "ap1.dummyb.srcp", 307.705, 562.26),
+    ("load", 390.73, "vss", 38.87, 289.705),
+    ("load", 391.93, "ap1.dummyb.srcn", 308.905, 530.5),
+    ("load", 393.13, "l1p", 40.22, 270.505),
+    ("load", 393.13, "vss", 310.105, 562.26),
+    ("load", 394.33, "ap1.gm1b.srcp", 302.905, 498.74),
+    ("load", 395.53, "ap1.gm1b.srcn", 304.105, 466.98),
+    ("load", 395.53, "l1n", 40.22, 270.505),
+    ("load", 396.73, "vss", 310.105, 562.26),
+    ("load", 397.93, "l0p", 311.305, 478.41),
+    ("load", 397.93, "vss", 40.22, 299.305),
+    ("load", 399.13, "ap1.gm3.srcp", 146.11, 299.305),
+    ("load", 399.13, "l0n", 312.505, 495.59),
+    ("load", 400.33, "ap1.gm3.srcn", 146.11, 299.305),
+    ("load", 400.33, "vss", 310.105, 559.11),
+    ("load", 401.53, "vss", 146.11, 559.11),
+    ("load", 402.73, "ap1.corep", 147.46, 559.11),
+    ("load", 403.93, "ap1.coren", 147.46, 559.11),
+    ("load", 405.13, "vss", 147.46, 559.11),
 ]
 
 # Cd arrays over the tails: array, x, y, P net, N net, y of the P and N straps
