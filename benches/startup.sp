@@ -1,4 +1,4 @@
-* startup: bias in the channel after supply ramps of 100 us, 10 ms and 100 ms, and after a knock-out, code 16
+* startup: bias in the channel after supply ramps, a supply dip, with heavy lines and with the K branch held open, code 16
 .include $ROOT/benches/supply_ramp.inc
 .include $ROOT/cells/lagwell_channel.sp
 .include $ROOT/benches/channel.inc
@@ -6,44 +6,87 @@
 vquietp sp spc 0
 vquietn spc sn 0
 
-* knock-out
-* The core's gates are pulled to the rails for 1 ms at a steady supply, through 1 Mohm that fades in
-* and out over 50 us with the knock pulse and is exactly zero outside it. Ideal switches, and 10 kOhm
-* switched in 10 us, stopped the transient with a timestep too small at nbias.
-.param knockout=5m
-vknock knock 0 pwl(0 0 {knockout} 0 {knockout+50u} 1 {knockout+0.95m} 1 {knockout+1m} 0)
-bknockp vdd xdut.pbias i=v(knock)*(v(vdd)-v(xdut.pbias))/1meg
-bknockn xdut.nbias 0 i=v(knock)*v(xdut.nbias)/1meg
+* heavy lines
+* Each line's own capacitance is estimated from the gate area on it, every PU and NU gate of the
+* channel counted (gm cell and output-stage tails, sinks, CMFB tails, Gilbert tails, bleeders and
+* the bias's own devices), at the gate capacitance that one 100 x 10 um device shows over the
+* start-up swing (tt, 27 C, gate ramped 0.8 V down from vdd for the pMOS, 0.7 V up from vss for
+* the nMOS).
+*   pbias, gate widths at L = 10 um:
+*     core 112 x 8 + 12 x 84 + 4 x 2 + 2 x 3 = 1,918 um, second all-pass 80 x 8 + 12 x 84
+*     + 2 x 2 + 2 x 3 = 1,658 um, Gilbert cells 6 x 10 = 60 um, bias 2 x 50 + 2 x 14 + 2 = 130 um,
+*     3,766 um x 10 um = 37,660 um2 at 1.96 fF/um2 = 73.8 pF, so 4 x 73.8 = 295 pF is added,
+*     to vdd like the pMOS gates
+*   nbias, gate widths at L = 10 um:
+*     core 96 x 1 + 2 x 120 = 336 um, second all-pass 64 x 1 + 2 x 120 = 304 um, summing load
+*     2 x 17 = 34 um, bias 50 + 400 = 450 um,
+*     1,124 um x 10 um = 11,240 um2 at 1.72 fF/um2 = 19.3 pF, so 4 x 19.3 = 77 pF is added, to vss
+.param heavy=0
+cheavyp xdut.pbias vdd {heavy*295p}
+cheavyn xdut.nbias 0 {heavy*77p}
+
+* K branch held open
+* kopen pulls the cascode's source to vdd through 10 kOhm, so no K-branch current reaches pbias
+* and the start-up must stay on. The current is exactly zero with kopen = 0.
+.param kopen=0
+bopen vdd xdut.xbias.kdrain i={kopen}*(v(vdd)-v(xdut.xbias.kdrain))/10k
 
 .options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
-save v(xdut.xbias.ksource) @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
+* The switch's own terminal current cannot be probed, so the post bounds the leak by the
+* magnitudes of its channel, junction and GIDL currents and those of the bypass, added.
+save v(vdd) v(xdut.xbias.ksource) v(xdut.xbias.wake)
+save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ids] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijd]
+save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijs] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igidl]
+save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igisl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ids]
+save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijd] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijs]
+save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igidl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igisl]
 
-* 100 us ramp, then the knock-out at 5 ms
-tran 10u 16m 0 20u
-let vr = v(xdut.xbias.ksource)
-let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
-write startup_fast.raw vr isu
+* 100 us ramp, then the dip at 6 ms
+alterparam tdip=6m
+reset
+tran 10u 12.1m 0 20u
+write startup_fast.raw
 
 * 10 ms ramp
+alterparam tdip=1
 alterparam tramp=10m
-alterparam knockout=1
 reset
-tran 10u 15m 0 10u
-let vr = v(xdut.xbias.ksource)
-let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
-write startup_slow.raw vr isu
+tran 10u 15.1m 0 10u
+write startup_slow.raw
 
 * 100 ms ramp
 * Step limit 10 us, because the bias takes over near 2.2 V at ss_0C_2v5 and longer steps lose that
-* edge. A 20 us limit stopped there with a timestep too small at nbias when the input common mode
-* sat 200 mV below vcm, and 50 us when the start-up had no cut-off device.
+* edge.
 alterparam tramp=100m
 reset
-tran 10u 105m 0 10u
-let vr = v(xdut.xbias.ksource)
-let isu = @n.xdut.xbias.xmsu.nsg13_hv_nmos[ids]
-write startup_ramp100.raw vr isu
+tran 10u 105.1m 0 10u
+write startup_ramp100.raw
+
+* heavy lines, the three ramps again
+alterparam heavy=1
+alterparam tramp=100u
+reset
+tran 10u 5.2m 0 20u
+write startup_heavy_fast.raw
+
+alterparam tramp=10m
+reset
+tran 10u 15.1m 0 10u
+write startup_heavy_slow.raw
+
+alterparam tramp=100m
+reset
+tran 10u 105.1m 0 10u
+write startup_heavy_ramp100.raw
+
+* K branch held open, 100 us ramp
+alterparam heavy=0
+alterparam kopen=1
+alterparam tramp=100u
+reset
+tran 10u 5.2m 0 20u
+write startup_open.raw
 .endc
 .end

@@ -11,7 +11,7 @@
 
 * K pair and mirror
 XMunit nbias nbias vss vss sg13_hv_nmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ 50 NU so nbias is the NU gate, 0.8 nA/um weak inversion, 500 um2 for the K pair offset (nL10_W1_J1n)
-XMcascode pbias wcm kdrain vss sg13_hv_nmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ holds XMwide's drain near XMunit's, so DIBL no longer follows vdd (nL5_J3n)
+XMcascode pbias keep2 kdrain vss sg13_hv_nmos w=20u l=5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ gate on the keeper's lower tap, which is there before the loop closes; holds XMwide's drain near XMunit's (nL5_J3n)
 XMwide kdrain nbias ksource vss sg13_hv_nmos w=400u l=10u ng=400 ad=76p as=76.3p pd=552u ps=554.6u $ K = 8 copies of XMunit, bulk at vss so V_R = UT ln 8 without n (nL10_W1_J100p)
 XMmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ 50 PU so pbias is the PU gate, gm/gds 11,000 keeps the branch ratio within 0.4 % (pL10_W1_J1n)
 XMpbias pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u $ pbias diode, matched to XMmirror (pL10_W1_J1n)
@@ -26,16 +26,25 @@ XMvcm_copy vcm_copy vcm_copy vss vss sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p p
 Cwell_wcm wcm vss 22f
 
 * start-up
-* XMpull sources a copy of the keeper's current into wake, so wake rises to within about 0.5 V
-* of vdd whenever the core is off, and XMsu then injects from pbias into nbias. The running core
-* turns XMcutoff on, which holds wake within a few mV of vss, so XMsu sits at VGS = -nbias and
-* leaks only fA into the core. XMpull's 0.5 to 10 nA (2.5 to 3.6 V) then flows through XMcutoff,
-* whose 30 NU keep a margin of at least two.
-XMsu pbias wake nbias vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ injects from pbias into nbias, long so its off leakage into the core stays in the fA range (nearest row nL10_W1_J3u, strong inversion while it injects)
-XMcutoff wake nbias vss vss sg13_hv_nmos w=30u l=10u ng=30 ad=5.7p as=6p pd=41.4u ps=44u $ 30 NU, 28 nA at typical against XMpull's 10 nA at most (nL10_W1_J1n)
-* The cap slows the hand-over from XMsu to the core. With wake alone (about 40 fF) the
-* fall of wake stopped the 100 us ramp with 'timestep too small' at nbias.
-XCwake wake vss cap_cmim w=11.55u l=11.55u $ 0.2 pF, 0.4 ms to 1 V on XMpull's 0.5 nA at the slow corner
+* XMinject copies the top keeper diode at 400 times its W/L and injects from vdd into nbias
+* while wake is high, and XMbypass shorts the string meanwhile, so the K branch pulls pbias
+* down with several times the injection. XMsense copies the pbias diode, whose current only the
+* closed K branch supplies, and its mirror pulls wake down against XMpull's copy of the keeper.
+* Once the mirror wins, run rises and XMhold_switch doubles the mirror's pull-down, so the
+* start-up comes back only when the pbias current falls below half its release level.
+XMinject inject keep1 vdd vdd sg13_hv_pmos w=6u l=10u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.88u $ 400 times the keeper's W/L, about 0.14 uA at ss_0C_2v5 and 1 uA at typical while on (pL10_W1_J100n)
+XMinject_switch nbias wake inject vss sg13_hv_nmos w=2u l=10u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ nMOS, so that once off its gate sits below nbias and no well at vdd meets nbias; a pMOS here leaked 9 pA of GIDL into nbias at ff_70C_3v6 (nL10_W1_J100n)
+XMbypass ksource wake vss vss sg13_hv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ shorts the string while wake is high, so the K branch pulls pbias with eight times the injection (nL5_W1_J1u)
+XMsense sense pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ 2 PU copy of the pbias diode, 1.6 nA (pL10_W1_J1n)
+XMsense_diode sense sense vss vss sg13_hv_nmos w=2u l=10u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ 2 NU (nL10_W1_J1n)
+XMsense_mirror wake sense vss vss sg13_hv_nmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ four times the diode, releases at a pbias current of about 6 times XMpull's (nL10_W1_J1n)
+XMhold hold sense vss vss sg13_hv_nmos w=8u l=10u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ the same again once released, for the hysteresis (nL10_W1_J1n)
+XMhold_switch wake run hold vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch, on at VGS near vdd (nL1_W1_J1n)
+XMrun_up run wake vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long, so the inverter draws little while wake passes mid-rail (pL10_W1_J1u)
+XMrun_down run wake vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ long, as XMrun_up (nL10_W1_J1u)
+* wake sits on a cap to vdd, so it rises with the supply and every ramp or dip starts with the
+* injection on.
+XCwake wake vdd cap_cmim w=11.55u l=11.55u $ 0.2 pF
 Cpt_wake wake vss 2.7f
 
 * keeper
@@ -125,7 +134,7 @@ XMpull_19 pull_19 keep1 pull_18 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=
 XMpull_20 wake keep1 pull_19 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one of 20 in series, copy of the top diode (nearest row pL10_W1_J100n)
 * Operating points start the keeper near its running levels. Without this, .op of the channel
 * at ss_0C_2v5 failed and fell back to an unsettled transient one with the bias nearly off.
-.nodeset v(keep1)=1.9 v(keep2)=0.95 v(wake)=0
+.nodeset v(keep1)=1.9 v(keep2)=0.95 v(wake)=0 v(run)=2.5
 * well estimate: 5 x 4 array in one 60 x 6.2 um well, 0.041 fF/um2 and 0.36 fF/um
 Cwell_keep1 keep1 vss 63f
 Cwell_keep2 keep2 vss 63f
@@ -386,6 +395,10 @@ Cw_trim3_bar trim3_bar vss 2f
 Cw_trim4_bar trim4_bar vss 2f
 Cw_vcm_copy vcm_copy vss 2f
 Cw_wake wake vss 2f
+Cw_run run vss 2f
+Cw_inject inject vss 2f
+Cw_sense sense vss 2f
+Cw_hold hold vss 2f
 Cw_keep1 keep1 vss 2f
 Cw_keep2 keep2 vss 2f
 

@@ -44,7 +44,7 @@ Bkelvin kelvin 0 v = temper + 273.15
 
 .save v(vdd) v(pbias) v(nbias) v(vcm) v(wcm) v(kelvin) i(Vdd) i(Vprobe) i(Vprobe10)
 .save v(xbias.kdrain) v(xbias.tap0) v(xbias.tap16) v(xbias.tap31) v(xbias.ksource) v(xbias.wake)
-.save @n.xbias.xmsu.nsg13_hv_nmos[ids] @n.xbias.xmwide.nsg13_hv_nmos[ids]
+.save @n.xbias.xminject_switch.nsg13_hv_nmos[ids] @n.xbias.xmwide.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -59,7 +59,7 @@ let ideal_vr = ut * ln(8)
 let ratio16 = v(xbias.tap16) / ideal_vr
 let ratio0 = v(xbias.tap0) / ideal_vr
 let ratio31 = v(xbias.tap31) / ideal_vr
-let isu = @n.xbias.xmsu.nsg13_hv_nmos[ids]
+let isu = @n.xbias.xminject_switch.nsg13_hv_nmos[ids]
 let iwide = @n.xbias.xmwide.nsg13_hv_nmos[ids]
 let idd = -i(Vdd)
 let iu = i(Vprobe)
@@ -117,7 +117,7 @@ alter @Vcode0[pwl] = [ 0 0 1 0 ]
 tran 10u 15m
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
 let ratio16 = v(xbias.tap16) / (ut * ln(8))
-let isu = @n.xbias.xmsu.nsg13_hv_nmos[ids]
+let isu = @n.xbias.xminject_switch.nsg13_hv_nmos[ids]
 meas tran iref_ratio_slow avg ratio16 from=14.5m to=15m
 meas tran startup_slow_amps avg isu from=14.5m to=15m
 let settle_error = abs(ratio16 / iref_ratio_slow - 1)
