@@ -31,17 +31,19 @@ cheavyn xdut.nbias 0 {heavy*77p}
 .param kopen=0
 bopen vdd xdut.xbias.kdrain i={kopen}*(v(vdd)-v(xdut.xbias.kdrain))/10k
 
+* saved vectors
+* The switch's own terminal current cannot be probed, so the post bounds the leak by the
+* magnitudes of its channel, junction and GIDL currents and those of the bypass, added.
+.save v(vdd) v(xdut.xbias.ksource) v(xdut.xbias.wake)
+.save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ids] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijd]
+.save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijs] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igidl]
+.save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igisl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijd] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijs]
+.save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igidl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igisl]
+
 .options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
-* The switch's own terminal current cannot be probed, so the post bounds the leak by the
-* magnitudes of its channel, junction and GIDL currents and those of the bypass, added.
-save v(vdd) v(xdut.xbias.ksource) v(xdut.xbias.wake)
-save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ids] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijd]
-save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[ijs] @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igidl]
-save @n.xdut.xbias.xminject_switch.nsg13_hv_nmos[igisl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ids]
-save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijd] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[ijs]
-save @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igidl] @n.xdut.xbias.xmbypass.nsg13_hv_nmos[igisl]
 
 * 100 us ramp, then the dip at 6 ms
 alterparam tdip=6m

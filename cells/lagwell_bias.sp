@@ -45,6 +45,9 @@ XMrun_down run wake vss vss sg13_hv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.
 * wake sits on a cap to vdd, so it rises with the supply and every ramp or dip starts with the
 * injection on.
 XCwake wake vdd cap_cmim w=11.55u l=11.55u $ 0.2 pF
+* The cap on run slows the snap of the hysteresis. Without it the 100 ms ramp stopped with
+* 'timestep too small' at nbias as the start-up released near 1.2 V (ff_70C_3v6).
+XCrun run vss cap_cmim w=8.15u l=8.15u $ 0.1 pF
 Cpt_wake wake vss 2.7f
 
 * keeper
