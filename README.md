@@ -67,10 +67,12 @@ except in the pole and model rows, which choose one code per process corner at 2
 | power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW | - |
 | cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | 78.3 deg | - |
 | ramp (ramp), common-mode settling | 50 ms | 1.34 ms | 3.61 ms | - |
-| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
-| restart (startup), after the knock-out | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
-| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | 1.024 to 1.028 | - |
-| startup_leak (startup) | 1 nA | 9.5e-10 nA | 9.5e-10 nA | - |
+| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 (first start-up) | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
+| restart (startup), after a supply dip | 0.7 to 1.3 | - | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
+| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 (first start-up) | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
+| heavy_lines (startup), four times the lines' capacitance added | 0.7 to 1.3 | - | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
+| startup_leak (startup), released start-up | 1 pA | - | 0.47 pA (startup bench, 0c5fa76) | - |
+| startup_open (startup), K branch held open | at least 100 nA | - | 143 nA (startup bench, 0c5fa76) | - |
 | multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | 0.781 to 0.810 | - |
 | function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | 1.49 % | - |
 | function (spikes), summed output | 10 % | 1.22 % | 0.92 % | - |
@@ -83,8 +85,12 @@ except in the pole and model rows, which choose one code per process corner at 2
 Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
 row on the schematic with one set of mismatch draws, but the merged design misses impulse_l2 by a
 hair in one sample of each of two corners. Larger tails met it on the extracted core (2.91 %), but
-kept the bias from starting after a supply ramp at ss_0C_2v5, so they were undone (doc/notes, L2
-under mismatch: the outlying sample). function_typ is judged at tt_27C_3v0 alone.
+kept the bias from starting after a supply ramp at ss_0C_2v5 (doc/notes, L2 under mismatch: the
+outlying sample). They are back with a start-up that carries four times the lines' own capacitance
+on top of them (doc/notes, bias start-up for heavy lines). The startup rows in the table come from
+`signoff sim signoff/lagwell.toml startup --corner CORNER` at the three corners at commit 0c5fa76,
+with the drawn core extracted, and not from the CI run; the impulse rows have not been run again
+with the larger tails. function_typ is judged at tt_27C_3v0 alone.
 
 The model's long records over a 10 s spike train (50 spikes per second, weights of 40, 20 and 10 mV)
 give an SNR of 22.0 to 23.6 dB at L0, 8.0 to 9.8 dB at L2 and 17.4 to 18.9 dB at the summed output
@@ -138,7 +144,7 @@ Their levels are from the power bench at tt_27C_3v0 (schematic).
 
 | block | file | what it does |
 |---|---|---|
-| bias | cells/lagwell_bias.sp | beta multiplier, K = 8, with a start-up that switches off, 32 geometric rppd taps (ratio 1.02) and a 5-bit transmission-gate tree mux, vcm and wcm replicas |
+| bias | cells/lagwell_bias.sp | beta multiplier, K = 8, whose start-up injects a switched copy of the keeper into nbias and shorts the string until a copy of the pbias diode's current shows the loop closed, 32 geometric rppd taps (ratio 1.02) and a 5-bit transmission-gate tree mux, vcm and wcm replicas |
 | gm cell | cells/lagwell_gm.sp | weak-inversion pMOS pair with triode degeneration, wells on the sources |
 | gm2 cell | cells/lagwell_gm_feedback.sp | the gm cell with each degeneration half a 3 x 3 mesh of the gm cell's own half, for the integrating node |
 | output stage | cells/lagwell_gm_output.sp | one of gm3, gm5 and gm4, about 500 nS a side |
