@@ -1,4 +1,4 @@
-"""Nodesets for the channel benches, from the channel's operating point at tt, 27 C and 3.0 V.
+"""Nodesets for the channel benches, from the running channel at tt, 27 C and 3.0 V.
 
 ngspice's sparse solver picks its pivot order at the first factorisation. From the all-zero start the
 channel's order can carry seven times the fill-in, which made one ss_0C_2v5 mismatch run of the
@@ -38,14 +38,17 @@ def deck(core):
     lines = ["* channel operating point for the benches' nodesets"]
     lines += bench.kit_header("tt", 27, 3.0)
     lines += [f".include {path}" for path in cell_files(core)]
+    # The levels are taken 10 ms after a 100 us supply ramp, not from .op, because the start-up's
+    # hysteresis leaves .op from the cells' own guesses in a state with the start-up on.
     lines += [
-        "vsup vdd 0 {vdd}",
+        f".include {os.path.join(ROOT, 'benches', 'supply_ramp.inc')}",
         bench_sources(),
         "vquietp sp spc 0",
         "vquietn spc sn 0",
+        ".options method=gear trtol=1",
         ".control",
         "set num_threads=1",
-        "op",
+        "tran 10u 10m 0 20u",
         "write op.raw all",
         ".endc",
         ".end",
@@ -72,7 +75,7 @@ def levels(folder):
         if "#" in net or net.startswith("n."):
             continue
         if net.startswith("xdut.") or net in PORTS:
-            result[net] = float(value[0])
+            result[net] = float(value[-1])
     return result
 
 
