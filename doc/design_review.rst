@@ -51,13 +51,13 @@ First review
      - serious
      - 100 ms run, final value from 90 to 100 ms with a flat slope, bias ratio and distance from
        vcm judged in the same run (100 is printed otherwise).
-     - ramp row, and the planted fault ``bias_no_cutoff_ramp``, which leaves out the start-up's
-       cut-off device
+     - ramp row
    * - R6
      - A start-up that stays on at 35 nA still printed a bias ratio of 1.30 and passed.
      - serious
-     - The start-up switches off, and its injection is printed after every ramp and the knock-out.
-     - startup bench, ``startup_leak`` row (at most 1 nA), planted fault ``bias_no_cutoff_leak``
+     - The start-up switches off, and its leak is printed after every ramp and the supply dip.
+     - startup bench, ``startup_leak`` row (at most 1 pA), planted fault
+       ``bias_switch_always_on_leak``
    * - R7
      - Linear taps gave up to 2.8 % steps and a plain binary search could stop a step off.
      - minor
@@ -206,9 +206,9 @@ repairs in a copy, and a second measurement of the spike-train figures with an i
        rail.
      - serious
      - The start-up senses the core's level and the running core cuts it off.
-     - startup bench knock-out at a steady supply (``restart`` row), ``startup_leak`` row after
-       every event, planted faults ``bias_no_cutoff_leak``, ``bias_no_cutoff_ratio`` and
-       ``bias_no_cutoff_ramp``
+     - startup bench supply dip at a steady rail (``restart`` row), ``startup_leak`` row after
+       every event, planted faults ``bias_switch_always_on_leak`` and
+       ``bias_switch_always_on_ratio``
    * - V3
      - The multiplier's gain spread from 0.40 (ff) to 0.76 (ss) V/V, because the weight
        degeneration was a triode gated at vss.
@@ -273,3 +273,50 @@ The revised plan was read again by hand calculation from the tables and the firs
      - Each output stage is sized for 60 kHz with every gate on the node counted, and the budget
        is 600 nA.
      - ``wideband_pole`` row at every corner, power row
+
+Start-up review
+---------------
+
+The first start-up was read again against the larger tail arrays, by hand calculation from the
+tables and the startup bench's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The start-up was a fixed 0.9 nA source from pbias, released by nbias, which it fed itself.
+       With 15 pF more on pbias at ss_0C_2v5 the bias ratio read 7.1e-6.
+     - serious
+     - A switched copy of the keeper injects from vdd into nbias and the string is shorted while
+       it does.
+     - ``heavy_lines`` row at every corner
+   * - B2
+     - The knock-out held nbias low, so the old start-up injected 418 nA and the restart row did
+       not test a restart.
+     - medium
+     - Restart from a supply dip at a steady rail, nothing forced.
+     - ``restart`` row
+   * - B3
+     - startup_leak at 1 nA passed a stalled start-up's 0.92 nA.
+     - medium
+     - The row at 1 pA, read only with wake at its released level in the same window.
+     - ``startup_leak`` row, planted fault ``bias_switch_always_on_leak``
+   * - C1
+     - A release sensed on the cascode's drain or on an nMOS copy gated by nbias is fooled by the
+       start-up itself.
+     - serious
+     - Release on a pMOS copy of the pbias diode's current, with hysteresis, and the cascode's
+       gate on the keeper.
+     - ``heavy_lines`` row, ``startup_open`` row with the K branch held open
+   * - C2
+     - Tens of nA cannot move about 340 pF in time.
+     - serious
+     - At least 100 nA of injection at ss_0C_2v5, off once released, and the string shorted so
+       that the K branch carries several times the injection.
+     - ``heavy_lines`` and ``startup_open`` rows, power row
