@@ -51,7 +51,8 @@ First review
      - serious
      - 100 ms run, final value from 90 to 100 ms with a flat slope, bias ratio and distance from
        vcm judged in the same run (100 is printed otherwise).
-     - ramp row
+     - ramp row, and the planted fault ``bias_switch_always_on_ramp``, which leaves the start-up's
+       injection switch on
    * - R6
      - A start-up that stays on at 35 nA still printed a bias ratio of 1.30 and passed.
      - serious
