@@ -89,6 +89,44 @@ keeper's side.
 The bias cell's own bench (benches/cells/lagwell_bias_tb.sp, tt, 27 C, 3.0 V, schematic) reads
 127.8 nA from the supply, 1.9 nA more than with the old start-up, which is XMsense's branch.
 
+## Other rows
+
+Each was run once, `signoff sim signoff/lagwell.toml BENCH --corner CORNER`, with the cells as at
+0c5fa76 and the nodesets of commit 1efd620 (extracted core).
+
+| row | corner | figure | limit |
+|---|---|---|---|
+| power | tt_27C_3v0 | 2.106 uW | 2.2 uW |
+| ramp | ss_0C_2v5 | 0.61 ms | 50 ms |
+| ramp | tt_27C_3v0 | 0.51 ms | 50 ms |
+| pole | tt_27C_3v0 | 97.3 to 102.2 Hz at 3.0 V, wrong at 2.5 and 3.6 V (below) | 90 to 110 Hz |
+
+The planted fault (tests/faults/bias_switch_always_on.patch, the switch's gate on vdd) was applied
+to a copy of the worktree and run at ss_0C_2v5: startup read 1.685 and startup_leak 143,100 pA, and
+the ramp bench printed 100 ms. The startup rows met their limits in two crossing runs of
+benches/crossings.toml at 1efd620 (the cells as at 0c5fa76, schematic core): ss_0C_2v5 at 3.6 V
+read 1.025 everywhere, 0.0084 pA and 1983 nA, and ff_70C_3v6 at 2.5 V read 1.024, 0.31 pA and
+633 nA. The other crossings were not run.
+
+## Open: the channel's operating point away from 3.0 V
+
+.op of the channel no longer finds the running state from the cells' own guesses. Gmin and source
+stepping fail, and the transient operating point stops with the start-up on, pbias within 20 mV of
+vdd and nbias near 0.1 V, from which the transient then stops with 'timestep too small' at nbias.
+In a deck of the operating point alone at tt_27C_3v0, taking out XMhold_switch or gating the
+cascode from wcm again let .op converge, so the hysteresis loop together with the keeper-gated
+cascode is the likely cause.
+
+lagwell/nodeset.py now takes the nodesets from the channel 10 ms after a 100 us supply ramp. With
+them .op converges at 3.0 V (power at tt_27C_3v0 above, and the pole at 0, 27 and 70 C), but not at
+2.5 V or 3.6 V: the pole bench at tt_27C_3v0 read 7.2 kHz at 27 C and 2.5 V, 16.8 Hz at 27 C and
+3.6 V and 15.1 Hz at 70 C and 2.5 V, and failed at 0 C and 2.5 V; the power bench at ss_0C_2v5
+stopped with 'timestep too small' at nbias. Every bench that starts from .op at 2.5 V or 3.6 V
+(pole, impulse, noise, thd, cmfb, blocks, model, spikes, weights at ss_0C_2v5 and ff_70C_3v6) is
+therefore expected to fail until this is fixed, and none of them was run. Nodesets written relative
+to vdd for the nets near the supply outside the core helped at ff_70C_3v6 and 2.5 V only. The
+startup and ramp benches start from a zero supply and are not affected.
+
 ## Failures on the way
 
 **The K branch could not move the heavy lines.** The first trial had the injection and the
