@@ -90,7 +90,10 @@ outlying sample). They are back with a start-up that carries four times the line
 on top of them (doc/notes, bias start-up for heavy lines). The startup rows in the table come from
 `signoff sim signoff/lagwell.toml startup --corner CORNER` at the three corners at commit 0c5fa76,
 with the drawn core extracted, and not from the CI run; the impulse rows have not been run again
-with the larger tails. function_typ is judged at tt_27C_3v0 alone.
+with the larger tails. Since the start-up was rebuilt, the channel's operating point is not found away from 3.0 V, so
+the pole bench reads wrong poles at 2.5 V and 3.6 V and the benches that start from .op at
+ss_0C_2v5 and ff_70C_3v6 are expected to fail; this stands in signoff/pending (doc/notes, bias
+start-up for heavy lines). function_typ is judged at tt_27C_3v0 alone.
 
 The model's long records over a 10 s spike train (50 spikes per second, weights of 40, 20 and 10 mV)
 give an SNR of 22.0 to 23.6 dB at L0, 8.0 to 9.8 dB at L2 and 17.4 to 18.9 dB at the summed output
