@@ -106,7 +106,10 @@ to a copy of the worktree and run at ss_0C_2v5: startup read 1.685 and startup_l
 the ramp bench printed 100 ms. The startup rows met their limits in two crossing runs of
 benches/crossings.toml at 1efd620 (the cells as at 0c5fa76, schematic core): ss_0C_2v5 at 3.6 V
 read 1.025 everywhere, 0.0084 pA and 1983 nA, and ff_70C_3v6 at 2.5 V read 1.024, 0.31 pA and
-633 nA. The other crossings were not run.
+633 nA. Three more at f3fc44f (the same cells) met them too: sf_27C_3v0 read 1.024 to 1.025,
+0.0094 pA and 1219 nA, fs_27C_3v0 1.024, 0.013 pA and 891 nA, and tt_27C_3v0_rcwcs 1.022,
+0.010 pA and 1047 nA. The other nine crossings were not run, and doc/notes' crossing table was not
+regenerated.
 
 ## Open: the channel's operating point away from 3.0 V
 
