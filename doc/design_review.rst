@@ -51,13 +51,14 @@ First review
      - serious
      - 100 ms run, final value from 90 to 100 ms with a flat slope, bias ratio and distance from
        vcm judged in the same run (100 is printed otherwise).
-     - ramp row, and the planted fault ``bias_no_cutoff_ramp``, which leaves out the start-up's
-       cut-off device
+     - ramp row, and the planted fault ``bias_switch_always_on_ramp``, which leaves the start-up's
+       injection switch on
    * - R6
      - A start-up that stays on at 35 nA still printed a bias ratio of 1.30 and passed.
      - serious
-     - The start-up switches off, and its injection is printed after every ramp and the knock-out.
-     - startup bench, ``startup_leak`` row (at most 1 nA), planted fault ``bias_no_cutoff_leak``
+     - The start-up switches off, and its leak is printed after every ramp and the supply dip.
+     - startup bench, ``startup_leak`` row (at most 1 pA), planted fault
+       ``bias_switch_always_on_leak``
    * - R7
      - Linear taps gave up to 2.8 % steps and a plain binary search could stop a step off.
      - minor
@@ -206,9 +207,9 @@ repairs in a copy, and a second measurement of the spike-train figures with an i
        rail.
      - serious
      - The start-up senses the core's level and the running core cuts it off.
-     - startup bench knock-out at a steady supply (``restart`` row), ``startup_leak`` row after
-       every event, planted faults ``bias_no_cutoff_leak``, ``bias_no_cutoff_ratio`` and
-       ``bias_no_cutoff_ramp``
+     - startup bench supply dip at a steady rail (``restart`` row), ``startup_leak`` row after
+       every event, planted faults ``bias_switch_always_on_leak`` and
+       ``bias_switch_always_on_ratio``
    * - V3
      - The multiplier's gain spread from 0.40 (ff) to 0.76 (ss) V/V, because the weight
        degeneration was a triode gated at vss.
@@ -368,7 +369,7 @@ The plan for the last row
        itself, which lifts that drain as a follower and holds nbias at its running level.
      - serious
      - Release sensed on a pMOS copy of the pbias diode's current, with hysteresis.
-     - ``open_k_injection`` row (K branch held open, the start-up must keep injecting), heavy-line
+     - ``startup_open`` row (K branch held open, the start-up must keep injecting), heavy-line
        case
    * - C2
      - Tens of nA cannot move about 340 pF of lines in time, and a keeper scaled up for it would
@@ -376,7 +377,7 @@ The plan for the last row
      - serious
      - The injection is a switched copy of the keeper, at least 100 nA at ss_0C_2v5, off once
        released, with the keeper at a few nA.
-     - ``heavy_lines`` and ``open_k_injection`` rows, power row
+     - ``heavy_lines`` and ``startup_open`` rows, power row
    * - C3
      - The L2 budget was set on one section, so 1.6 % of section-gain sigma fails 5 % in about one
        draw set in five.
