@@ -106,10 +106,14 @@ def missing_cells(netlist):
     return "\n".join(text for cell, text in project_cells().items() if cell not in have)
 
 
-def bench_include():
-    """The channel benches' sources, and the nodesets of make nodesets (lagwell/nodeset.py)."""
+def bench_include(temp=None):
+    """The channel benches' sources, and the nodesets of make nodesets (lagwell/nodeset.py): the
+    corners' file, or at TEMP the file of the nearest temperature."""
     sources = read(os.path.join(ROOT, "benches", "channel.inc"))
-    return sources + f".include {os.path.join(ROOT, 'build', 'nodeset', 'channel.inc')}\n"
+    name = "channel.inc"
+    if temp is not None:
+        name = f"channel_{min((0, 27, 70), key=lambda grid: abs(grid - float(temp)))}C.inc"
+    return sources + f".include {os.path.join(ROOT, 'build', 'nodeset', name)}\n"
 
 
 def subckt(text, name):

@@ -9,11 +9,15 @@ only start the Newton iteration, so they change no result.
 Run: python3 -m lagwell.nodeset build/nodeset. Both the schematic and the extracted core are solved,
 and their nets share one file, because ngspice ignores a nodeset on a net that a netlist lacks.
 
-Each net's nodeset is a quadratic in the deck's supply parameter vdd through its levels at 2.5, 3.0
-and 3.6 V (tt, 27 C). With the rebuilt start-up, nodesets taken at 3.0 V alone left .op at 2.5 and
-3.6 V to fail Newton's iteration and both kinds of stepping, and ngspice's fallback transient then
-stopped with the start-up still on. Levels at the deck's own supply converge at once, at the
-process corners and temperatures tried."""
+The levels are taken at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V (tt). Each file holds the sets of
+one temperature, and the deck's supply parameter vdd picks the nearest set through .if:
+channel_0C.inc, channel_27C.inc and channel_70C.inc for the benches that sweep temperature, and
+channel.inc, with each corner's own pair (0 C at 2.5 V, 27 C at 3.0 V, 70 C at 3.6 V), for the
+decks that run at the corners. With the rebuilt start-up, nodesets taken at 27 C and 3.0 V alone
+left .op elsewhere to fail Newton's iteration and both kinds of stepping, and ngspice's fallback
+transient then stopped with the start-up still on; levels at the deck's own supply and temperature
+converge at once. The levels are numbers, because ngspice stops with a syntax error on an expression
+nodeset of a net that the netlist lacks."""
 
 import os
 import subprocess
@@ -41,12 +45,22 @@ def bench_sources():
 
 
 SUPPLIES = (2.5, 3.0, 3.6)
+TEMPERATURES = (0, 27, 70)
+CORNER_TEMPERATURE = {2.5: 0, 3.0: 27, 3.6: 70}
 
 
-def deck(core, vdd=3.0):
+def deck(core, vdd=3.0, temp=27, seed=None):
+    """The channel 10 ms after a 100 us supply ramp at 27 C, or, with SEED (a nodeset file of the
+    same supply), its operating point at another temperature."""
     lines = ["* channel operating point for the benches' nodesets"]
-    lines += bench.kit_header("tt", 27, vdd)
+    lines += bench.kit_header("tt", temp, vdd)
     lines += [f".include {path}" for path in cell_files(core)]
+    if seed:
+        # A ramp at 0 C crawled for minutes through the start-up's hand-over, while .op from the
+        # 27 C levels of the same supply converges at once.
+        lines += ["vsup vdd 0 {vdd}", bench_sources(), "vquietp sp spc 0", "vquietn spc sn 0",
+                  f".include {seed}", ".control", "set num_threads=1", "op", "write op.raw all", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     # The levels are taken 10 ms after a 100 us supply ramp, not from .op, because the start-up's
     # hysteresis leaves .op from the cells' own guesses in a state with the start-up on.
     lines += [
@@ -65,11 +79,11 @@ def deck(core, vdd=3.0):
     return "\n".join(lines) + "\n"
 
 
-def start(folder, core, vdd=3.0):
+def start(folder, core, vdd=3.0, temp=27, seed=None):
     os.makedirs(folder, exist_ok=True)
     bench.write_spiceinit(folder)
     with open(os.path.join(folder, "op.sp"), "w") as handle:
-        handle.write(deck(core, vdd))
+        handle.write(deck(core, vdd, temp, seed))
     log = open(os.path.join(folder, "op.log"), "w")
     return subprocess.Popen(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
@@ -88,53 +102,73 @@ def levels(folder):
     return result
 
 
-def supply_fit(levels_at):
-    """Coefficients (a, b, c) of a + b (vdd - 3) + c (vdd - 3)^2 through one net's level at each
-    of SUPPLIES, from LEVELS_AT, a level for each supply."""
-    (x0, x1, x2), (y0, y1, y2) = [v - 3.0 for v in SUPPLIES], [levels_at[v] for v in SUPPLIES]
-    slope01, slope12 = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
-    c = (slope12 - slope01) / (x2 - x0)
-    b = slope01 - c * (x0 + x1)
-    a = y0 - b * x0 - c * x0 * x0
-    return a, b, c
-
-
 def main(out):
     if not os.path.exists(EXTRACTED):
         raise SystemExit(f"{EXTRACTED} is missing: run make core-extracted first")
     cores = {"schematic": os.path.join(ROOT, "cells", "lagwell_core.sp"), "extracted": EXTRACTED}
-    runs = {(view, vdd): os.path.join(out, f"{view}_{vdd:g}v") for view in cores for vdd in SUPPLIES}
-    jobs = {key: start(folder, cores[key[0]], key[1]) for key, folder in runs.items()}
-    failed = [f"{view} at {vdd:g} V" for (view, vdd), job in jobs.items() if job.wait() != 0]
-    if failed:
-        raise SystemExit(f"operating point failed for {', '.join(failed)}: see {out}/*/op.log")
+    runs = {(view, temp, vdd): os.path.join(out, f"{view}_{temp}C_{vdd:g}v")
+            for view in cores for temp in TEMPERATURES for vdd in SUPPLIES}
+
+    # the ramps at 27 C, then the other temperatures' operating points from their levels
+    def run(keys, seeds):
+        jobs = {key: start(runs[key], cores[key[0]], key[2], key[1], seeds.get(key)) for key in keys}
+        failed = [f"{view} at {temp} C and {vdd:g} V" for (view, temp, vdd), job in jobs.items() if job.wait() != 0]
+        # ngspice's fallback transient after a failed .op ends wherever 10 us leaves it
+        failed += [f"{key[0]} at {key[1]} C and {key[2]:g} V (no .op)" for key in keys
+                   if "Transient op" in bench.read(os.path.join(runs[key], "op.log"))]
+        if failed:
+            raise SystemExit(f"operating point failed for {', '.join(failed)}: see {out}/*/op.log")
+
+    run([key for key in runs if key[1] == 27], {})
+    seeds = {}
+    for view in cores:
+        for vdd in SUPPLIES:
+            seed = os.path.abspath(os.path.join(runs[(view, 27, vdd)], "seed.inc"))
+            write(seed, levels(runs[(view, 27, vdd)]), f"levels at 27 C and {vdd:g} V")
+            for temp in TEMPERATURES:
+                seeds[(view, temp, vdd)] = seed
+    run([key for key in runs if key[1] != 27], seeds)
 
     found = {}
-    counts = {}
-    for (view, vdd), folder in runs.items():
+    for (view, temp, vdd), folder in runs.items():
         nets = levels(folder)
         if len(nets) < 100:
-            raise SystemExit(f"{view} at {vdd:g} V: only {len(nets)} channel nets in {folder}/op.raw")
-        counts[view] = len(nets)
+            raise SystemExit(f"{view} at {temp} C and {vdd:g} V: only {len(nets)} channel nets in {folder}/op.raw")
         for net, value in nets.items():
-            found.setdefault(net, {})[vdd] = value
-    partial = sorted(net for net, values in found.items() if len(values) != len(SUPPLIES))
+            found.setdefault(net, {})[(temp, vdd)] = value
+    partial = sorted(net for net, values in found.items() if len(values) != len(TEMPERATURES) * len(SUPPLIES))
     if partial:
-        raise SystemExit(f"{len(partial)} nets lack a level at some supply, first {partial[0]}")
+        raise SystemExit(f"{len(partial)} nets lack a level at some point, first {partial[0]}")
 
-    fits = {net: supply_fit(values) for net, values in found.items()}
-    with open(os.path.join(out, "channel.inc"), "w") as handle:
-        handle.write("* generated by python3 -m lagwell.nodeset: the channel at tt and 27 C, a quadratic in vdd "
-                     f"through 2.5, 3.0 and 3.6 V, {counts['schematic']} schematic and {counts['extracted']} "
-                     "extracted nets\n")
-        for net in sorted(fits):
-            a, b, c = fits[net]
-            handle.write(f".nodeset v({net})={{{a:.5g}+({b:.5g})*(vdd-3)+({c:.5g})*(vdd-3)*(vdd-3)}}\n")
-    print(f"{os.path.join(out, 'channel.inc')}: {len(fits)} nodesets")
+    title = "generated by python3 -m lagwell.nodeset: the channel at tt"
+    for temp in TEMPERATURES:
+        write_by_supply(os.path.join(out, f"channel_{temp}C.inc"),
+                        {net: {vdd: values[(temp, vdd)] for vdd in SUPPLIES} for net, values in found.items()},
+                        f"{title} and {temp} C, {len(found)} nets of the schematic and the extracted core")
+    write_by_supply(os.path.join(out, "channel.inc"),
+                    {net: {vdd: values[(CORNER_TEMPERATURE[vdd], vdd)] for vdd in SUPPLIES}
+                     for net, values in found.items()},
+                    f"{title}, each supply at its corner's temperature, {len(found)} nets of the schematic "
+                    "and the extracted core")
+    print(f"{out}: {len(found)} nodesets at each of {len(runs) // len(cores)} points")
 
     # the same nets at zero, for the benches that start from a zero supply
-    write(os.path.join(out, "zero.inc"), dict.fromkeys(fits, 0.0),
+    write(os.path.join(out, "zero.inc"), dict.fromkeys(found, 0.0),
           "generated by python3 -m lagwell.nodeset: every net of channel.inc at 0 V")
+
+
+def write_by_supply(path, found, title):
+    """Nodesets from FOUND, each net's level at each of SUPPLIES, in one .if block a supply, so the
+    deck's vdd picks the set nearest to it."""
+    bounds = [(low + high) / 2 for low, high in zip(SUPPLIES, SUPPLIES[1:])]
+    tests = [f".if (vdd < {bounds[0]:g})"] + [f".elseif (vdd < {bound:g})" for bound in bounds[1:]] + [".else"]
+    with open(path, "w") as handle:
+        handle.write(f"* {title}\n")
+        for test, vdd in zip(tests, SUPPLIES):
+            handle.write(f"{test}\n* levels at {vdd:g} V\n")
+            for net in sorted(found):
+                handle.write(f".nodeset v({net})={found[net][vdd]:.5g}\n")
+        handle.write(".endif\n")
 
 
 def write(path, nets, title):

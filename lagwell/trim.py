@@ -16,7 +16,7 @@ def l0_pole(env, code, temp, vdd, tag):
         bench.missing_cells(bench.read(env["netlist"])),
         bench.channel_text(),
         "vsup vdd 0 {vdd}",
-        bench.bench_include(),
+        bench.bench_include(temp),
         "vacp sp spc dc 0 ac 0.5",
         "vacn spc sn dc 0 ac 0.5",
         ".control",
