@@ -89,7 +89,12 @@ def start(folder, core, vdd=3.0, temp=27, seed=None):
 
 
 def levels(folder):
-    vectors = raw.read_raw(os.path.join(folder, "op.raw"))
+    return levels_of(os.path.join(folder, "op.raw"))
+
+
+def levels_of(path):
+    """Each channel net's level at the end of the run in raw file PATH."""
+    vectors = raw.read_raw(path)
     result = {}
     for name, value in vectors.items():
         if not (name.startswith("v(") and name.endswith(")")):

@@ -1,14 +1,29 @@
 """Trim search on the channel's L0 pole, shared by the pole and model benches."""
 
 import math
+import os
 
-from . import bench, measure
+from . import bench, measure, nodeset
 
 TARGET_HZ = 100.0
 TAP_RATIO = 1.02
 
 
 def l0_pole(env, code, temp, vdd, tag):
+    """The L0 pole at CODE, TEMP and VDD. Where .op does not converge from the nodesets of make
+    nodesets, the channel is powered up by a 100 us supply ramp at the point and the pole is taken
+    again with the levels 10 ms later as its nodesets."""
+    try:
+        return _l0_pole(env, code, temp, vdd, tag, bench.bench_include(temp))
+    except bench.BenchError:
+        levels = settle(env, code, temp, vdd, f"{tag}_settle")
+    path = os.path.join(env["dir"], f"{tag}_settle.inc")
+    nodeset.write(path, levels, f"levels 10 ms after a 100 us supply ramp, code {code}, {temp} C, {vdd} V")
+    sources = bench.read(os.path.join(bench.ROOT, "benches", "channel.inc"))
+    return _l0_pole(env, code, temp, vdd, tag, sources + f".include {path}\n")
+
+
+def _l0_pole(env, code, temp, vdd, tag, sources):
     lines = [
         f"* pole, code {code}, {temp} C, {vdd} V",
         f".include {env['header']}",
@@ -16,7 +31,7 @@ def l0_pole(env, code, temp, vdd, tag):
         bench.missing_cells(bench.read(env["netlist"])),
         bench.channel_text(),
         "vsup vdd 0 {vdd}",
-        bench.bench_include(temp),
+        sources,
         "vacp sp spc dc 0 ac 0.5",
         "vacn spc sn dc 0 ac 0.5",
         ".control",
@@ -32,8 +47,43 @@ def l0_pole(env, code, temp, vdd, tag):
         ".end",
     ]
     data = bench.run_deck(env["dir"], tag, lines, ["frequency", "h"])
+    # ngspice's fallback after a failed .op is a 10 us transient, which can end with the bias
+    # still starting, so a pole taken from it is no pole of the running channel
+    if "Transient op" in bench.read(os.path.join(env["dir"], f"{tag}.log")):
+        raise bench.BenchError(f"{tag}: .op fell back to ngspice's transient")
     pole, _ = measure.fit_pole_ac(data["frequency"], data["h"])
     return pole
+
+
+def settle(env, code, temp, vdd, tag):
+    """The channel's levels 10 ms after a 100 us supply ramp at CODE, TEMP and VDD."""
+    lines = [
+        f"* settle, code {code}, {temp} C, {vdd} V",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        bench.missing_cells(bench.read(env["netlist"])),
+        bench.channel_text(),
+        f".include {os.path.join(bench.ROOT, 'benches', 'supply_ramp.inc')}",
+        bench.read(os.path.join(bench.ROOT, "benches", "channel.inc")),
+        "vquietp sp spc 0",
+        "vquietn spc sn 0",
+        ".options method=gear trtol=1",
+        ".control",
+        "set num_threads=1",
+        f"alterparam vdd={vdd}",
+        f"alterparam code={code}",
+        "reset",
+        f"option temp={temp}",
+        "tran 10u 10m 0 20u",
+        f"write {tag}.raw all",
+        ".endc",
+        ".end",
+    ]
+    bench.run_deck(env["dir"], tag, lines, [])
+    found = nodeset.levels_of(os.path.join(env["dir"], f"{tag}.raw"))
+    if found.get("xdut.xbias.wake", vdd) > 0.1 * vdd:
+        raise bench.BenchError(f"{tag}: the start-up is still on 10 ms after the ramp")
+    return found
 
 
 def search(env):
