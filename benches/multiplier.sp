@@ -28,6 +28,12 @@ cloadp outp 0 0.51p
 cloadn outn 0 0.51p
 cw_pbias pbias 0 20f
 cw_nbias nbias 0 20f
+
+* the rest of the channel's gates on the bias lines, as the startup bench estimates them
+* Without them the start-up's hand-over stopped the ramp with a timestep too small at nbias at
+* ss_0C_2v5 and 2.5 V, where the bias drove only the three Gilbert cells and the summing load.
+clinep pbias vdd 74p
+clinen nbias 0 19p
 cw_vcm vcm 0 20f
 cw_wcm wcm 0 10f
 
