@@ -9,9 +9,11 @@ carries four times the lines' own capacitance on top of them.
 
 The keeper is unchanged: three long pMOS diodes in series across the supply, 0.55 nA at
 ss_0C_2v5, 3.3 nA at tt_27C_3v0 and 9.1 nA at ff_70C_3v6 (XMpull's copy, bias cell with lumped
-lines). Its lower tap keep2 sits at a third of the supply and is there as soon as the supply is,
-so it now drives the gate of the cascode XMcascode. wcm, which the pbias current makes, no longer
-gates the K branch.
+lines). A 10-device copy of it feeds two nMOS diodes in series (node casc, about 1.2 V), which
+are there as soon as the supply is, so they now drive the gate of the cascode XMcascode. wcm, which
+the pbias current makes, no longer gates the K branch. The first build of this start-up gated the
+cascode from the keeper's lower tap keep2, which left .op unable to converge away from 27 C and
+3.0 V (note on operating points with the rebuilt start-up).
 
 The wake node sits on 0.2 pF to vdd, so every ramp or dip starts with wake high. While wake is
 high:

@@ -1,0 +1,45 @@
+# Operating points with the rebuilt start-up
+
+With the rebuilt start-up (bias start-up note) every bench that starts from .op began to fail away
+from 27 C and 3.0 V. The pole bench at tt_27C_3v0 read 7.2 kHz at 27 C and 2.5 V and 16.8 Hz at
+27 C and 3.6 V, and the power bench at ss_0C_2v5 stopped with a timestep too small at nbias. In each
+case Newton's iteration, both kinds of gmin stepping and source stepping failed, and ngspice's
+fallback, a 10 us transient, ended with the start-up still on and pbias near the rail. Such a
+fallback can also finish without an error and leave a pole of 25 kHz (tt_27C_3v0 at 0 C and 3.0 V),
+so it is never taken as a result.
+
+We found three causes, each with a run of the channel's operating point (own decks with the
+benches' header and cells, tt, extracted core):
+
+| case | result |
+|---|---|
+| nodesets at 27 C and 3.0 V, op at 2.5 V | fails, fallback leaves the start-up on |
+| the same without the bias cell's nodesets | fails the same way |
+| nodesets from a ramp at 27 C and 2.5 V, op at 2.5 V | converges in 3 s |
+| those nodesets, op at ss, 0 C, 2.5 V and at ff, 70 C, 2.5 V | converges |
+| nodesets at each point, op at 0 C, 3.0 V (pole bench, code 14) | fails |
+| the same with the cascode on wcm, or without XMhold_switch | converges |
+
+So the nodesets must come from the point's own supply and temperature, and the keeper's chain must
+not sit on a gate of the K loop. The cascode gate keep2 was the mid tap of three 20-device chains,
+whose nodes Newton moves slowly (as with the series-chain tails, tail-unit note). Its gate is now
+two nMOS diodes on a 10-device copy of the keeper (node casc, about 1.2 V), a level that still
+exists before the loop closes. The hysteresis stays.
+
+## Fixes
+
+- make nodesets (lagwell/nodeset.py) takes the channel's levels 10 ms after a 100 us ramp at 27 C
+  and 2.5, 3.0 and 3.6 V, and the operating points at 0 and 70 C from those levels. Each file
+  holds one nodeset set a supply, and the deck's vdd picks one through .if: channel.inc with each
+  corner's own temperature for the decks, channel_0C.inc, channel_27C.inc and channel_70C.inc
+  for the pole bench's points. The values are numbers, because ngspice stops with a syntax error
+  on an expression nodeset of a net that the netlist lacks.
+- The pole bench (lagwell/trim.py) takes a point whose .op still falls back to the transient once
+  more, with nodesets read 10 ms after a 100 us ramp at that point and code, and fails where the
+  start-up is still on by then. At ff_70C_3v6 the search at code 24 took this path once (6.4
+  minutes with the machine loaded) and read 100.6 Hz.
+
+The points of the pole bench then read 96.9 to 102.1 Hz at tt_27C_3v0 and 97.8 to 103.1 Hz at
+ss_0C_2v5 (`signoff sim signoff/lagwell.toml pole --corner CORNER`, extracted core, at commit
+b32e5c1), and the startup rows at ss_0C_2v5 read 1.024 to 1.025 with 143 nA of injection in the
+open-K case and 0.0018 pA of leak.
