@@ -38,62 +38,52 @@ simulated from its schematics.
 
 The [datasheet](doc/datasheet.md) (made by `make datasheet`) gives every row at every corner with its
 margin, the mismatch spread, the pole over temperature and supply, the model's parameters and
-records, and the changes from the published design.
+records, and the changes from the published design. It still describes the design of commit
+abe71c5 (the first start-up and 16-unit tails) and was not made again for this one.
 
-The schematic column is from the two lines of work before they were merged and the core was drawn
-(`signoff sim signoff/lagwell.toml BENCH --corner CORNER` runs on the schematic, named in the design
-notes). The impulse, l2_offset, thd, noise, power, cmfb_pm, allpass_gain and wideband_pole figures
-come from the all-pass rework (36 PU output stages, the first build's bias and Gilbert cells), and
-the weights, ramp, startup, restart, slow_ramp, startup_leak, multiplier_gain and spikes figures
-from the bias rework (the new start-up and Gilbert degeneration, the first build's all-pass). The
-extracted column is from the CI run on a clean clone at commit abe71c5 (`signoff run` of both
-configurations; the runs at a4cf2c8 and 84a9f46 read the same figures), with the drawn core
-extracted by Magic, its parallel fingers merged and its wells added (layout/core_extracted.py). The
-model column is from the model's parameter sets (make model at db87f51, block simulations of the
-schematic) and its long records (make model-records at abe71c5). Each figure is the worst over the
-three locked corners; impulse rows are the worst of the 10 mismatch samples. The trim code is 16
-except in the pole and model rows, which choose one code per process corner at 27 C and 3.0 V.
+The figures below are from `signoff run signoff/lagwell.toml` at commit b32e5c1, on the channel with
+the drawn core extracted by Magic, its parallel fingers merged and its wells added
+(layout/core_extracted.py), the other blocks as schematics. The multiplier row is from `signoff
+sim signoff/lagwell.toml multiplier` at commit 1bc4513, whose bench adds the lines' estimated
+capacitance. Each figure is the worst over the three locked corners, and the impulse rows are the
+worst of the 10 mismatch samples. The trim code is 16 except in the pole and model rows, which
+choose one code per process corner at 27 C and 3.0 V. The model column is from the model's
+parameter sets (make model at db87f51, block simulations of the schematic of that commit) and its
+long records (make model-records at abe71c5), so it describes the earlier design.
 
-| row (bench) | limit | schematic, before the merge | extracted core, commit abe71c5 | model |
-|---|---|---|---|---|
-| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | - | 96.0 to 102.6 Hz | 96.6 to 103.1 Hz, L0 pole of the 27 parameter sets |
-| impulse_l0 (impulse) | 5 % | 0.51 % | 0.30 % | - |
-| impulse_l1 (impulse) | 5 % | 3.30 % | 2.38 % | - |
-| impulse_l2 (impulse) | 5 % | 3.60 % | **5.04 %** (ss_0C_2v5, sample 1) | - |
-| l2_offset (impulse), sigma of the samples | 10 mV | 6.17 mV | 3.83 mV | - |
-| weights and weights_wcm (weights) | 10 % | 1.24 % | 1.25 % | - |
-| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -61.3 dBc | -60.9 dBc | -48.5 dBc (tanh stages, see Model) |
-| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 92.0 uVrms | 90.9 uVrms | 93.5 uVrms, 10 s record |
-| power (power), tt_27C_3v0 | 2.2 uW | 1.86 uW | 2.09 uW | - |
-| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | 78.3 deg | - |
-| ramp (ramp), common-mode settling | 50 ms | 1.34 ms | 3.61 ms | - |
-| startup (startup), bias current ratio | 0.7 to 1.3 | 1.024 to 1.028 (first start-up) | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
-| restart (startup), after a supply dip | 0.7 to 1.3 | - | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
-| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 (first start-up) | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
-| heavy_lines (startup), four times the lines' capacitance added | 0.7 to 1.3 | - | 1.022 to 1.028 (startup bench, 0c5fa76) | - |
-| startup_leak (startup), released start-up | 1 pA | - | 0.47 pA (startup bench, 0c5fa76) | - |
-| startup_open (startup), K branch held open | at least 100 nA | - | 143 nA (startup bench, 0c5fa76) | - |
-| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.812 | 0.781 to 0.810 | - |
-| function_typ (spikes), tt_27C_3v0 | 5 % | 2.72 % | 1.49 % | - |
-| function (spikes), summed output | 10 % | 1.22 % | 0.92 % | - |
-| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | 0.994 to 0.996 | - |
-| wideband_pole (blocks), lowest | 50 kHz | 63.4 kHz | 58.2 kHz | - |
-| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | - | 96.0 to 102.6 Hz | - |
-| model (model), model's L0 pole against the channel's | 3 % | - | 0.19 % | - |
-| model_stage_g (model), stage sweeps against the channel | 5 % | - | 2.94 % | - |
+| row (bench) | limit | extracted core, commit b32e5c1 | model, earlier design |
+|---|---|---|---|
+| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.9 to 103.1 Hz | 96.6 to 103.1 Hz, L0 pole of the 27 parameter sets |
+| impulse_l0 (impulse) | 5 % | 0.16 % | - |
+| impulse_l1 (impulse) | 5 % | 2.34 % | - |
+| impulse_l2 (impulse) | 5 % | 3.37 % (ss_0C_2v5, sample 9) | - |
+| l2_offset (impulse), sigma of the samples | 10 mV | 2.92 mV | - |
+| weights and weights_wcm (weights) | 10 % | 1.25 % | - |
+| thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -60.7 dBc | -48.5 dBc (tanh stages, see Model) |
+| noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 90.2 uVrms | 93.5 uVrms, 10 s record |
+| power (power), tt_27C_3v0 | 2.2 uW | 2.13 uW | - |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | - |
+| ramp (ramp), common-mode settling | 50 ms | 0.96 ms | - |
+| startup (startup), 100 us and 10 ms ramps | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| restart (startup), after a supply dip to 1.0 V | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| heavy_lines (startup), four times the lines' capacitance added | 0.7 to 1.3 | 1.024 to 1.028 | - |
+| startup_leak (startup), released start-up | 1 pA | 0.47 pA | - |
+| startup_open (startup), K branch held open | at least 100 nA | 143 nA | - |
+| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.785 to 0.810, **one point of ss_0C_2v5 not measured** | - |
+| function_typ (spikes), tt_27C_3v0 | 5 % | 1.49 % | - |
+| function (spikes), summed output | 10 % | 1.36 % | - |
+| allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | - |
+| wideband_pole (blocks), lowest | 50 kHz | 58.9 kHz | - |
+| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | 96.8 to 102.2 Hz at tt_27C_3v0 (layout at 93001fe) | - |
+| model (model), model's L0 pole against the channel's | 3 % | 0.10 % | - |
+| model_stage_g (model), stage sweeps against the channel | 5 % | 2.93 % | - |
 
-Figures in bold miss their limit and stand in signoff/pending. The all-pass rework met every impulse
-row on the schematic with one set of mismatch draws, but the merged design misses impulse_l2 by a
-hair in one sample of each of two corners. Larger tails met it on the extracted core (2.91 %), but
-kept the bias from starting after a supply ramp at ss_0C_2v5 (doc/notes, L2 under mismatch: the
-outlying sample). They are back with a start-up that carries four times the lines' own capacitance
-on top of them (doc/notes, bias start-up for heavy lines). The startup rows in the table come from
-`signoff sim signoff/lagwell.toml startup --corner CORNER` at the three corners at commit 0c5fa76,
-with the drawn core extracted, and not from the CI run; the impulse rows have not been run again
-with the larger tails. Since the start-up was rebuilt, the channel's operating point is not found away from 3.0 V, so
-the pole bench reads wrong poles at 2.5 V and 3.6 V and the benches that start from .op at
-ss_0C_2v5 and ff_70C_3v6 are expected to fail; this stands in signoff/pending (doc/notes, bias
-start-up for heavy lines). function_typ is judged at tt_27C_3v0 alone.
+Figures in bold miss their limit and stand in signoff/pending. At ss_0C_2v5 with 27 C and 2.5 V
+the multiplier bench's supply ramp stops with a timestep too small at the start-up's hand-over,
+where the bias drives only the Gilbert cells and the summing load (doc/notes, operating points with
+the rebuilt start-up). Over 30 mismatch samples at ss_0C_2v5 the L2 error is recorded in the note on
+L2 under mismatch. function_typ is judged at tt_27C_3v0 alone.
 
 The model's long records over a 10 s spike train (50 spikes per second, weights of 40, 20 and 10 mV)
 give an SNR of 22.0 to 23.6 dB at L0, 8.0 to 9.8 dB at L2 and 17.4 to 18.9 dB at the summed output
@@ -104,7 +94,7 @@ over the three corners (make model-records at abe71c5).
 On a fresh machine with the kit under $PDK_ROOT, ngspice 45 and signoff on the path:
 
 ```
-make typ            # whole channel at typical: fitted pole and error of L0, L1 and L2
+make typ            # whole channel at typical: fitted pole and error of L0, L1 and L2 (TYPTIME)
 bash .ci/run        # CI: tables, pytest (make test), signoff run, pending list
 make model          # the model's parameter sets at 27 points, from the schematics (about 8 minutes, JOBS=6)
 make model-records  # the model's long records at the three corners (about 1 minute)
@@ -125,8 +115,14 @@ fingers and a shorter weights run brought the whole CI at commit a4cf2c8 to 34 m
 cores, with crossing runs taking two to three more cores beside it, and at commit 84a9f46 to 29 min
 45 s, with two other simulations beside it (.ci/run on clean clones with an empty HOME, 2026-12-25).
 With the model bench and a fourth planted fault, the whole CI at commit abe71c5 took 29 min 9 s, of
-which the spec check of signoff/lagwell.toml took 16.7 min. `make nodesets` writes the nodesets (lagwell/nodeset.py), and CI runs it after the core's
-extraction.
+which the spec check of signoff/lagwell.toml took 16.7 min. With the larger tails and the rebuilt
+start-up, the spec check of signoff/lagwell.toml at commit b32e5c1 took 17.3 min on its own on 8
+cores (signoff run, its items' time). CITIME
+
+make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
+core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
+target. The nodesets are the channel's levels at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V, and a
+deck's supply picks its set (doc/notes, operating points with the rebuilt start-up).
 
 ## Ports
 

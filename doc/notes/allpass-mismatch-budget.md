@@ -71,6 +71,11 @@ are gm1's degeneration halves (0.78 % together), which sit on the previous secti
 output, and gm3's degeneration halves and input devices (0.52 and 0.47 %), which must stay like
 gm5's and gm4's.
 
+The drawn core carries attempt 3's tails again, with the rebuilt start-up. Units by inversion level
+(stacks in strong inversion and series chains, attempts 5 and 5b) are compared in the note on tail
+units by inversion level, which also shows why the tails alone cannot bring the section sigma to
+1.3 %.
+
 ## Check against the mismatch run
 
 The blocks bench over 10 samples at ss_0C_2v5 (run blocks_ss10) gave 20 section gains with a sigma

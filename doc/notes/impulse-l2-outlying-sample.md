@@ -140,3 +140,27 @@ device) and two-level gm2 inputs would add about 42,000 um2 of gate area against
 tt_27C_3v0 and 27 at ss_0C_2v5 on one thread, against 12 and 12 for attempt 3, and the CI time
 was then 35 minutes against its 30 (29 min 45 s at commit 84a9f46, README). It stays on record as the way to the aim,
 if the area and the run time can be spent.
+
+## The larger tails with the rebuilt start-up
+
+With the bias start-up rebuilt (bias start-up note), attempt 3's tails came back, and the core was
+drawn again from its floorplan table (core layout doc). On the extracted core the impulse bench
+over 10 samples a corner read L2 at 3.37 % worst (ss_0C_2v5, sample 9), L1 at 2.34 % and L0 at
+0.16 %, with an L2 offset sigma of at most 2.92 mV (`signoff run signoff/lagwell.toml` at commit
+b32e5c1). impulse_l2 has left signoff/pending.
+
+Ten samples are not a margin, so the same bench ran 30 samples at ss_0C_2v5 on the extracted core
+(`signoff sim signoff/lagwell.toml impulse --corner ss_0C_2v5 --samples 30`, at commit 1bc4513,
+whose cells are those of b32e5c1; samples 1 to 10 are CI's):
+
+| output | mean | sigma | worst | worst sample |
+|---|---|---|---|---|
+| L1 | 1.43 % | 0.46 % | 2.34 % | 5 |
+| L2 | 2.13 % | 0.70 % | 3.88 % | 21 |
+
+The L2 offset sigma over the 30 samples is 3.74 mV. The mean plus 2.5 sigma of L2 is 3.88 %, inside
+the architecture's 4.5 % at 2.5 sigma, although the section-gain sigma of these tails is 1.59 %
+against the budget's 1.3 % (tail-unit note). An earlier run of the same tails with the first table
+layout and the first build of the new start-up read 2.16 % mean, 0.82 % sigma and 4.09 % worst
+over 30 samples (run imp_ss30_v1 at commit fef7c5c), because each netlist change reorders the
+mismatch draws.
