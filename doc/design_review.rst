@@ -297,8 +297,9 @@ capacitances, small test layouts for the rule script, pytest and one mutation of
        at ss_0C_2v5 the bias ratio read 7.1e-6 after the 100 us ramp.
      - serious
      - The start-up injects a switched copy of the keeper from vdd into nbias, senses its release
-       on a pMOS copy of the pbias diode's current with hysteresis, and gates the cascode from the
-       keeper's chain (note: the bias start-up against any load).
+       on a pMOS copy of the pbias diode's current with hysteresis, and gates the cascode from two
+       diodes on a copy of the keeper (notes: bias start-up for heavy lines, operating points with
+       the rebuilt start-up).
      - startup bench: ``startup``, ``slow_ramp`` and the ``heavy_lines`` row with four times the
        lines' own capacitance added, at every corner
    * - B2
