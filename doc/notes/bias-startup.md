@@ -101,7 +101,7 @@ Each was run once, `signoff sim signoff/lagwell.toml BENCH --corner CORNER`, wit
 | power | tt_27C_3v0 | 2.106 uW | 2.2 uW |
 | ramp | ss_0C_2v5 | 0.61 ms | 50 ms |
 | ramp | tt_27C_3v0 | 0.51 ms | 50 ms |
-| pole | tt_27C_3v0 | 97.3 to 102.2 Hz at 3.0 V, wrong at 2.5 and 3.6 V (below) | 90 to 110 Hz |
+| pole | tt_27C_3v0 | 97.3 to 102.2 Hz at 3.0 V, wrong at 2.5 and 3.6 V before the fixes of the operating-point note | 90 to 110 Hz |
 
 The planted fault (tests/faults/bias_switch_always_on.patch, the switch's gate on vdd) was applied
 to a copy of the worktree and run at ss_0C_2v5: startup read 1.685 and startup_leak 143,100 pA, and
@@ -113,25 +113,22 @@ read 1.025 everywhere, 0.0084 pA and 1983 nA, and ff_70C_3v6 at 2.5 V read 1.024
 0.010 pA and 1047 nA. The other nine crossings were not run, and doc/notes' crossing table was not
 regenerated.
 
-## Open: the channel's operating point away from 3.0 V
+## The channel's operating point
 
-.op of the channel no longer finds the running state from the cells' own guesses. Gmin and source
-stepping fail, and the transient operating point stops with the start-up on, pbias within 20 mV of
-vdd and nbias near 0.1 V, from which the transient then stops with 'timestep too small' at nbias.
-In a deck of the operating point alone at tt_27C_3v0, taking out XMhold_switch or gating the
-cascode from wcm again let .op converge, so the hysteresis loop together with the keeper-gated
-cascode is the likely cause.
+With this start-up the channel's .op no longer found the running state from nodesets taken at 27 C
+and 3.0 V alone. The fixes (nodesets at each supply and temperature, the cascode's own gate
+diodes, and the pole bench's ramp fallback) are in the note on operating points with the rebuilt
+start-up. In the signoff run at commit b32e5c1 every startup row reads 1.024 to 1.028, 0.0018 to
+0.47 pA of leak and 143 to 3118 nA in the open-K case over the three corners.
 
-lagwell/nodeset.py now takes the nodesets from the channel 10 ms after a 100 us supply ramp. With
-them .op converges at 3.0 V (power at tt_27C_3v0 above, and the pole at 0, 27 and 70 C), but not at
-2.5 V or 3.6 V: the pole bench at tt_27C_3v0 read 7.2 kHz at 27 C and 2.5 V, 16.8 Hz at 27 C and
-3.6 V and 15.1 Hz at 70 C and 2.5 V, and failed at 0 C and 2.5 V; the power bench at ss_0C_2v5
-stopped with 'timestep too small' at nbias. Every bench that starts from .op at 2.5 V or 3.6 V
-(pole, impulse, noise, thd, cmfb, blocks, model, spikes, weights at ss_0C_2v5 and ff_70C_3v6) is
-therefore expected to fail until this is fixed, and none of them was run. Nodesets written relative
-to vdd for the nets near the supply outside the core helped at ff_70C_3v6 and 2.5 V only. The
-startup and ramp benches start from a zero supply and are not affected.
+## The planted fault in CI
 
+In the signoff run at commit b32e5c1 the patched copy read startup 1.687 and 143,100 pA at
+ss_0C_2v5 and 3.229 and 3.1e6 pA at ff_70C_3v6, and the ramp row failed, but at tt_27C_3v0 the
+startup bench's supply-dip transient stopped with a timestep too small at nbias. That error leaves
+the startup and startup_leak entries of the fault undecided, so both stand in signoff/pending. A
+fourth entry aims the same patch at the power row, which read 8.40 uW at tt_27C_3v0 on a patched
+copy (`signoff sim signoff/lagwell.toml power` at commit 8c0dedd with the patch applied).
 ## Failures on the way
 
 **The K branch could not move the heavy lines.** The first trial had the injection and the
