@@ -94,7 +94,7 @@ over the three corners (make model-records at abe71c5).
 On a fresh machine with the kit under $PDK_ROOT, ngspice 45 and signoff on the path:
 
 ```
-make typ            # whole channel at typical: fitted pole and error of L0, L1 and L2 (TYPTIME)
+make typ            # whole channel at typical: fitted pole and error of L0, L1 and L2
 bash .ci/run        # CI: tables, pytest (make test), signoff run, pending list
 make model          # the model's parameter sets at 27 points, from the schematics (about 8 minutes, JOBS=6)
 make model-records  # the model's long records at the three corners (about 1 minute)
@@ -117,11 +117,12 @@ cores, with crossing runs taking two to three more cores beside it, and at commi
 With the model bench and a fourth planted fault, the whole CI at commit abe71c5 took 29 min 9 s, of
 which the spec check of signoff/lagwell.toml took 16.7 min. With the larger tails and the rebuilt
 start-up, the spec check of signoff/lagwell.toml at commit b32e5c1 took 17.3 min on its own on 8
-cores (signoff run, its items' time). CITIME
+cores (signoff run, its items' time), and its four planted faults 14.8 min.
 
 make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
 core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
-target. The nodesets are the channel's levels at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V, and a
+target. From a fresh clone it took 5 min 4 s on 8 cores at commit 8c0dedd, make prepare included,
+with another simulation beside it. The nodesets are the channel's levels at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V, and a
 deck's supply picks its set (doc/notes, operating points with the rebuilt start-up).
 
 ## Ports
