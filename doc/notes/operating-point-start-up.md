@@ -43,3 +43,18 @@ The points of the pole bench then read 96.9 to 102.1 Hz at tt_27C_3v0 and 97.8 t
 ss_0C_2v5 (`signoff sim signoff/lagwell.toml pole --corner CORNER`, extracted core, at commit
 b32e5c1), and the startup rows at ss_0C_2v5 read 1.024 to 1.025 with 143 nA of injection in the
 open-K case and 0.0018 pA of leak.
+
+## The multiplier bench's hand-over
+
+The multiplier bench starts the bias, three Gilbert cells and the summing load from a 100 us supply
+ramp. In the signoff run at commit b32e5c1 three of its 27 points at ss_0C_2v5 stopped with a
+timestep too small at nbias as the start-up handed over (0 C at 2.5 V with wshift -0.1 and +0.1,
+and 27 C at 2.5 V with wshift 0). The bench's lines then carried only those cells. With the rest of
+the channel's gate load on them (74 pF on pbias, 19 pF on nbias, the startup bench's estimate) one
+point still stops, 27 C at 2.5 V with wshift 0, at 105 us (run t_mult_ss at commit 1bc4513), while
+tt_27C_3v0 and ff_70C_3v6 read 0.785 to 0.810 at all their points. A step limit of 5 us, a ramp of
+500 us, trapezoidal integration, more iterations and tighter tolerances each stopped the same way,
+so the hand-over itself is too abrupt for the simulator with these light lines, although the
+channel's own startup bench passes at every corner. The point stands in signoff/pending; a slower
+hand-over (more capacitance on run or wake, or a weaker string bypass) is the next thing to try, with
+the startup rows run again after it.
