@@ -75,7 +75,7 @@ long records (make model-records at abe71c5), so it describes the earlier design
 | function (spikes), summed output | 10 % | 1.36 % | - |
 | allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | - |
 | wideband_pole (blocks), lowest | 50 kHz | 58.9 kHz | - |
-| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | 96.8 to 102.2 Hz at tt_27C_3v0 (layout at 93001fe) | - |
+| core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | 96.9 to 103.1 Hz (CI at f56fab9) | - |
 | model (model), model's L0 pole against the channel's | 3 % | 0.10 % | - |
 | model_stage_g (model), stage sweeps against the channel | 5 % | 2.93 % | - |
 
@@ -117,7 +117,11 @@ cores, with crossing runs taking two to three more cores beside it, and at commi
 With the model bench and a fourth planted fault, the whole CI at commit abe71c5 took 29 min 9 s, of
 which the spec check of signoff/lagwell.toml took 16.7 min. With the larger tails and the rebuilt
 start-up, the spec check of signoff/lagwell.toml at commit b32e5c1 took 17.3 min on its own on 8
-cores (signoff run, its items' time), and its four planted faults 14.8 min.
+cores (signoff run, its items' time), and its four planted faults 14.8 min. The whole CI at commit
+f56fab9 took 40 min 8 s on 8 cores (.ci/run on a clean clone with an empty HOME, 2026-12-26), past
+the 30-minute aim: the spec check of signoff/lagwell.toml took 15.3 min, its five planted faults
+21 min (the start-up fault's startup bench at three corners, twice, takes most of it), and
+signoff/lagwell_core.toml 3 min. It read every figure of the table above.
 
 make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
 core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
