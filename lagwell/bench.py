@@ -106,14 +106,30 @@ def missing_cells(netlist):
     return "\n".join(text for cell, text in project_cells().items() if cell not in have)
 
 
-def bench_include(temp=None):
+# temperatures of the nodeset files of make nodesets (lagwell/nodeset.py)
+NODESET_TEMPERATURES = (0, 27, 70)
+
+
+def channel_sources():
+    """The channel benches' sources around the channel under test."""
+    return read(os.path.join(ROOT, "benches", "channel.inc"))
+
+
+def bench_include(temp=None, nodesets=None):
     """The channel benches' sources, and the nodesets of make nodesets (lagwell/nodeset.py): the
-    corners' file, or at TEMP the file of the nearest temperature."""
-    sources = read(os.path.join(ROOT, "benches", "channel.inc"))
-    name = "channel.inc"
-    if temp is not None:
-        name = f"channel_{min((0, 27, 70), key=lambda grid: abs(grid - float(temp)))}C.inc"
-    return sources + f".include {os.path.join(ROOT, 'build', 'nodeset', name)}\n"
+    corners' file, or at TEMP the file of the nearest temperature, or the file NODESETS."""
+    if nodesets is None:
+        name = "channel.inc"
+        if temp is not None:
+            name = f"channel_{min(NODESET_TEMPERATURES, key=lambda grid: abs(grid - float(temp)))}C.inc"
+        nodesets = os.path.join(ROOT, "build", "nodeset", name)
+    return channel_sources() + f".include {nodesets}\n"
+
+
+def op_fell_back(log):
+    """Whether ngspice's log LOG shows .op ending in its fallback, a 10 us transient that can end
+    with the bias still starting."""
+    return "Transient op" in log
 
 
 def subckt(text, name):

@@ -1,4 +1,4 @@
-"""Nodesets for the channel benches, from the running channel at tt, 27 C and 3.0 V.
+"""Nodesets for the channel benches, from the running channel at tt and nine temperatures and supplies.
 
 ngspice's sparse solver picks its pivot order at the first factorisation. From the all-zero start the
 channel's order can carry seven times the fill-in, which made one ss_0C_2v5 mismatch run of the
@@ -41,11 +41,11 @@ def cell_files(core):
 
 
 def bench_sources():
-    return bench.read(os.path.join(ROOT, "benches", "channel.inc"))
+    return bench.channel_sources()
 
 
 SUPPLIES = (2.5, 3.0, 3.6)
-TEMPERATURES = (0, 27, 70)
+TEMPERATURES = bench.NODESET_TEMPERATURES
 CORNER_TEMPERATURE = {2.5: 0, 3.0: 27, 3.6: 70}
 
 
@@ -118,9 +118,8 @@ def main(out):
     def run(keys, seeds):
         jobs = {key: start(runs[key], cores[key[0]], key[2], key[1], seeds.get(key)) for key in keys}
         failed = [f"{view} at {temp} C and {vdd:g} V" for (view, temp, vdd), job in jobs.items() if job.wait() != 0]
-        # ngspice's fallback transient after a failed .op ends wherever 10 us leaves it
         failed += [f"{key[0]} at {key[1]} C and {key[2]:g} V (no .op)" for key in keys
-                   if "Transient op" in bench.read(os.path.join(runs[key], "op.log"))]
+                   if bench.op_fell_back(bench.read(os.path.join(runs[key], "op.log")))]
         if failed:
             raise SystemExit(f"operating point failed for {', '.join(failed)}: see {out}/*/op.log")
 

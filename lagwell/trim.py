@@ -19,37 +19,36 @@ def l0_pole(env, code, temp, vdd, tag):
         levels = settle(env, code, temp, vdd, f"{tag}_settle")
     path = os.path.join(env["dir"], f"{tag}_settle.inc")
     nodeset.write(path, levels, f"levels 10 ms after a 100 us supply ramp, code {code}, {temp} C, {vdd} V")
-    sources = bench.read(os.path.join(bench.ROOT, "benches", "channel.inc"))
-    return _l0_pole(env, code, temp, vdd, tag, sources + f".include {path}\n")
+    return _l0_pole(env, code, temp, vdd, tag, bench.bench_include(nodesets=path))
 
 
-def _l0_pole(env, code, temp, vdd, tag, sources):
-    lines = [
-        f"* pole, code {code}, {temp} C, {vdd} V",
+def _deck(env, title, sources, code, temp, vdd, analysis):
+    """The channel at CODE, TEMP and VDD with SOURCES around it, running the control lines ANALYSIS."""
+    return [
+        f"* {title}, code {code}, {temp} C, {vdd} V",
         f".include {env['header']}",
         f".include {env['netlist']}",
         bench.missing_cells(bench.read(env["netlist"])),
         bench.channel_text(),
-        "vsup vdd 0 {vdd}",
-        sources,
-        "vacp sp spc dc 0 ac 0.5",
-        "vacn spc sn dc 0 ac 0.5",
+        *sources,
         ".control",
         "set num_threads=1",
         f"alterparam vdd={vdd}",
         f"alterparam code={code}",
         "reset",
         f"option temp={temp}",
-        "ac dec 20 10 1k",
-        "let h = (v(xdut.l0p) - v(xdut.l0n)) / (v(sp) - v(sn))",
-        f"write {tag}.raw h",
+        *analysis,
         ".endc",
         ".end",
     ]
-    data = bench.run_deck(env["dir"], tag, lines, ["frequency", "h"])
-    # ngspice's fallback after a failed .op is a 10 us transient, which can end with the bias
-    # still starting, so a pole taken from it is no pole of the running channel
-    if "Transient op" in bench.read(os.path.join(env["dir"], f"{tag}.log")):
+
+
+def _l0_pole(env, code, temp, vdd, tag, sources):
+    sources = ["vsup vdd 0 {vdd}", sources, "vacp sp spc dc 0 ac 0.5", "vacn spc sn dc 0 ac 0.5"]
+    analysis = ["ac dec 20 10 1k", "let h = (v(xdut.l0p) - v(xdut.l0n)) / (v(sp) - v(sn))", f"write {tag}.raw h"]
+    data = bench.run_deck(env["dir"], tag, _deck(env, "pole", sources, code, temp, vdd, analysis),
+                          ["frequency", "h"])
+    if bench.op_fell_back(bench.read(os.path.join(env["dir"], f"{tag}.log"))):
         raise bench.BenchError(f"{tag}: .op fell back to ngspice's transient")
     pole, _ = measure.fit_pole_ac(data["frequency"], data["h"])
     return pole
@@ -57,29 +56,10 @@ def _l0_pole(env, code, temp, vdd, tag, sources):
 
 def settle(env, code, temp, vdd, tag):
     """The channel's levels 10 ms after a 100 us supply ramp at CODE, TEMP and VDD."""
-    lines = [
-        f"* settle, code {code}, {temp} C, {vdd} V",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        bench.missing_cells(bench.read(env["netlist"])),
-        bench.channel_text(),
-        f".include {os.path.join(bench.ROOT, 'benches', 'supply_ramp.inc')}",
-        bench.read(os.path.join(bench.ROOT, "benches", "channel.inc")),
-        "vquietp sp spc 0",
-        "vquietn spc sn 0",
-        ".options method=gear trtol=1",
-        ".control",
-        "set num_threads=1",
-        f"alterparam vdd={vdd}",
-        f"alterparam code={code}",
-        "reset",
-        f"option temp={temp}",
-        "tran 10u 10m 0 20u",
-        f"write {tag}.raw all",
-        ".endc",
-        ".end",
-    ]
-    bench.run_deck(env["dir"], tag, lines, [])
+    sources = [f".include {os.path.join(bench.ROOT, 'benches', 'supply_ramp.inc')}", bench.channel_sources(),
+               "vquietp sp spc 0", "vquietn spc sn 0", ".options method=gear trtol=1"]
+    analysis = ["tran 10u 10m 0 20u", f"write {tag}.raw all"]
+    bench.run_deck(env["dir"], tag, _deck(env, "settle", sources, code, temp, vdd, analysis), [])
     found = nodeset.levels_of(os.path.join(env["dir"], f"{tag}.raw"))
     if found.get("xdut.xbias.wake", vdd) > 0.1 * vdd:
         raise bench.BenchError(f"{tag}: the start-up is still on 10 ms after the ramp")
