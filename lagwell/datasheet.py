@@ -805,7 +805,7 @@ def build(root=ROOT, signoff_dir=None, model_dir=None, records_path=None, out_di
     for name in ("pole", "impulse_l0", "impulse_l1", "impulse_l2", "noise", "multiplier_gain"):
         if name not in named:
             raise DatasheetError(f"signoff/lagwell.toml has no row {name}, which the datasheet plots")
-    power_log = os.path.join(channel.run_folder("power", "tt_27C_3v0"), "run.log")
+    power_log = os.path.join(channel.run_folder("power", "tt_27C_3v0"), "command.log")
     vcm, wcm = printed(power_log, "vcm_v"), printed(power_log, "wcm_v")
     multiplier = multiplier_points(channel)
     typed = records["typed_in"] or any(p["typed_in"] for p in parameters.values())

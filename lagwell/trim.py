@@ -22,7 +22,7 @@ def l0_pole(env, code, temp, vdd, tag):
     return _l0_pole(env, code, temp, vdd, tag, bench.bench_include(nodesets=path))
 
 
-def _deck(env, title, sources, code, temp, vdd, analysis):
+def deck(env, title, sources, code, temp, vdd, analysis):
     """The channel at CODE, TEMP and VDD with SOURCES around it, running the control lines ANALYSIS."""
     return [
         f"* {title}, code {code}, {temp} C, {vdd} V",
@@ -46,7 +46,7 @@ def _deck(env, title, sources, code, temp, vdd, analysis):
 def _l0_pole(env, code, temp, vdd, tag, sources):
     sources = ["vsup vdd 0 {vdd}", sources, "vacp sp spc dc 0 ac 0.5", "vacn spc sn dc 0 ac 0.5"]
     analysis = ["ac dec 20 10 1k", "let h = (v(xdut.l0p) - v(xdut.l0n)) / (v(sp) - v(sn))", f"write {tag}.raw h"]
-    data = bench.run_deck(env["dir"], tag, _deck(env, "pole", sources, code, temp, vdd, analysis),
+    data = bench.run_deck(env["dir"], tag, deck(env, "pole", sources, code, temp, vdd, analysis),
                           ["frequency", "h"])
     if bench.op_fell_back(bench.read(os.path.join(env["dir"], f"{tag}.log"))):
         raise bench.BenchError(f"{tag}: .op fell back to ngspice's transient")
@@ -59,7 +59,7 @@ def settle(env, code, temp, vdd, tag):
     sources = [f".include {os.path.join(bench.ROOT, 'benches', 'supply_ramp.inc')}", bench.channel_sources(),
                "vquietp sp spc 0", "vquietn spc sn 0", ".options method=gear trtol=1"]
     analysis = ["tran 10u 10m 0 20u", f"write {tag}.raw all"]
-    bench.run_deck(env["dir"], tag, _deck(env, "settle", sources, code, temp, vdd, analysis), [])
+    bench.run_deck(env["dir"], tag, deck(env, "settle", sources, code, temp, vdd, analysis), [])
     found = nodeset.levels_of(os.path.join(env["dir"], f"{tag}.raw"))
     if found.get("xdut.xbias.wake", vdd) > 0.1 * vdd:
         raise bench.BenchError(f"{tag}: the start-up is still on 10 ms after the ramp")

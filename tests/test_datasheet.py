@@ -66,8 +66,7 @@ def make_runs(signoff):
                 gain = float(entry["value"]) * 300 / (temp + 273.15)
                 (folder / "run.log").write_text(f"gain_vv = {gain}\ngain_t300 = {entry['value']}\n")
             elif bench == "power":
-                (folder / "run.log").write_text("total_uw = 2.09\nvcm_v               =  4.658670e-01 from= 5e-03\n"
-                                                "wcm_v               =  1.060944e+00 from= 5e-03\n")
+                (folder / "command.log").write_text("code = 14\ntotal_uw = 2.09\nvcm_v = 0.46587\nwcm_v = 1.0609\n")
             elif bench == "noise":
                 noise_raw(folder / "noise.raw", float(entry["value"]) / 83)
             elif bench == "impulse" and corner == "tt_27C_3v0" and not (folder / "impulse.raw").exists():
