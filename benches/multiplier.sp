@@ -29,7 +29,8 @@ cloadn outn 0 0.51p
 cw_pbias pbias 0 20f
 cw_nbias nbias 0 20f
 
-* the rest of the channel's gates on the bias lines, as the startup bench estimates them
+* the channel's gates on the bias lines: at least the startup bench's estimate of each whole line
+* (73.4 pF and 17.8 pF), though the bias, Gilbert and summing gates here are part of it
 * Without them the start-up's hand-over stopped the ramp with a timestep too small at nbias at
 * ss_0C_2v5 and 2.5 V, where the bias drove only the three Gilbert cells and the summing load.
 clinep pbias vdd 74p

@@ -55,20 +55,23 @@ GROUPS = [
     ("output fixed sinks", ["XMosinkp"], "n", 1200, 1, 2),
     ("output controlled sinks", ["XMoctlp"], "n", 60, 1, 2),
     ("output CMFB sense devices", ["xocmfb.XMsensep"], "p", 20, 1, 4),
-    ("bias pMOS diode", ["bench.XMpref"], "p", 500, 1, 1),
-    ("bias pMOS mirror", ["bench.XMpmirror"], "p", 500, 1, 1),
-    ("bias nMOS diode", ["bench.XMnref"], "n", 500, 1, 1),
+    ("bias pMOS diode", ["bench.XMpref"], "p", 400, 1, 1),
+    ("bias pMOS mirror", ["bench.XMpmirror"], "p", 400, 1, 1),
+    ("bias nMOS diode", ["bench.XMnref"], "n", 400, 1, 1),
 ]
+
+# fingers of the bench's nMOS diode, as XMunit in the bias cell
+REFERENCE_UNITS = 40
 
 BENCH = """* bench bias
 * The nMOS diode is fed by a pMOS mirror as in the bias cell, so the sections see its PU to NU
 * ratio and the mismatch of the three devices that set it.
 .param iunit={0.8n*(temp_c+273.15)/300.15}
 Vdd vdd 0 {vsup}
-Iref pbias 0 {50*iunit}
-XMpref pbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
-XMpmirror nbias pbias vdd vdd sg13_hv_pmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
-XMnref nbias nbias 0 0 sg13_hv_nmos w=50u l=10u ng=50 ad=9.5p as=9.8p pd=69u ps=71.6u
+Iref pbias 0 {40*iunit}
+XMpref pbias pbias vdd vdd sg13_hv_pmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
+XMpmirror nbias pbias vdd vdd sg13_hv_pmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
+XMnref nbias nbias 0 0 sg13_hv_nmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
 Icm vdd vcm {14*iunit}
 XMncm vcm vcm 0 0 sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
 
@@ -207,7 +210,7 @@ def main(folder, corner):
     nominal = gains["nominal"]
     # The output loop's diode of 3 NU takes at most both of its tails and mirrors 3:6 into each
     # controlled sink, so each sink can carry from zero to twice the tails' current.
-    unit = float(unit.group(1)) / 50 / 2
+    unit = float(unit.group(1)) / REFERENCE_UNITS / 2
     reach = float(tails.group(1)) + float(tails.group(2))
     print(f"{corner}: nominal gain at 10 Hz {nominal:.5f}")
     print("| group | sigma (mV) | gain per sigma (%) | second order (%) | copies | budget (%) "

@@ -14,16 +14,16 @@ vquietn spc sn 0
 * the nMOS).
 *   pbias, gate widths at L = 10 um:
 *     core 112 x 8 + 12 x 84 + 4 x 2 + 2 x 3 = 1,918 um, second all-pass 80 x 8 + 12 x 84
-*     + 2 x 2 + 2 x 3 = 1,658 um, Gilbert cells 6 x 10 = 60 um, bias 2 x 50 + 2 x 14 + 2 = 130 um,
-*     3,766 um x 10 um = 37,660 um2 at 1.96 fF/um2 = 73.8 pF, so 4 x 73.8 = 295 pF is added,
+*     + 2 x 2 + 2 x 3 = 1,658 um, Gilbert cells 6 x 10 = 60 um, bias 2 x 40 + 2 x 14 + 2 = 110 um,
+*     3,746 um x 10 um = 37,460 um2 at 1.96 fF/um2 = 73.4 pF, so 4 x 73.4 = 294 pF is added,
 *     to vdd like the pMOS gates
 *   nbias, gate widths at L = 10 um:
 *     core 96 x 1 + 2 x 120 = 336 um, second all-pass 64 x 1 + 2 x 120 = 304 um, summing load
-*     2 x 17 = 34 um, bias 50 + 400 = 450 um,
-*     1,124 um x 10 um = 11,240 um2 at 1.72 fF/um2 = 19.3 pF, so 4 x 19.3 = 77 pF is added, to vss
+*     2 x 17 = 34 um, bias 40 + 320 = 360 um,
+*     1,034 um x 10 um = 10,340 um2 at 1.72 fF/um2 = 17.8 pF, so 4 x 17.8 = 71 pF is added, to vss
 .param heavy=0
-cheavyp xdut.pbias vdd {heavy*295p}
-cheavyn xdut.nbias 0 {heavy*77p}
+cheavyp xdut.pbias vdd {heavy*294p}
+cheavyn xdut.nbias 0 {heavy*71p}
 
 * K branch held open
 * kopen pulls the cascode's source to vdd through 10 kOhm, so no K-branch current reaches pbias

@@ -398,3 +398,21 @@ The plan for the last row
      - medium
      - Later work.
      - the architecture's plan for that work
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Power was read at code 16; trimmed to code 14, a typical part drew 2.213 uW.
+     - minor
+     - 40-unit reference devices on a longer string.
+     - power row at the trim code

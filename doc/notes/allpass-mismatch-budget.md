@@ -58,7 +58,11 @@ each cell's Gm on the triode. The bias's three devices move the gain by at most 
 because both loops take up any PU to NU error, but they are the largest pull on the output loop.
 With the output fixed sinks and the tails the loop has to cover 3.8 NU at 3 sigma, against a
 controlled sink that can go from 0 to 12 NU and sits at 5.9 NU (merged schematic) or 6.8 NU
-(attempt 3, whose two-level tails run 0.7 % high) at tt_27C_3v0.
+(attempt 3, whose two-level tails run 0.7 % high) at tt_27C_3v0. The table's bias rows are for
+devices of 500 um2. With the reference's 40-unit devices (400 um2, note: power at the typical trim
+code) the bias pMOS diode, mirror and nMOS diode pull the sink by 0.04, 0.63 and 1.13 NU a sigma,
+the loop has to cover 4.16 NU at 3 sigma against the sink's 6.82 NU of 0 to 12, and the
+section-gain sigma stays 1.59 % (make sensitivity at tt_27C_3v0, schematic).
 
 Before the 64-finger arrays, gm2's two tails counted as much as gm1's four. Building each of them
 from four 16-finger arrays (attempt 2 in the note on the all-pass gain spread) took their share to

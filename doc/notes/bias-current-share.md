@@ -5,6 +5,7 @@ schematic) against its 110 nA allocation. The same bench gave 119.3 nA before th
 start-up, so the keeper and XMpull add 6.6 nA. Most of the excess is the reference itself, which
 runs at 46.5 nA instead of 40 nA at code 16 since the string was retuned for the pole.
 
-Not fixed yet. The whole channel reads 1.25 uW (417 nA) in the power bench at tt_27C_3v0, well
-inside the 600 nA target, so the overrun only eats margin. Bringing the reference back to 40 nA
-means retuning tap0_length together with the pole trim.
+The whole channel then read 1.25 uW (417 nA) in the power bench at tt_27C_3v0, well inside the
+600 nA target, so the overrun only ate margin. It was left until the power row, read at the trim
+code of a typical part, missed its 2.2 uW; the reference now has 40-unit devices on a string 1.25
+times longer and runs at 37.2 nA a branch at code 16 (note: power at the typical trim code).

@@ -56,10 +56,10 @@ open. Every ratio is I_ref over UT ln 8 / R (the drop across the selected resist
 run over UT ln 8), read 4 to 5 ms after the end of its ramp or dip.
 
 The heavy lines add four times each line's own capacitance. The bench lists the gate area on each
-line: 37,660 um2 of pMOS gate on pbias and 11,240 um2 of nMOS gate on nbias. A transient of one
+line: 37,460 um2 of pMOS gate on pbias and 10,340 um2 of nMOS gate on nbias. A transient of one
 100 um x 10 um device at tt_27C_3v0, its gate swept 0.8 V from vdd (pMOS) or 0.7 V from vss
-(nMOS), gives 1.96 and 1.72 fF/um2, so the lines carry about 74 pF and 19 pF of their own, and
-the bench adds 295 pF from pbias to vdd and 77 pF from nbias to vss. The 74 pF agrees with the
+(nMOS), gives 1.96 and 1.72 fF/um2, so the lines carry about 73 pF and 18 pF of their own, and
+the bench adds 294 pF from pbias to vdd and 71 pF from nbias to vss. The 73 pF agrees with the
 architecture's 68 pF estimate for the larger tails.
 
 The released start-up's leak cannot be read as a terminal current, because no bench element can

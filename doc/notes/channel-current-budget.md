@@ -22,3 +22,8 @@ core, `signoff sim signoff/lagwell.toml power --corner tt_27C_3v0`). The power r
 with 5 % to spare, and the 600 nA target is missed by about 100 nA. Bringing the bias back to its
 110 nA (the reference runs at 46.5 nA instead of 40 nA at code 16, doc/notes bias current share)
 and the Gilbert cells to 45 nA would recover about 30 nA; the rest needs a smaller load on l1.
+
+The power bench now runs at the trim code of a typical part (code 14 at tt_27C_3v0), where every
+copy runs about 4 % above code 16. There the channel drew 737.7 nA (2.2131 uW), and with the
+reference's 40-unit devices it draws 718.2 nA (2.1547 uW, extracted core; note: power at the
+typical trim code). The bias cell draws 115.8 nA at code 16 against its 110 nA.
