@@ -40,7 +40,10 @@ cw_wcm wcm 0 10f
 
 bkelvin kelvin 0 v = temper + 273.15
 
-.options method=gear reltol=1e-4 trtol=1
+* gmin 1e-15: ngspice's default puts 1 pS beside every junction, a pA for each volt, on nodes that
+* carry a few nA and, at 0 C and 2.5 V, femtoamperes while the start-up crawls at the end of the
+* ramp; with the default, points at 0 C and 2.5 V stopped there with a timestep too small at nbias
+.options method=gear reltol=1e-4 trtol=1 gmin=1e-15
 .control
 set num_threads=1
 save v(outp) v(outn) v(xbias.ksource) v(kelvin)

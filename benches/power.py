@@ -4,7 +4,6 @@ runs trimmed. Every current of the channel is a copy of the bias reference, whic
 ratio with each code down, so the untrimmed code 16 would read the wrong part."""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.getcwd())
@@ -13,14 +12,6 @@ from lagwell import bench, trim  # noqa: E402
 
 # the levels that the datasheet reads, averaged over the same window as the current
 LEVELS = ("vcm", "wcm")
-
-
-def printed(log, name):
-    """The value that ngspice's meas printed as NAME in LOG."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise bench.BenchError(f"power: the log prints {len(found)} values of {name}, expected one")
-    return float(found[0])
 
 
 def main():
@@ -37,9 +28,9 @@ def main():
     bench.run_deck(env["dir"], "power", lines, [])
     log = bench.read(os.path.join(env["dir"], "power.log"))
     print(f"code = {code}")
-    print(f"total_uw = {-printed(log, 'iavg') * printed(log, 'vavg') * 1e6:.5g}")
+    print(f"total_uw = {-bench.measured(log, 'iavg') * bench.measured(log, 'vavg') * 1e6:.5g}")
     for level in LEVELS:
-        print(f"{level}_v = {printed(log, f'{level}_v'):.5g}")
+        print(f"{level}_v = {bench.measured(log, f'{level}_v'):.5g}")
 
 
 if __name__ == "__main__":

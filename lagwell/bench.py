@@ -132,6 +132,17 @@ def op_fell_back(log):
     return "Transient op" in log
 
 
+def measured(log, name):
+    """The one value that ngspice's meas printed as NAME in LOG ('name = value from= ... to= ...')."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the log prints {len(found)} values of {name}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number") from None
+
+
 def subckt(text, name):
     match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", text, re.M | re.S | re.I)
     if not match:

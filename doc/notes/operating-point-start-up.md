@@ -55,6 +55,20 @@ point still stops, 27 C at 2.5 V with wshift 0, at 105 us (run t_mult_ss at comm
 tt_27C_3v0 and ff_70C_3v6 read 0.785 to 0.810 at all their points. A step limit of 5 us, a ramp of
 500 us, trapezoidal integration, more iterations and tighter tolerances each stopped the same way,
 so the hand-over itself is too abrupt for the simulator with these light lines, although the
-channel's own startup bench passes at every corner. The point stands in signoff/pending; a slower
-hand-over (more capacitance on run or wake, or a weaker string bypass) is the next thing to try, with
-the startup rows run again after it.
+channel's own startup bench passes at every corner. The point stood in signoff/pending.
+
+After the reference's 40-unit devices (note: power at the typical trim code) the signoff run at
+commit ac69aac stopped three points the same way, all at 0 C and 2.5 V (ss_0C_2v5 with wshift 0,
+tt_27C_3v0 with wshift -0.1 and +0.1), about 3 us after the ramp. The saved levels there show no
+snap: pbias is still at the rail, nbias at 21 to 30 mV, and the cascode's gate at 0.1 V, since
+the keeper carries femtoamperes at 0 C and 2.5 V until the ramp has settled, and the start-up
+crawls. ngspice's default gmin puts 1 pS beside every junction, a picoampere for each volt, which
+is more than the start-up's currents at that moment. With gmin at 1e-15 each of the three points
+runs (0.7998, 0.8045 and 0.8050), and a point that ran before reads the same gain to seven digits
+at tt_27C_3v0, 27 C and 3.0 V (0.79718); across the 78 points that ran both ways the gain moves by
+0.17 % on average and by at most 0.73 % (ss_0C_2v5, 0 C), the smaller gmin being the closer to the
+devices. With it the multiplier bench reads all 81 points, 0.7807 to 0.8086 (`signoff sim
+signoff/lagwell.toml multiplier --corner CORNER` at the three corners). The earlier tries (step limit,
+ramp, integration, iterations, tolerances) were not run again with it. The startup bench keeps the
+default gmin, and its planted-fault dip run still stops at tt_27C_3v0 (pending); the smaller gmin
+was not tried there.

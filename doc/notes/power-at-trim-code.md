@@ -73,4 +73,11 @@ the trim takes up. The core is not touched, so its layout, area and coupling sta
 and the model's parameters, which come from block simulations on the same copies, move by the
 copies' 0.01 %; make model was not rerun.
 
-The whole of signoff/lagwell.toml at the fix's commit is in the README's results.
+The signoff run of signoff/lagwell.toml at commit ac69aac met every row that it met at b32e5c1, with
+the power row at 2.1547 uW, the pole at 96.862 to 103.04 Hz and impulse_l2 at 3.081 % (ss_0C_2v5,
+sample 9), and the planted start-up fault still caught by the ramp and power rows. The README's
+results give the rest. In that run the multiplier bench stopped three points at 0 C and 2.5 V
+(ss_0C_2v5 with wshift 0, tt_27C_3v0 with wshift -0.1 and +0.1) with a timestep too small at nbias,
+where the working-tree run had stopped one, so the smaller reference had made the bench's
+numerical trouble at the end of the ramp worse. The bench now sets ngspice's gmin to 1e-15, and
+all 81 points read 0.7807 to 0.8086 (note: operating points with the rebuilt start-up).
