@@ -7,7 +7,8 @@ multipliers scale L0, L1 and L2 by weights that arrive as differential voltages,
 currents meet in one summing load, which gives the estimate of the post-synaptic potential. A
 weak-inversion beta multiplier sets every transconductance from one trimmed rppd resistor, so gm/C,
 and with it the 100 Hz pole, holds from 0 to 70 C and from 2.5 to 3.6 V. Every device is a
-thick-oxide (sg13_hv) transistor, and the channel draws about 2.1 uW at 3.0 V.
+thick-oxide (sg13_hv) transistor, and the channel, trimmed to its 100 Hz pole, draws about 2.15 uW
+at 3.0 V.
 
 The architecture is the Laguerre expansion of Volterra kernels of Ghaderi ("A Biomimetic Approach
 to Non-Linear Signal Processing in Ultra Low Power Analog Circuits", sections 5.2 and 5.5), carried
@@ -41,48 +42,48 @@ margin, the mismatch spread, the pole over temperature and supply, the model's p
 records, and the changes from the published design. It still describes the design of commit
 abe71c5 (the first start-up and 16-unit tails) and was not made again for this one.
 
-The figures below are from `signoff run signoff/lagwell.toml` at commit b32e5c1, on the channel with
+The figures below are from `signoff run signoff/lagwell.toml` at commit ac69aac, on the channel with
 the drawn core extracted by Magic, its parallel fingers merged and its wells added
 (layout/core_extracted.py), the other blocks as schematics. The multiplier row is from `signoff
-sim signoff/lagwell.toml multiplier` at commit 1bc4513, whose bench adds the lines' estimated
-capacitance. Each figure is the worst over the three locked corners, and the impulse rows are the
-worst of the 10 mismatch samples. The trim code is 16 except in the pole and model rows, which
-choose one code per process corner at 27 C and 3.0 V. The model column is from the model's
+sim signoff/lagwell.toml multiplier --corner CORNER` at the three corners with the bench of commit
+8577a4d, which adds the lines' estimated capacitance and sets ngspice's gmin to 1e-15. Each figure is
+the worst over the three locked corners, and the impulse rows are the worst of the 10 mismatch
+samples. The trim code is 16 except in the pole, power and model rows, which choose one code per
+process corner at 27 C and 3.0 V, so the power row reads a typical part at its trim code, code 14. The model column is from the model's
 parameter sets (make model at db87f51, block simulations of the schematic of that commit) and its
 long records (make model-records at abe71c5), so it describes the earlier design.
 
-| row (bench) | limit | extracted core, commit b32e5c1 | model, earlier design |
+| row (bench) | limit | extracted core, commit ac69aac | model, earlier design |
 |---|---|---|---|
-| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.9 to 103.1 Hz | 96.6 to 103.1 Hz, L0 pole of the 27 parameter sets |
-| impulse_l0 (impulse) | 5 % | 0.16 % | - |
+| pole (pole), 0 to 70 C, 2.5 to 3.6 V | 90 to 110 Hz | 96.9 to 103.0 Hz | 96.6 to 103.1 Hz, L0 pole of the 27 parameter sets |
+| impulse_l0 (impulse) | 5 % | 0.20 % | - |
 | impulse_l1 (impulse) | 5 % | 2.34 % | - |
-| impulse_l2 (impulse) | 5 % | 3.37 % (ss_0C_2v5, sample 9) | - |
-| l2_offset (impulse), sigma of the samples | 10 mV | 2.92 mV | - |
+| impulse_l2 (impulse) | 5 % | 3.08 % (ss_0C_2v5, sample 9) | - |
+| l2_offset (impulse), sigma of the samples | 10 mV | 2.91 mV | - |
 | weights and weights_wcm (weights) | 10 % | 1.25 % | - |
 | thd (thd), 10 mV peak, 50 Hz, L2 | -40 dBc | -60.7 dBc | -48.5 dBc (tanh stages, see Model) |
 | noise (noise), L2, 1 Hz to 1 kHz | 200 uVrms | 90.2 uVrms | 93.5 uVrms, 10 s record |
-| power (power), tt_27C_3v0 | 2.2 uW | 2.13 uW | - |
-| cmfb_pm (cmfb), five loops | 50 deg | 85.3 deg | - |
-| ramp (ramp), common-mode settling | 50 ms | 0.96 ms | - |
+| power (power), tt_27C_3v0 at its trim code 14 | 2.2 uW | 2.15 uW | - |
+| cmfb_pm (cmfb), five loops | 50 deg | 85.4 deg | - |
+| ramp (ramp), common-mode settling | 50 ms | 0.90 ms | - |
 | startup (startup), 100 us and 10 ms ramps | 0.7 to 1.3 | 1.024 to 1.028 | - |
 | restart (startup), after a supply dip to 1.0 V | 0.7 to 1.3 | 1.024 to 1.028 | - |
 | slow_ramp (startup), after a 100 ms ramp | 0.7 to 1.3 | 1.024 to 1.028 | - |
 | heavy_lines (startup), four times the lines' capacitance added | 0.7 to 1.3 | 1.024 to 1.028 | - |
 | startup_leak (startup), released start-up | 1 pA | 0.47 pA | - |
 | startup_open (startup), K branch held open | at least 100 nA | 143 nA | - |
-| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.785 to 0.810, **one point of ss_0C_2v5 not measured** | - |
+| multiplier_gain (multiplier), gain x T/300 K | 0.717 to 0.877 | 0.781 to 0.809 | - |
 | function_typ (spikes), tt_27C_3v0 | 5 % | 1.49 % | - |
-| function (spikes), summed output | 10 % | 1.36 % | - |
+| function (spikes), summed output | 10 % | 1.34 % | - |
 | allpass_gain (blocks), at 10 Hz | 0.98 to 1.02 | 0.994 to 0.996 | - |
 | wideband_pole (blocks), lowest | 50 kHz | 58.9 kHz | - |
 | core_pole (pole, signoff/lagwell_core.toml) | 90 to 110 Hz | 96.9 to 103.1 Hz (CI at f56fab9) | - |
 | model (model), model's L0 pole against the channel's | 3 % | 0.10 % | - |
 | model_stage_g (model), stage sweeps against the channel | 5 % | 2.93 % | - |
 
-Figures in bold miss their limit and stand in signoff/pending. At ss_0C_2v5 with 27 C and 2.5 V
-the multiplier bench's supply ramp stops with a timestep too small at the start-up's hand-over,
-where the bias drives only the Gilbert cells and the summing load (doc/notes, operating points with
-the rebuilt start-up). Over 30 mismatch samples at ss_0C_2v5 the L2 error is recorded in the note on
+Every row of the table is met. With ngspice's default gmin of 1 pS the multiplier bench's supply
+ramp stopped with a timestep too small at nbias in three of its 81 points, all at 0 C and 2.5 V
+(doc/notes, operating points with the rebuilt start-up). Over 30 mismatch samples at ss_0C_2v5 the L2 error is recorded in the note on
 L2 under mismatch. function_typ is judged at tt_27C_3v0 alone.
 
 The model's long records over a 10 s spike train (50 spikes per second, weights of 40, 20 and 10 mV)
@@ -103,7 +104,7 @@ make datasheet      # doc/datasheet.md from the last signoff run and the model's
 
 `make test` runs the pytest suite alone, `make tables` regenerates the gm/ID tables in tables/, and
 `make cells` runs each block's own bench in benches/cells/ (about 1.5 minutes), and `make sensitivity`
-prints the all-pass mismatch budget from benches/sensitivity.py (about 7 minutes).
+prints the all-pass mismatch budget from benches/sensitivity.py (1 min 47 s at commit ac69aac).
 
 The project needs `signoff`, the sign-off command of this workplace, which runs every bench of
 signoff/lagwell.toml at the three locked corners and holds each figure to the specification. Its
@@ -121,7 +122,8 @@ cores (signoff run, its items' time), and its four planted faults 14.8 min. The 
 f56fab9 took 40 min 8 s on 8 cores (.ci/run on a clean clone with an empty HOME, 2026-12-26), past
 the 30-minute aim: the spec check of signoff/lagwell.toml took 15.3 min, its five planted faults
 21 min (the start-up fault's startup bench at three corners, twice, takes most of it), and
-signoff/lagwell_core.toml 3 min. It read every figure of the table above.
+signoff/lagwell_core.toml 3 min. The signoff run of signoff/lagwell.toml at commit ac69aac, whose
+figures the table gives, took 47 min 24 s with other simulations beside it.
 
 make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
 core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
@@ -138,11 +140,12 @@ deck's supply picks its set (doc/notes, operating points with the rebuilt start-
 | inp, inn | input | common mode at vcm | differential spike train, spikes of 50 mV and 100 us. The benches drive each pin through 10 kOhm |
 | w0p/w0n, w1p/w1n, w2p/w2n | input | common mode at wcm, within 100 mV | weights of L0, L1 and L2, full scale 50 mV differential |
 | outp, outn | output | one diode voltage above vss | post-synaptic estimate, drives a comparator input of 0.5 pF a side |
-| vcm | output | 0.466 V at tt_27C_3v0 | common-mode level for the input pins |
-| wcm | output | 1.061 V at tt_27C_3v0 | common-mode level for the weight pins |
+| vcm | output | 0.467 V at tt_27C_3v0 | common-mode level for the input pins |
+| wcm | output | 1.064 V at tt_27C_3v0 | common-mode level for the weight pins |
 
 vcm and wcm are bias outputs for the host's input and weight drivers and carry no load current.
-Their levels are from the power bench at tt_27C_3v0 (schematic).
+Their levels are from the power bench at tt_27C_3v0 at code 14 (signoff run at commit ac69aac,
+extracted core).
 
 ## Blocks
 
