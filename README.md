@@ -123,7 +123,11 @@ f56fab9 took 40 min 8 s on 8 cores (.ci/run on a clean clone with an empty HOME,
 the 30-minute aim: the spec check of signoff/lagwell.toml took 15.3 min, its five planted faults
 21 min (the start-up fault's startup bench at three corners, twice, takes most of it), and
 signoff/lagwell_core.toml 3 min. The signoff run of signoff/lagwell.toml at commit ac69aac, whose
-figures the table gives, took 47 min 24 s with other simulations beside it.
+figures the table gives, took 47 min 24 s with other simulations beside it. The whole CI at commit
+1d7a3ec took 47 min 59 s on 8 cores (.ci/run on a clean clone with an empty HOME, 2026-12-26): the
+spec check of signoff/lagwell.toml 18.5 min, its five planted faults 24.2 min (the power bench now
+runs a trim search first, under the start-up fault too) and signoff/lagwell_core.toml 3 min, and it
+read the same figures as that signoff run.
 
 make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
 core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
