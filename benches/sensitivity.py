@@ -29,6 +29,37 @@ CELLS = ("lagwell_pu_array", "lagwell_nu_array", "lagwell_gm", "lagwell_gm_feedb
 # kit mismatch, V um
 AVT = {"p": 4.5e-3, "n": 7.0e-3}
 
+
+def instance_line(text, name):
+    lines = [line for line in text.splitlines()
+             if line.split() and line.split()[0].lower() == name.lower()]
+    if len(lines) != 1:
+        raise bench.BenchError(f"instance {name} is not in the cell exactly once")
+    return lines[0]
+
+
+# the bench's copies of the bias cell's pMOS diode, pMOS mirror and nMOS diode: bench name, cell name
+BIAS_COPIES = (("XMpref", "XMpbias"), ("XMpmirror", "XMmirror"), ("XMnref", "XMunit"))
+
+
+def bias_copies():
+    """The bias cell's three reference devices as the bench's lines (renamed, vss as node 0), each
+    one's gate area in um2 and finger count, read from cells/lagwell_bias.sp."""
+    cell = bench.subckt(bench.read(os.path.join(bench.ROOT, "cells", "lagwell_bias.sp")), "lagwell_bias")
+    lines, areas, fingers = [], {}, {}
+    for name, original in BIAS_COPIES:
+        words = instance_line(cell, original).split("$")[0].split()
+        lines.append(" ".join([name] + ["0" if word == "vss" else word for word in words[1:]]))
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        if not (size["w"].endswith("u") and size["l"].endswith("u")):
+            raise bench.BenchError(f"{original}: w and l are not in um")
+        areas[name] = float(size["w"][:-1]) * float(size["l"][:-1])
+        fingers[name] = int(size["ng"])
+    return lines, areas, fingers
+
+
+BIAS_LINES, BIAS_AREAS, BIAS_FINGERS = bias_copies()
+
 # name, devices as (instance path inside lagwell_ap, or bench. for the bench bias), kind, gate
 # area of one draw in um2, draws behind one device, copies of the group in a section
 GROUPS = [
@@ -55,23 +86,18 @@ GROUPS = [
     ("output fixed sinks", ["XMosinkp"], "n", 1200, 1, 2),
     ("output controlled sinks", ["XMoctlp"], "n", 60, 1, 2),
     ("output CMFB sense devices", ["xocmfb.XMsensep"], "p", 20, 1, 4),
-    ("bias pMOS diode", ["bench.XMpref"], "p", 400, 1, 1),
-    ("bias pMOS mirror", ["bench.XMpmirror"], "p", 400, 1, 1),
-    ("bias nMOS diode", ["bench.XMnref"], "n", 400, 1, 1),
+    ("bias pMOS diode", ["bench.XMpref"], "p", BIAS_AREAS["XMpref"], 1, 1),
+    ("bias pMOS mirror", ["bench.XMpmirror"], "p", BIAS_AREAS["XMpmirror"], 1, 1),
+    ("bias nMOS diode", ["bench.XMnref"], "n", BIAS_AREAS["XMnref"], 1, 1),
 ]
 
-# fingers of the bench's nMOS diode, as XMunit in the bias cell
-REFERENCE_UNITS = 40
-
+# The pbias diode carries one unit current a finger, as in the bias cell.
 BENCH = """* bench bias
 * The nMOS diode is fed by a pMOS mirror as in the bias cell, so the sections see its PU to NU
 * ratio and the mismatch of the three devices that set it.
 .param iunit={0.8n*(temp_c+273.15)/300.15}
 Vdd vdd 0 {vsup}
-Iref pbias 0 {40*iunit}
-XMpref pbias pbias vdd vdd sg13_hv_pmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
-XMpmirror nbias pbias vdd vdd sg13_hv_pmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
-XMnref nbias nbias 0 0 sg13_hv_nmos w=40u l=10u ng=40 ad=7.6p as=7.9p pd=55.2u ps=57.8u
+""" + f"Iref pbias 0 {{{BIAS_FINGERS['XMpref']}*iunit}}\n" + "\n".join(BIAS_LINES) + """
 Icm vdd vcm {14*iunit}
 XMncm vcm vcm 0 0 sg13_hv_nmos w=10u l=10u ng=1 ad=5p as=5p pd=21u ps=21u
 
@@ -92,14 +118,6 @@ Cgiln outn 0 0.25p
 
 def sigma(kind, area, draws):
     return AVT[kind] / math.sqrt(area * draws)
-
-
-def instance_line(text, name):
-    lines = [line for line in text.splitlines()
-             if line.split() and line.split()[0].lower() == name.lower()]
-    if len(lines) != 1:
-        raise bench.BenchError(f"instance {name} is not in the cell exactly once")
-    return lines[0]
 
 
 def shift_gate(text, name, number):
@@ -210,7 +228,7 @@ def main(folder, corner):
     nominal = gains["nominal"]
     # The output loop's diode of 3 NU takes at most both of its tails and mirrors 3:6 into each
     # controlled sink, so each sink can carry from zero to twice the tails' current.
-    unit = float(unit.group(1)) / REFERENCE_UNITS / 2
+    unit = float(unit.group(1)) / BIAS_FINGERS["XMnref"] / 2
     reach = float(tails.group(1)) + float(tails.group(2))
     print(f"{corner}: nominal gain at 10 Hz {nominal:.5f}")
     print("| group | sigma (mV) | gain per sigma (%) | second order (%) | copies | budget (%) "
