@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from lagwell import bench, trim  # noqa: E402
+from lagwell import bench, measure, trim  # noqa: E402
 
 # the levels that the datasheet reads, averaged over the same window as the current
 LEVELS = ("vcm", "wcm")
@@ -28,7 +28,7 @@ def main():
     bench.run_deck(env["dir"], "power", lines, [])
     log = bench.read(os.path.join(env["dir"], "power.log"))
     print(f"code = {code}")
-    print(f"total_uw = {-bench.measured(log, 'iavg') * bench.measured(log, 'vavg') * 1e6:.5g}")
+    print(f"total_uw = {measure.supply_power_uw(bench.measured(log, 'iavg'), bench.measured(log, 'vavg')):.5g}")
     for level in LEVELS:
         print(f"{level}_v = {bench.measured(log, f'{level}_v'):.5g}")
 

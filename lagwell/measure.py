@@ -48,6 +48,16 @@ def _corner_guess(f, h):
     return float(f[below[0]]) if below.size else float(f[-1])
 
 
+def supply_power_uw(current, voltage):
+    """Power that a supply delivers, in uW, from the average current through its voltage source and
+    the average voltage across it. ngspice counts a source's current from its + node through the
+    source, so a supply that delivers power reads a negative current; a positive one is a flipped
+    sign or a source that takes power in, and fails."""
+    if not (math.isfinite(current) and math.isfinite(voltage)) or current >= 0 or voltage <= 0:
+        raise MeasureError(f"supply_power_uw: {current} A at {voltage} V is not a supply delivering power")
+    return -current * voltage * 1e6
+
+
 def nrmse(measured, ideal):
     """rms of the error over rms of the ideal response, in percent."""
     measured = np.asarray(measured, dtype=float)
