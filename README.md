@@ -124,15 +124,15 @@ the 30-minute aim: the spec check of signoff/lagwell.toml took 15.3 min, its fiv
 21 min (the start-up fault's startup bench at three corners, twice, takes most of it), and
 signoff/lagwell_core.toml 3 min. The signoff run of signoff/lagwell.toml at commit ac69aac, whose
 figures the table gives, took 47 min 24 s with other simulations beside it. The whole CI at commit
-1d7a3ec took 47 min 59 s on 8 cores (.ci/run on a clean clone with an empty HOME, 2026-12-26): the
-spec check of signoff/lagwell.toml 18.5 min, its five planted faults 24.2 min (the power bench now
+fe5ec28 took 45 min 33 s on 8 cores (.ci/run on a clean clone with an empty HOME, 2026-12-26): the
+spec check of signoff/lagwell.toml 17.0 min, its five planted faults 23.6 min (the power bench now
 runs a trim search first, under the start-up fault too) and signoff/lagwell_core.toml 3 min, and it
 read the same figures as that signoff run.
 
 make typ first builds what its benches include through `make prepare`: the spike trains, the drawn
 core with its extraction, and the nodesets (lagwell/nodeset.py), which CI builds through the same
 target. From a fresh clone it took 5 min 4 s on 8 cores at commit 8c0dedd, make prepare included,
-with another simulation beside it. The nodesets are the channel's levels at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V, and a
+with another simulation beside it, and 6 min 42 s at commit fe5ec28 with an empty HOME. The nodesets are the channel's levels at 0, 27 and 70 C and at 2.5, 3.0 and 3.6 V, and a
 deck's supply picks its set (doc/notes, operating points with the rebuilt start-up).
 
 ## Ports
